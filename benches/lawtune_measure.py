@@ -1,0 +1,431 @@
+"""Measurements on lawtune simulation results (numpy only)."""
+import math
+from collections.abc import Mapping
+from typing import NamedTuple
+
+import numpy as np
+
+NOT_DECAYING = 1e6
+HALF_POWER_DB = 10 * math.log10(2)
+
+
+class BandPass(NamedTuple):
+    fc: float
+    q: float
+    gain_db: float
+
+
+class Intermod(NamedTuple):
+    im3_dbc: float
+    a1: float
+    a2: float
+    a_low: float
+    a_high: float
+
+
+def _real(values, name, length=None, minimum=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a real array") from error
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name}: need a 1-D array of at least {minimum} points")
+    if length is not None and array.size != length:
+        raise ValueError(f"{name}: {array.size} points, expected {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: non-finite values")
+    return array
+
+
+def _complex(values, name, length):
+    try:
+        array = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a complex array") from error
+    if array.ndim != 1 or array.size != length:
+        raise ValueError(f"{name}: {array.size} points, expected {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: non-finite values")
+    return array
+
+
+def _time(values, name="t"):
+    t = _real(values, name)
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{name}: not increasing")
+    return t
+
+
+def _scalar(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not a number") from error
+    if not math.isfinite(number):
+        raise ValueError(f"{name}: not finite")
+    return number
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _unique_time(t, v):
+    # ngspice can repeat a time point at a breakpoint; keep the last sample
+    keep = np.append(np.diff(t) > 0, True)
+    return t[keep], v[keep]
+
+
+def read_wrdata(path, columns):
+    """Scale and named vectors of an ngspice wrdata file.
+
+    Expects `set wr_singlescale` and `set wr_vecnames`: a header line with the
+    scale name and vector names, one scale column, one column per real vector
+    and two adjacent equally named columns (real, imaginary) per complex one.
+    Returns (scale, {name: array}); complex vectors come back complex.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no header and data")
+    header = [name.lower() for name in lines[0]]
+    if _is_number(header[0]):
+        raise ValueError(f"{path}: no vector names (set wr_vecnames)")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: non-numeric field") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite values")
+    vectors = {}
+    for name in columns:
+        places = [k for k, entry in enumerate(header) if k > 0 and entry == name.lower()]
+        if not places:
+            raise ValueError(f"{path}: no column {name!r}")
+        if len(places) == 1:
+            vectors[name] = data[:, places[0]]
+        elif len(places) == 2 and places[1] == places[0] + 1:
+            vectors[name] = data[:, places[0]] + 1j * data[:, places[1]]
+        else:
+            raise ValueError(f"{path}: column {name!r} is ambiguous")
+    return data[:, 0], vectors
+
+
+def _vertex(x, y):
+    """Vertex of the parabola through three points."""
+    a, b, c = np.polyfit(x, y, 2)
+    if a >= 0:
+        raise ValueError("peak is not a maximum")
+    xv = -b / (2 * a)
+    return xv, c - b * b / (4 * a)
+
+
+def _crossing(x, y, level, start, step):
+    """x where y first drops below level walking from start by step (+1 or -1)."""
+    k = start
+    while 0 <= k + step < len(y):
+        if y[k + step] < level:
+            return x[k] + (level - y[k]) * (x[k + step] - x[k]) / (y[k + step] - y[k])
+        k += step
+    return None
+
+
+def bandpass(freq, h):
+    """Centre frequency, Q and peak gain of a bandpass response.
+
+    fc: vertex of a parabola through the three points around the peak of
+    dB vs log f; q = fc / (f_high - f_low), the -3 dB points interpolated
+    linearly in dB vs log f; gain_db: the parabola's peak. Needs at
+    least 3 points within the -3 dB band.
+    """
+    freq = _real(freq, "freq", minimum=5)
+    h = _complex(h, "h", freq.size)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq: not positive and increasing")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise ValueError("h: zero magnitude")
+    x = np.log10(freq)
+    db = 20 * np.log10(magnitude)
+    peak = int(np.argmax(db))
+    if peak in (0, freq.size - 1):
+        raise ValueError("peak at the edge of the sweep")
+    xc, gain_db = _vertex(x[peak - 1:peak + 2], db[peak - 1:peak + 2])
+    level = gain_db - HALF_POWER_DB
+    if np.count_nonzero(db >= level) < 3:
+        raise ValueError("fewer than 3 points within the -3 dB band")
+    x_low = _crossing(x, db, level, peak, -1)
+    x_high = _crossing(x, db, level, peak, +1)
+    if x_low is None or x_high is None:
+        raise ValueError("-3 dB point outside the sweep")
+    fc = 10 ** xc
+    return BandPass(float(fc), float(fc / (10 ** x_high - 10 ** x_low)), float(gain_db))
+
+
+def _resample(t, v, start, step, count):
+    """Cubic (4-point Lagrange) interpolation of v(t) at start + k step."""
+    grid = start + step * np.arange(count)
+    index = np.clip(np.searchsorted(t, grid, side="right") - 2, 0, t.size - 4)
+    points = index[:, None] + np.arange(4)[None, :]
+    tk = t[points]
+    vk = v[points]
+    result = np.zeros_like(grid)
+    for j in range(4):
+        weight = np.ones_like(grid)
+        for m in range(4):
+            if m != j:
+                weight *= (grid - tk[:, m]) / (tk[:, j] - tk[:, m])
+        result += weight * vk[:, j]
+    return grid, result
+
+
+def _amplitude(t, v, f):
+    return 2 * abs(np.mean(v * np.exp(-2j * math.pi * f * t)))
+
+
+def im3(t, v, f1, f2, t_start):
+    """Two-tone third-order intermodulation, in dBc, and the four amplitudes.
+
+    The record from t_start is cut to the longest span that is a whole
+    number of periods of f2 - f1 and of f1 (so every tone has a whole number
+    of cycles); a non-uniform time step is resampled onto a uniform grid of
+    the median step by cubic interpolation. Single-bin DFT at f1, f2,
+    2 f1 - f2 and 2 f2 - f1. im3_dbc: the larger IM3 product relative to
+    the mean of the two fundamentals.
+    """
+    t = _time(t)
+    v = _real(v, "v", t.size)
+    f1 = _scalar(f1, "f1")
+    f2 = _scalar(f2, "f2")
+    t_start = _scalar(t_start, "t_start")
+    if f1 <= 0 or f2 <= 0 or f1 == f2:
+        raise ValueError("f1, f2: need two distinct positive tones")
+    spacing = abs(f2 - f1)
+    t, v = _unique_time(t, v)
+    if not t[0] <= t_start < t[-1] or t.size < 4:
+        raise ValueError("t_start: outside the record")
+    periods = int(math.floor((t[-1] - t_start) * spacing * (1 + 1e-9)))
+    while periods >= 1:
+        cycles = f1 * periods / spacing
+        if abs(cycles - round(cycles)) < 1e-6 * max(1.0, cycles):
+            break
+        periods -= 1
+    if periods < 1:
+        raise ValueError("record shorter than one coherent period of f2 - f1")
+    span = periods / spacing
+    first = int(np.searchsorted(t, t_start))
+    steps = np.diff(t[first:])
+    step = float(np.median(steps)) if steps.size else math.inf
+    f_max = 2 * max(f1, f2) - min(f1, f2)
+    if step * f_max > 0.125:
+        raise ValueError("time step too coarse for the highest IM3 product")
+    count = int(round(span / step))
+    uniform = (np.ptp(steps) <= 1e-6 * step and abs(t[first] - t_start) <= 1e-6 * step
+               and abs(count * step - span) <= 1e-6 * step and first + count <= t.size)
+    if uniform:
+        t, v = t[first:first + count], v[first:first + count]
+    else:
+        t, v = _resample(t, v, t_start, span / count, count)
+    a1 = _amplitude(t, v, f1)
+    a2 = _amplitude(t, v, f2)
+    a_low = _amplitude(t, v, 2 * f1 - f2)
+    a_high = _amplitude(t, v, 2 * f2 - f1)
+    if a1 == 0 or a2 == 0:
+        raise ValueError("no fundamental in the record")
+    if max(a_low, a_high) == 0:
+        raise ValueError("IM3 products exactly zero")
+    im3_dbc = 20 * math.log10(max(a_low, a_high) / ((a1 + a2) / 2))
+    return Intermod(float(im3_dbc), float(a1), float(a2), float(a_low), float(a_high))
+
+
+def cal_time(t, done, t_release, threshold):
+    """Time in us from t_release to the first rise of done through threshold."""
+    t = _time(t)
+    done = _real(done, "done", t.size)
+    t_release = _scalar(t_release, "t_release")
+    threshold = _scalar(threshold, "threshold")
+    if not t[0] <= t_release < t[-1]:
+        raise ValueError("t_release: outside the record")
+    if np.interp(t_release, t, done) >= threshold:
+        raise ValueError("done already high at release")
+    rising = np.flatnonzero((t[1:] > t_release) & (done[:-1] < threshold)
+                            & (done[1:] >= threshold))
+    if not rising.size:
+        raise ValueError("done never rises through the threshold")
+    k = rising[0]
+    t_cross = t[k] + (threshold - done[k]) * (t[k + 1] - t[k]) / (done[k + 1] - done[k])
+    return float((max(t_cross, t_release) - t_release) * 1e6)
+
+
+def average_power(t, i_supply, v_supply, t_start, t_end):
+    """Mean supply power in mW over [t_start, t_end], trapezoid rule.
+
+    i_supply is the ngspice current of the supply source, i(vdd): positive
+    from the + node through the source, so a supply that delivers power reads
+    negative and the returned power drawn from it is positive.
+    """
+    t = _time(t)
+    i_supply = _real(i_supply, "i_supply", t.size)
+    v_supply = np.broadcast_to(np.asarray(v_supply, dtype=float), t.shape)
+    if not np.all(np.isfinite(v_supply)):
+        raise ValueError("v_supply: non-finite values")
+    t_start = _scalar(t_start, "t_start")
+    t_end = _scalar(t_end, "t_end")
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise ValueError("window outside the record or empty")
+    power = -v_supply * i_supply
+    inside = (t > t_start) & (t < t_end)
+    tw = np.concatenate(([t_start], t[inside], [t_end]))
+    pw = np.concatenate(([np.interp(t_start, t, power)], power[inside],
+                         [np.interp(t_end, t, power)]))
+    energy = np.sum((pw[1:] + pw[:-1]) / 2 * np.diff(tw))
+    return float(energy / (t_end - t_start) * 1e3)
+
+
+def _extrema(t, v):
+    """Alternating local maxima and minima, each refined by a parabola."""
+    slope = np.sign(np.diff(v))
+    moving = np.flatnonzero(slope)
+    turns = moving[:-1][slope[moving[:-1]] != slope[moving[1:]]] + 1
+    times, values, kinds = [], [], []
+    for k in turns:
+        kind = int(slope[k - 1])
+        try:
+            offset, top = _vertex(t[k - 1:k + 2] - t[k], kind * v[k - 1:k + 2])
+            offset = min(max(offset, t[k - 1] - t[k]), t[k + 1] - t[k])
+        except ValueError:
+            offset, top = 0.0, kind * v[k]
+        if kinds and kinds[-1] == kind:
+            if top <= kind * values[-1]:
+                continue
+            times.pop(), values.pop(), kinds.pop()
+        times.append(t[k] + offset)
+        values.append(kind * top)
+        kinds.append(kind)
+    return np.array(times), np.array(values), np.array(kinds)
+
+
+def ring_q(t, v, t_start):
+    """Q of a free ring-down, v ~ c + exp(-alpha t) sin(2 pi f t).
+
+    alpha: straight-line fit of the log of the swings between successive
+    extrema vs time (independent of the offset c); f: zero crossings of
+    v - c, c estimated from successive extrema. q_ring = pi f / alpha.
+    Returns 1e6, meaning not decaying, when alpha <= 0 (a sustained or
+    growing oscillation); results are capped at 1e6.
+    """
+    t = _time(t)
+    v = _real(v, "v", t.size)
+    t_start = _scalar(t_start, "t_start")
+    t, v = _unique_time(t, v)
+    select = t >= t_start
+    if np.count_nonzero(select) < 8:
+        raise ValueError("t_start: too few samples after it")
+    t, v = t[select], v[select]
+    times, values, kinds = _extrema(t, v)
+    if np.count_nonzero(kinds == 1) < 4:
+        raise ValueError("fewer than 4 peaks after t_start")
+    swings = np.abs(np.diff(values))
+    if np.any(swings == 0):
+        raise ValueError("flat extrema")
+    middles = (times[1:] + times[:-1]) / 2
+    alpha = -np.polyfit(middles, np.log(swings), 1)[0]
+    if alpha <= 0:
+        return NOT_DECAYING
+    # offset from three successive extrema of a geometric decay
+    curvature = values[:-2] + values[2:] - 2 * values[1:-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        estimates = (values[:-2] * values[2:] - values[1:-1] ** 2) / curvature
+    estimates = estimates[np.isfinite(estimates)]
+    if not estimates.size:
+        raise ValueError("no offset estimate from the extrema")
+    offset = float(np.median(estimates))
+    rising = np.flatnonzero((v[:-1] - offset < 0) & (v[1:] - offset >= 0))
+    if rising.size < 2:
+        raise ValueError("fewer than two rising crossings")
+    crossings = (t[rising] + (offset - v[rising]) * (t[rising + 1] - t[rising])
+                 / (v[rising + 1] - v[rising]))
+    f = (rising.size - 1) / (crossings[-1] - crossings[0])
+    return float(min(math.pi * f / alpha, NOT_DECAYING))
+
+
+def _rational_fit(s, z, weight, iterations=8):
+    """(b0 + b1 s) / (1 + a1 s + a2 s^2) by Levy's linearisation with
+    Sanathanan-Koerner reweighting; returns (b0, b1, a1, a2)."""
+    denominator = np.ones_like(z)
+    for _ in range(iterations):
+        w = weight / np.abs(denominator)
+        matrix = np.column_stack((np.ones_like(s), s, -s * z, -s * s * z)) * w[:, None]
+        target = z * w
+        stacked = np.vstack((matrix.real, matrix.imag))
+        scale = np.linalg.norm(stacked, axis=0)
+        solution = np.linalg.lstsq(stacked / scale, np.concatenate((target.real, target.imag)),
+                                   rcond=None)[0] / scale
+        denominator = 1 + solution[2] * s + solution[3] * s * s
+    return solution
+
+
+def phase_margin(freq, z):
+    """Phase margin in degrees of a common-mode loop, from z = v_cm / i_cm.
+
+    Two-pole estimate: z is fitted as (b0 + b1 s) / (1 + a1 s + a2 s^2) over
+    the band within 20 dB of its peak, the closed-loop damping is
+    zeta = a1 / (2 sqrt(a2)), and PM is that of the two-pole loop with the
+    same damping, atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+    Fails when |z| has not dropped 20 dB by the top of the sweep, on
+    a2 <= 0 or on a relative rms fit error above 10 %.
+    """
+    freq = _real(freq, "freq", minimum=5)
+    z = _complex(z, "z", freq.size)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq: not positive and increasing")
+    magnitude = np.abs(z)
+    if np.any(magnitude == 0):
+        raise ValueError("z: zero magnitude")
+    band = magnitude >= magnitude.max() / 10
+    if band[-1]:
+        raise ValueError("z still within 20 dB of its peak at the top of the sweep")
+    if np.count_nonzero(band) < 5:
+        raise ValueError("fewer than 5 points within 20 dB of the peak")
+    reference = 2 * math.pi * freq[np.argmax(magnitude)]
+    s = 2j * math.pi * freq[band] / reference
+    zb = z[band]
+    b0, b1, a1, a2 = _rational_fit(s, zb, 1 / np.abs(zb))
+    if a2 <= 0:
+        raise ValueError(f"fit has a2 = {a2 * reference ** -2:.3g} <= 0")
+    model = (b0 + b1 * s) / (1 + a1 * s + a2 * s * s)
+    error = float(np.sqrt(np.mean(np.abs(model / zb - 1) ** 2)))
+    if error > 0.1:
+        raise ValueError(f"two-pole fit error {error:.1%} > 10 %")
+    zeta = a1 / (2 * math.sqrt(a2))
+    crossover = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    return float(math.degrees(math.atan(2 * zeta / crossover)))
+
+
+def worst(values, key):
+    """(name, value) of the worst case: key 'min' (smallest) or 'max' (largest).
+
+    values: a mapping name -> value, or a sequence (names are the indices).
+    """
+    if key not in ("min", "max"):
+        raise ValueError(f"key: {key!r} is not 'min' or 'max'")
+    items = list(values.items() if isinstance(values, Mapping) else enumerate(values))
+    if not items:
+        raise ValueError("no values")
+    for name, value in items:
+        if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
+            raise ValueError(f"{name}: not a finite number")
+    pick = min if key == "min" else max
+    return pick(items, key=lambda item: item[1])
