@@ -429,3 +429,15 @@ def worst(values, key):
             raise ValueError(f"{name}: not a finite number")
     pick = min if key == "min" else max
     return pick(items, key=lambda item: item[1])
+
+
+def value_at(x, y, x0):
+    """y at x0 by linear interpolation; x0 must lie inside the sweep."""
+    x = _real(x, "x")
+    y = _real(y, "y", x.size)
+    x0 = _scalar(x0, "x0")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly rising")
+    if not x[0] <= x0 <= x[-1]:
+        raise ValueError(f"x0 = {x0:.6g} is outside {x[0]:.6g} .. {x[-1]:.6g}")
+    return float(np.interp(x0, x, y))

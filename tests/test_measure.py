@@ -302,3 +302,22 @@ def test_worst_rejects_bad_input():
         measure.worst({"tt": float("nan"), "ss": 1.0}, "max")
     with pytest.raises(ValueError):
         measure.worst({"tt": 1.0}, "smallest")
+
+
+def test_value_at_known_line():
+    x = np.array([1.0, 2.0, 4.0])
+    y = np.array([10.0, 20.0, 0.0])
+    assert measure.value_at(x, y, 1.5) == pytest.approx(15.0)
+    assert measure.value_at(x, y, 3.0) == pytest.approx(10.0)
+    assert measure.value_at(x, y, 4.0) == pytest.approx(0.0)
+
+
+def test_value_at_fails_outside_or_garbled():
+    x = np.array([1.0, 2.0, 4.0])
+    y = np.array([10.0, 20.0, 0.0])
+    with pytest.raises(ValueError):
+        measure.value_at(x, y, 0.5)
+    with pytest.raises(ValueError):
+        measure.value_at(x[::-1], y, 2.0)
+    with pytest.raises(ValueError):
+        measure.value_at(x, np.array([1.0, np.nan, 2.0]), 2.0)
