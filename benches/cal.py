@@ -1,0 +1,231 @@
+"""Calibration bench: the whole IP calibrates itself, then .ac, .noise and two tones at the found code."""
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lawtune_measure as measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COSIM = os.path.join(ROOT, "build", "cosim", "lawtune_sar_cosim.so")
+STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+F_TONE = 20e6
+T_RELEASE = 200e-9
+T_CAL_END = 9.6e-6
+T_TWO_TONE = 3.5e-6
+T_TWO_TONE_START = 1.5e-6
+LOGIC_THRESHOLD = 0.85
+
+DECK = """* lawtune calibration at one corner
+.include {header}
+.include {netlist}
+.include {cells}
+.include {root}/ip/lawtune.spice
+.model lawtune_sar_model d_cosim simulation="{cosim}"
+
+.param t_release={t_release}
+.param a_cal=0.1
+.param a_tone=0
+.param trim=0
+.param trim_code=32
+.param trim_cal=0
+
+* supplies ramp in 100 ns
+vdd vdd 0 pwl(0 0 100n {{vdd}})
+vddd vddd 0 pwl(0 0 100n {{vddd}})
+ibias vdd ibias 10u
+
+* 200 mVpp tone, or two tones of 25 mVpp, through 500 ohm a side at 1.2 V
+vtone d1 0 dc 0 ac 1 sin(0 {{a_cal}} {f_tone})
+vlow d2 d1 sin(0 {{a_tone}} 19.5e6)
+vhigh dp d2 sin(0 {{a_tone}} 20.5e6)
+vcm icm 0 1.2
+esp sp icm dp 0 0.5
+esn sn icm dp 0 -0.5
+rsp sp inp 500
+rsn sn inn 500
+
+* clock rising at the tone's rising zero crossing, 50 ohm, 0.2 ns edges
+vclk ck 0 pulse(0 {{vddd}} 49.9n 0.2n 0.2n 24.8n 50n)
+rclk ck clk 50
+
+* reset released at t_release through 1 kohm
+vrst rs 0 pwl(0 0 {{t_release}} 0 {{t_release+1n}} {{vddd}})
+rrst rs rst_n 1k
+
+* code override for the analyses at the found code
+vtrim ts 0 {{vddd*trim}}
+rtrim ts trim_en 1k
+vtc0 t0 0 {{vddd*(floor(trim_code/1)-2*floor(trim_code/2))}}
+vtc1 t1 0 {{vddd*(floor(trim_code/2)-2*floor(trim_code/4))}}
+vtc2 t2 0 {{vddd*(floor(trim_code/4)-2*floor(trim_code/8))}}
+vtc3 t3 0 {{vddd*(floor(trim_code/8)-2*floor(trim_code/16))}}
+vtc4 t4 0 {{vddd*(floor(trim_code/16)-2*floor(trim_code/32))}}
+vtc5 t5 0 {{vddd*(floor(trim_code/32)-2*floor(trim_code/64))}}
+rtc0 t0 trim_code0 1k
+rtc1 t1 trim_code1 1k
+rtc2 t2 trim_code2 1k
+rtc3 t3 trim_code3 1k
+rtc4 t4 trim_code4 1k
+rtc5 t5 trim_code5 1k
+vtcal tcs 0 {{vddd*trim_cal}}
+rtcal tcs trim_cal 1k
+
+xip inp inn bpp bpn clk rst_n ibias done trim_en trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 trim_cal vdd vddd 0 lawtune
+
+* next stage
+cnp bpp 0 0.5p
+cnn bpn 0 0.5p
+cdone done 0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* reset code
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_uncal.dat vbp
+
+* calibration
+save v(bpp) v(bpn) v(done) i(vdd) v(vdd) v(xip.code0) v(xip.code1) v(xip.code2) v(xip.code3) v(xip.code4) v(xip.code5)
+tran 0.1n {t_cal_end} 0 1n
+let vbp = v(bpp) - v(bpn)
+let idd = i(vdd)
+wrdata tran_cal.dat v(done) idd v(vdd) vbp
+let last = length(v(done)) - 1
+let code = 0
+let code = code + 1 * (v(xip.code0)[last] > {threshold})
+let code = code + 2 * (v(xip.code1)[last] > {threshold})
+let code = code + 4 * (v(xip.code2)[last] > {threshold})
+let code = code + 8 * (v(xip.code3)[last] > {threshold})
+let code = code + 16 * (v(xip.code4)[last] > {threshold})
+let code = code + 32 * (v(xip.code5)[last] > {threshold})
+echo "found_code = $&code" > found_code.txt
+let code_up = code + 1 - (code > 62)
+let code_down = code - 1 + (code < 1)
+save all
+
+* the found code held
+alterparam t_release = 1
+alterparam trim = 1
+alterparam trim_code = $&code
+reset
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_cal.dat vbp
+noise v(bpp,bpn) vtone dec 200 15e6 30e6 1
+setplot noise1
+wrdata noise_cal.dat inoise_spectrum
+setplot ac2
+
+* calibration mode at the found code
+alterparam trim_cal = 1
+reset
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_calmode.dat vbp
+alterparam trim_cal = 0
+
+* neighbouring codes
+alterparam trim_code = $&code_up
+reset
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_up.dat vbp
+alterparam trim_code = $&code_down
+reset
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_down.dat vbp
+
+* two tones at the found code
+alterparam trim_code = $&code
+alterparam a_cal = 0
+alterparam a_tone = 0.0125
+reset
+save v(bpp) v(bpn)
+tran 0.1n {t_two_tone} 0 0.5n
+let vbp = v(bpp) - v(bpn)
+wrdata tran_two_tone.dat vbp
+.endc
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"cal: {name} is not set")
+    return value
+
+
+def fc_of(folder, name):
+    freq, vectors = measure.read_wrdata(os.path.join(folder, name), ["vbp"])
+    return measure.bandpass(freq, vectors["vbp"])
+
+
+def found_code(folder):
+    path = os.path.join(folder, "found_code.txt")
+    try:
+        text = open(path).read().split("=")
+        return int(round(float(text[1])))
+    except (OSError, IndexError, ValueError) as error:
+        raise SystemExit(f"cal: no found code in {path}: {error}")
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+                       root=ROOT, cosim=COSIM, cells=STD_CELLS, t_release=T_RELEASE, f_tone=F_TONE,
+                       t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD)
+    if not os.path.exists(STD_CELLS):
+        raise SystemExit(f"cal: {STD_CELLS} is missing (PDK_ROOT)")
+    if not os.path.exists(COSIM):
+        raise SystemExit(f"cal: {COSIM} is missing (make cosim)")
+    with open(os.path.join(folder, "cal.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, "cal.log"), "w") as log:
+        run = subprocess.run(["ngspice", "-b", "cal.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        raise SystemExit(f"cal: ngspice failed ({run.returncode}), see {folder}/cal.log")
+
+    fc_uncal, _, _ = fc_of(folder, "ac_uncal.dat")
+    fc, q, gain_db = fc_of(folder, "ac_cal.dat")
+    fc_calmode, _, _ = fc_of(folder, "ac_calmode.dat")
+    fc_up, _, _ = fc_of(folder, "ac_up.dat")
+    fc_down, _, _ = fc_of(folder, "ac_down.dat")
+    code = found_code(folder)
+
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)"])
+    vddd = float(environment("SIGNOFF_VDDD"))
+    cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
+    t_done = T_RELEASE + cal_time_us * 1e-6
+    cycles = int((T_CAL_END - t_done - 0.3e-6) * F_TONE)
+    if cycles < 4:
+        raise SystemExit("cal: fewer than 4 tone cycles after done for the power average")
+    power_mw = measure.average_power(t, vectors["idd"], vectors["v(vdd)"], T_CAL_END - cycles / F_TONE, T_CAL_END)
+
+    freq, vectors = measure.read_wrdata(os.path.join(folder, "noise_cal.dat"), ["inoise_spectrum"])
+    noise = measure.value_at(freq, vectors["inoise_spectrum"], fc)
+
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_two_tone.dat"), ["vbp"])
+    im3_dbc = measure.im3(t, vectors["vbp"], 19.5e6, 20.5e6, T_TWO_TONE_START)[0]
+
+    print(f"code = {code}")
+    print(f"fc_mhz = {fc / 1e6:.4f}")
+    print(f"fc_uncal_mhz = {fc_uncal / 1e6:.4f}")
+    print(f"cal_time_us = {cal_time_us:.4f}")
+    print(f"q = {q:.3f}")
+    print(f"gain_db = {gain_db:.3f}")
+    print(f"noise_nv = {noise * 1e9:.2f}")
+    print(f"im3_dbc = {im3_dbc:.2f}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"fc_step_up_pct = {100 * (fc_up / fc - 1):.3f}")
+    print(f"fc_step_down_pct = {100 * (1 - fc_down / fc):.3f}")
+    print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.3f}")
+
+
+if __name__ == "__main__":
+    main()
