@@ -25,15 +25,16 @@ DECK = """* lawtune calibration at one corner
 .model lawtune_sar_model d_cosim simulation="{cosim}"
 
 .param t_release={t_release}
+.param powered=0
 .param a_cal=0.1
 .param a_tone=0
 .param trim=0
 .param trim_code=32
 .param trim_cal=0
 
-* supplies ramp in 100 ns
-vdd vdd 0 pwl(0 0 100n {{vdd}})
-vddd vddd 0 pwl(0 0 100n {{vddd}})
+* supplies ramp in 100 ns; the analyses after the calibration start powered
+vdd vdd 0 pwl(0 {{vdd*powered}} 100n {{vdd}})
+vddd vddd 0 pwl(0 {{vddd*powered}} 100n {{vddd}})
 ibias vdd ibias 10u
 
 * 200 mVpp tone, or two tones of 25 mVpp, through 500 ohm a side at 1.2 V
@@ -83,11 +84,6 @@ cdone done 0 10f
 set wr_singlescale
 set wr_vecnames
 
-* reset code
-ac dec 400 5e6 60e6
-let vbp = v(bpp) - v(bpn)
-wrdata ac_uncal.dat vbp
-
 * calibration
 save v(bpp) v(bpn) v(done) i(vdd) v(vdd) v(xip.code0) v(xip.code1) v(xip.code2) v(xip.code3) v(xip.code4) v(xip.code5)
 tran 0.1n {t_cal_end} 0 1n
@@ -96,29 +92,40 @@ let idd = i(vdd)
 wrdata tran_cal.dat v(done) idd v(vdd) vbp
 let last = length(v(done)) - 1
 let code = 0
-let code = code + 1 * (v(xip.code0)[last] > {threshold})
-let code = code + 2 * (v(xip.code1)[last] > {threshold})
-let code = code + 4 * (v(xip.code2)[last] > {threshold})
-let code = code + 8 * (v(xip.code3)[last] > {threshold})
-let code = code + 16 * (v(xip.code4)[last] > {threshold})
-let code = code + 32 * (v(xip.code5)[last] > {threshold})
-echo "found_code = $&code" > found_code.txt
-let code_up = code + 1 - (code > 62)
-let code_down = code - 1 + (code < 1)
+let code = code + 1 * (v(xip.code0)[last] gt {threshold})
+let code = code + 2 * (v(xip.code1)[last] gt {threshold})
+let code = code + 4 * (v(xip.code2)[last] gt {threshold})
+let code = code + 8 * (v(xip.code3)[last] gt {threshold})
+let code = code + 16 * (v(xip.code4)[last] gt {threshold})
+let code = code + 32 * (v(xip.code5)[last] gt {threshold})
+let code_up = code + 1 - (code gt 62)
+let code_down = code - 1 + (code lt 1)
+set found = "$&code"
+set found_up = "$&code_up"
+set found_down = "$&code_down"
+echo "found_code = $found" > found_code.txt
 save all
 
-* the found code held
+* reset code, powered, logic held in reset
+alterparam powered = 1
 alterparam t_release = 1
 alterparam trim = 1
-alterparam trim_code = $&code
+alterparam trim_code = 32
+reset
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_uncal.dat vbp
+
+* the found code held
+alterparam trim_code = $found
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_cal.dat vbp
-noise v(bpp,bpn) vtone dec 200 15e6 30e6 1
-setplot noise1
+noise v(bpp,bpn) vtone dec 200 15e6 30e6
+print inoise_total
+setplot previous
 wrdata noise_cal.dat inoise_spectrum
-setplot ac2
 
 * calibration mode at the found code
 alterparam trim_cal = 1
@@ -129,19 +136,19 @@ wrdata ac_calmode.dat vbp
 alterparam trim_cal = 0
 
 * neighbouring codes
-alterparam trim_code = $&code_up
+alterparam trim_code = $found_up
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_up.dat vbp
-alterparam trim_code = $&code_down
+alterparam trim_code = $found_down
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_down.dat vbp
 
 * two tones at the found code
-alterparam trim_code = $&code
+alterparam trim_code = $found
 alterparam a_cal = 0
 alterparam a_tone = 0.0125
 reset
