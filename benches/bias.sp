@@ -16,26 +16,23 @@
 vvdd vdd 0 pwl(0 0 0.1u 1.7 5u 1.7 5.1u 1.8 10u 1.8 10.1u 1.9 15u 1.9)
 ibias vdd ibias 10u
 
-* loads: the core CMFB diode and the DAC input diode
-xbias ibias ibcm ibdac vcm vdd 0 lawtune_bias
-vsense_cm ibcm cm_load 0
+* load: the DAC input diode
+xbias ibias ibdac vcm vdd 0 lawtune_bias
 vsense_dac ibdac dac_load 0
-xcm_load cm_load cm_load 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdac_load dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvcm_load vcm_drain vcm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvcm_drain vcm_drain 0 0.6
 
-* compliance copy: ibcm held at vdd - 1.0 V
+* compliance copy: ibdac held at vdd - 1.0 V
 ibias_copy vdd ibias_copy 10u
-xbias_copy ibias_copy ibcm_copy ibdac_copy vcm_copy vdd 0 lawtune_bias
-vcompliance ibcm_copy low_end 0
+xbias_copy ibias_copy ibdac_copy vcm_copy vdd 0 lawtune_bias
+vcompliance ibdac_copy low_end 0
 ecompliance supply_copy 0 vdd 0 1
 vdrop supply_copy low_end 1.0
-xdac_load_copy ibdac_copy ibdac_copy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
-save vcm cm_load vdd vsense_cm#branch vsense_dac#branch vcompliance#branch
+save vcm dac_load vdd vsense_dac#branch vcompliance#branch
 echo corner = tt
 tran 10n 15u 0 20n
 foreach plateau 1 2 3
@@ -52,21 +49,18 @@ foreach plateau 1 2 3
     set stop = 15u
   end
   meas tran supply avg v(vdd) from=$start to=$stop
-  meas tran current_cm avg vsense_cm#branch from=$start to=$stop
   meas tran current_dac avg vsense_dac#branch from=$start to=$stop
   meas tran current_edge avg vcompliance#branch from=$start to=$stop
-  meas tran load_cm avg v(cm_load) from=$start to=$stop
+  meas tran load_dac avg v(dac_load) from=$start to=$stop
   meas tran vcm_value avg v(vcm) from=$start to=$stop
   let tag = 10*supply
-  let ibcm_ua = 1e6*current_cm
   let ibdac_ua = 1e6*current_dac
-  let ibcm_compliance_ua = 1e6*current_edge
+  let ibdac_compliance_ua = 1e6*current_edge
   let vcm_v = vcm_value
   echo vdd_$&tag = $&supply
-  echo ibcm_ua_$&tag = $&ibcm_ua
   echo ibdac_ua_$&tag = $&ibdac_ua
-  echo ibcm_at_vdd_minus_1v_ua_$&tag = $&ibcm_compliance_ua
-  echo core_diode_v_$&tag = $&load_cm
+  echo ibdac_at_vdd_minus_1v_ua_$&tag = $&ibdac_compliance_ua
+  echo dac_diode_v_$&tag = $&load_dac
   echo vcm_$&tag = $&vcm_v
 end
 .endc

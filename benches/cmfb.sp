@@ -41,7 +41,7 @@ ijlp 0 lpp dc 0 ac {inject_lp}
 ijln 0 lpn dc 0 ac {inject_lp}
 
 * the IP's analog blocks
-xbias ibias ibcm ibdac vcm vdd 0 lawtune_bias
+xbias ibias ibdac vcm vdd 0 lawtune_bias
 xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb vdd 0 lawtune_core
 

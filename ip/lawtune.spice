@@ -7,7 +7,7 @@
 + trim_code4 trim_code5 trim_cal vdd vddd vss
 
 * analog blocks
-xbias ibias ibcm ibdac vcm vdd vss lawtune_bias
+xbias ibias ibdac vcm vdd vss lawtune_bias
 xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd vss lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb vdd vss lawtune_core
 xcomp gclk bpp bpn dec decb vdd vss lawtune_comp

@@ -1,5 +1,5 @@
-* lawtune_bias: bench current to CMFB and DAC references, vcm divider
-.subckt lawtune_bias ibias ibcm ibdac vcm vdd vss
+* lawtune_bias: bench current to the DAC reference, vcm divider
+.subckt lawtune_bias ibias ibdac vcm vdd vss
 
 * input diode and sink
 XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 1.25 uA/um, gm/ID 10 (own sweep, tt): Vgs 0.73 V
@@ -7,8 +7,7 @@ XM2 pgate ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58
 
 * PMOS diode and sourced outputs
 XM3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.25 uA/um, gm/ID 12.5: Vsg 1.15 V leaves XM2 its Vds at ss 1.7 V
-XM4 ibcm pgate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA to the core CMFB, Vdsat 0.15 V: holds to vdd - 1.0 V
-XM5 ibdac pgate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA to the DAC
+XM5 ibdac pgate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA to the DAC, Vdsat 0.15 V: holds to vdd - 1.0 V
 
 * vcm = 2/3 vdd, six equal 75 kohm units, 4 uA at 1.8 V
 XR1 vdd upper vss sky130_fd_pr__res_high_po_0p35 l=80 $ 75 kohm: 325 ohm/sq over 0.35 um plus the head
