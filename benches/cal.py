@@ -28,9 +28,9 @@ DECK = """* lawtune calibration at one corner
 .param powered=0
 .param a_cal=0.1
 .param a_tone=0
-.param trim=0
-.param trim_code=32
-.param trim_cal=0
+.param force=0
+.param code_held=32
+.param cal_mode=0
 
 * supplies ramp in 100 ns; the analyses after the calibration start powered
 vdd vdd 0 pwl(0 {{vdd*powered}} 100n {{vdd}})
@@ -55,25 +55,30 @@ rclk ck clk 50
 vrst rs 0 pwl(0 0 {{t_release}} 0 {{t_release+1n}} {{vddd}})
 rrst rs rst_n 1k
 
-* code override for the analyses at the found code
-vtrim ts 0 {{vddd*trim}}
-rtrim ts trim_en 1k
-vtc0 t0 0 {{vddd*(floor(trim_code/1)-2*floor(trim_code/2))}}
-vtc1 t1 0 {{vddd*(floor(trim_code/2)-2*floor(trim_code/4))}}
-vtc2 t2 0 {{vddd*(floor(trim_code/4)-2*floor(trim_code/8))}}
-vtc3 t3 0 {{vddd*(floor(trim_code/8)-2*floor(trim_code/16))}}
-vtc4 t4 0 {{vddd*(floor(trim_code/16)-2*floor(trim_code/32))}}
-vtc5 t5 0 {{vddd*(floor(trim_code/32)-2*floor(trim_code/64))}}
-rtc0 t0 trim_code0 1k
-rtc1 t1 trim_code1 1k
-rtc2 t2 trim_code2 1k
-rtc3 t3 trim_code3 1k
-rtc4 t4 trim_code4 1k
-rtc5 t5 trim_code5 1k
-vtcal tcs 0 {{vddd*trim_cal}}
-rtcal tcs trim_cal 1k
+* The logic's co-simulation holds its outputs at 0 in an operating point, so the analyses
+* at a held code force the driven nets through 1 ohm; during the calibration run the
+* forcing sources hang on 1 Tohm.
+.param r_force={{1e12-force*(1e12-1)}}
+vfc0 f0 0 {{vddd*(floor(code_held/1)-2*floor(code_held/2))}}
+vfc1 f1 0 {{vddd*(floor(code_held/2)-2*floor(code_held/4))}}
+vfc2 f2 0 {{vddd*(floor(code_held/4)-2*floor(code_held/8))}}
+vfc3 f3 0 {{vddd*(floor(code_held/8)-2*floor(code_held/16))}}
+vfc4 f4 0 {{vddd*(floor(code_held/16)-2*floor(code_held/32))}}
+vfc5 f5 0 {{vddd*(floor(code_held/32)-2*floor(code_held/64))}}
+vfhalf fh 0 {{vddd}}
+vfcalh fch 0 {{vddd*cal_mode}}
+vfcalhb fcb 0 {{vddd*(1-cal_mode)}}
+rfc0 f0 xip.code0 {{r_force}}
+rfc1 f1 xip.code1 {{r_force}}
+rfc2 f2 xip.code2 {{r_force}}
+rfc3 f3 xip.code3 {{r_force}}
+rfc4 f4 xip.code4 {{r_force}}
+rfc5 f5 xip.code5 {{r_force}}
+rfhalf fh xip.half {{r_force}}
+rfcalh fch xip.calh {{r_force}}
+rfcalhb fcb xip.calhb {{r_force}}
 
-xip inp inn bpp bpn clk rst_n ibias done trim_en trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 trim_cal vdd vddd 0 lawtune
+xip inp inn bpp bpn clk rst_n ibias done vdd vddd 0 lawtune
 
 * next stage
 cnp bpp 0 0.5p
@@ -109,15 +114,15 @@ save all
 * reset code, powered, logic held in reset
 alterparam powered = 1
 alterparam t_release = 1
-alterparam trim = 1
-alterparam trim_code = 32
+alterparam force = 1
+alterparam code_held = 32
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_uncal.dat vbp
 
 * the found code held
-alterparam trim_code = $found
+alterparam code_held = $found
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
@@ -128,27 +133,27 @@ setplot previous
 wrdata noise_cal.dat inoise_spectrum
 
 * calibration mode at the found code
-alterparam trim_cal = 1
+alterparam cal_mode = 1
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_calmode.dat vbp
-alterparam trim_cal = 0
+alterparam cal_mode = 0
 
 * neighbouring codes
-alterparam trim_code = $found_up
+alterparam code_held = $found_up
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_up.dat vbp
-alterparam trim_code = $found_down
+alterparam code_held = $found_down
 reset
 ac dec 400 5e6 60e6
 let vbp = v(bpp) - v(bpn)
 wrdata ac_down.dat vbp
 
 * two tones at the found code
-alterparam trim_code = $found
+alterparam code_held = $found
 alterparam a_cal = 0
 alterparam a_tone = 0.0125
 reset

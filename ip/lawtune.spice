@@ -3,8 +3,7 @@
 * lawtune_sar_model (build/cosim/lawtune_sar_cosim.so). The kit's cell netlists carry no
 * junction areas.
 
-.subckt lawtune inp inn bpp bpn clk rst_n ibias done trim_en trim_code0 trim_code1 trim_code2 trim_code3
-+ trim_code4 trim_code5 trim_cal vdd vddd vss
+.subckt lawtune inp inn bpp bpn clk rst_n ibias done vdd vddd vss
 
 * analog blocks
 xbias ibias ibdac vcm vdd vss lawtune_bias
@@ -20,9 +19,8 @@ xgate clkb cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
 * Bridges switch at 0.85 V with 10 ps: the kit cells around them give the real edges and delays.
 .model lawtune_to_logic adc_bridge(in_low=0.85 in_high=0.85 rise_delay=10p fall_delay=10p)
 .model lawtune_to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
-ain [clkb rst_n dec trim_en trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 trim_cal]
-+ [clk_d rst_d dec_d trim_en_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d trim_cal_d] lawtune_to_logic
-asar [trim_cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d trim_en_d dec_d rst_d clk_d]
+ain [clkb rst_n dec] [clk_d rst_d dec_d] lawtune_to_logic
+asar [dec_d rst_d clk_d]
 + [done_d cal_en_d half_d code5_d code4_d code3_d code2_d code1_d code0_d] lawtune_sar_model
 aout [done_d cal_en_d half_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [done_l cal_en_l half_l code5_l code4_l code3_l code2_l code1_l code0_l] lawtune_to_analog

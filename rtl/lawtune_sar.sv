@@ -3,9 +3,7 @@
 // output over VOTES consecutive cycles; dec = 0 (centre frequency below 20 MHz) in a
 // strict majority keeps the bit, a tie or a dec = 1 majority clears it. The state
 // machine runs on the falling edge of clk, half a cycle clear of the comparator latch,
-// and reaches done after a fixed number of cycles whatever dec does. A test override
-// (trim_en) drives code and cal_en from trim_code and trim_cal, with half on, while
-// the search keeps running underneath.
+// and reaches done after a fixed number of cycles whatever dec does.
 module lawtune_sar #(
     parameter int SETTLE_FIRST = 36,
     parameter int SETTLE_NEXT  = 16,
@@ -14,9 +12,6 @@ module lawtune_sar #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
-    input  logic       trim_en,
-    input  logic [5:0] trim_code,
-    input  logic       trim_cal,
     output logic [5:0] code,
     output logic       half,
     output logic       cal_en,
@@ -51,36 +46,28 @@ module lawtune_sar #(
     logic [ZEROS_WIDTH-1:0] zeros_next;
     logic                   keep;
     logic [5:0]             code_kept;
-    logic [5:0]             code_search;
-    logic                   half_search;
-    logic                   cal_en_search;
 
     // vote tally including this cycle's sample
     assign zeros_next = zeros + ZEROS_WIDTH'(!dec);
     assign keep       = zeros_next > MAJORITY;
-    assign code_kept  = keep ? code_search : (code_search & ~trial);
-
-    // test override
-    assign code   = trim_en ? trim_code : code_search;
-    assign half   = trim_en ? 1'b1 : half_search;
-    assign cal_en = trim_en ? trim_cal : cal_en_search;
+    assign code_kept  = keep ? code : (code & ~trial);
 
     // The reset state is the first trial: MSB set, settling from release.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state  <= SETTLE;
             trial  <= 6'b100000;
-            code_search   <= 6'b100000;
+            code   <= 6'b100000;
             count  <= SETTLE_FIRST_LOAD;
             zeros  <= '0;
-            half_search   <= 1'b1;
-            cal_en_search <= 1'b0;
+            half   <= 1'b1;
+            cal_en <= 1'b0;
             done   <= 1'b0;
         end else begin
             unique case (state)
                 SETTLE: begin
-                    cal_en_search <= 1'b1;
-                    half_search   <= 1'b0;
+                    cal_en <= 1'b1;
+                    half   <= 1'b0;
                     if (count == '0) begin
                         state <= VOTE;
                         count <= VOTES_LOAD;
@@ -96,21 +83,21 @@ module lawtune_sar #(
                     end else if (trial[0]) begin
                         // last bit decided
                         state  <= FINISHED;
-                        code_search   <= code_kept;
-                        cal_en_search <= 1'b0;
-                        half_search   <= 1'b1;
+                        code   <= code_kept;
+                        cal_en <= 1'b0;
+                        half   <= 1'b1;
                         done   <= 1'b1;
                     end else begin
                         // next trial bit
                         state <= SETTLE;
-                        code_search  <= code_kept | (trial >> 1);
+                        code  <= code_kept | (trial >> 1);
                         trial <= trial >> 1;
                         count <= SETTLE_NEXT_LOAD;
                     end
                 end
                 FINISHED: begin
-                    cal_en_search <= 1'b0;
-                    half_search   <= 1'b1;
+                    cal_en <= 1'b0;
+                    half   <= 1'b1;
                     done   <= 1'b1;
                 end
                 default: state <= FINISHED;

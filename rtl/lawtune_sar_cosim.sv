@@ -1,20 +1,17 @@
 // d_cosim wrapper: one input and one output vector, kept in bit order by the generated shim.
 module lawtune_sar_cosim (
-    input  logic [10:0] din,
-    output logic [8:0]  dout
+    input  logic [2:0] din,
+    output logic [8:0] dout
 );
 
     lawtune_sar sar (
-        .clk      (din[0]),
-        .rst_n    (din[1]),
-        .dec      (din[2]),
-        .trim_en  (din[3]),
-        .trim_code(din[9:4]),
-        .trim_cal (din[10]),
-        .code     (dout[5:0]),
-        .half     (dout[6]),
-        .cal_en   (dout[7]),
-        .done     (dout[8])
+        .clk   (din[0]),
+        .rst_n (din[1]),
+        .dec   (din[2]),
+        .code  (dout[5:0]),
+        .half  (dout[6]),
+        .cal_en(dout[7]),
+        .done  (dout[8])
     );
 
 endmodule

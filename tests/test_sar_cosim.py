@@ -141,7 +141,7 @@ def substitute(text, pattern, replacement):
     return text
 
 
-def run_case(library, name, target, toggle, trim=None):
+def run_case(library, name, target, toggle):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice not found"
     folder = os.path.join(RUNS, name)
@@ -152,11 +152,6 @@ def run_case(library, name, target, toggle, trim=None):
     deck = substitute(deck, r"^\.param target = .*$", f".param target = {target}")
     deck = substitute(deck, r"^\.param toggle = .*$", f".param toggle = {toggle}")
     deck = substitute(deck, r'simulation="[^"]*"', f'simulation="{library}"')
-    if trim is not None:
-        code, cal = trim
-        deck = substitute(deck, r"^\.param trim = .*$", ".param trim = 1")
-        deck = substitute(deck, r"^\.param trim_code = .*$", f".param trim_code = {code}")
-        deck = substitute(deck, r"^\.param trim_cal = .*$", f".param trim_cal = {cal}")
     with open(os.path.join(folder, "sar_cosim.sp"), "w") as handle:
         handle.write(deck)
     result = subprocess.run([ngspice, "-b", "sar_cosim.sp"], cwd=folder,
@@ -247,14 +242,3 @@ def test_sar_cosim(library, name, target, toggle, codes):
         # held until the next reset or the end
         assert trace.code_at(end - 1e-9) == codes[-1]
         assert trace.at("done", end - 1e-9) == 1
-
-
-@pytest.mark.parametrize("code,cal", [(45, 1), (18, 0)])
-def test_trim_override(library, code, cal):
-    trace = run_case(library, f"trim_{code}_{cal}", 21, 0, trim=(code, cal))
-    releases = trace.edges("rst_n", rising=True)
-    for probe in (150e-9, releases[0] + 3e-6, STOP - 10e-9):
-        assert trace.code_at(probe) == code
-        assert (trace.at("half", probe), trace.at("cal_en", probe)) == (1, cal)
-    # the search still runs underneath and reports done
-    assert len(trace.edges("done", rising=True, start=releases[0], stop=ASSERTIONS[0])) == 1

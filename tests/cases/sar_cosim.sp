@@ -3,9 +3,6 @@ lawtune_sar logic test: d_cosim library against an ideal code >= target comparat
 .param target = 21
 .param toggle = 0
 .param vdd = 1.8
-.param trim = 0
-.param trim_code = 0
-.param trim_cal = 0
 
 * 20 MHz clock: rising at 10 ns + k 50 ns, falling at 35 ns + k 50 ns, 2 ns edges
 vclk clk_a 0 pulse(0 {vdd} 9n 2n 2n 23n 50n)
@@ -18,21 +15,10 @@ vrst rstn_a 0 pwl(0 0 199n 0 201n {vdd}
 
 * analog to digital at mid-supply, 1 ns bridge delay
 ain [clk_a rstn_a] [clk rst_n] to_digital
-
-* test override, held for the whole run
-vtrim trim_a 0 {vdd*trim}
-vtc0 tc0_a 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
-vtc1 tc1_a 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vtc2 tc2_a 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-vtc3 tc3_a 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
-vtc4 tc4_a 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
-vtc5 tc5_a 0 {vdd*(floor(trim_code/32)-2*floor(trim_code/64))}
-vtcal tcal_a 0 {vdd*trim_cal}
-atrim [trim_a tc0_a tc1_a tc2_a tc3_a tc4_a tc5_a tcal_a] [trim_en tc0 tc1 tc2 tc3 tc4 tc5 trim_cal] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 
 * calibration logic under test, MSB-first port order
-asar [trim_cal tc5 tc4 tc3 tc2 tc1 tc0 trim_en dec rst_n clk] [done cal_en half c5 c4 c3 c2 c1 c0] lawtune_sar
+asar [dec rst_n clk] [done cal_en half c5 c4 c3 c2 c1 c0] lawtune_sar
 .model lawtune_sar d_cosim simulation="build/cosim/lawtune_sar_cosim.so" delay=1n
 
 * comparator stand-in: code value as a voltage, 1 V per LSB
