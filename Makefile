@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all cosim gmid test signoff clean
+.PHONY: all cosim gmid cal test clean
 
 all: cosim
 
@@ -14,10 +14,13 @@ $(BUILD)/cosim/lawtune_sar_cosim.so: rtl/lawtune_sar.sv rtl/lawtune_sar_cosim.sv
 gmid:
 	$(PYTHON) gmid/sweep.py $(BUILD)/gmid
 
+# the calibration at typical, with its results
+cal: all
+	signoff sim signoff/lawtune.toml cal --corner tt --samples 0
+
+# unit tests, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
-
-signoff: all
 	signoff run signoff/lawtune.toml
 
 clean:

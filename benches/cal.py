@@ -236,7 +236,7 @@ def main():
     print(f"power_mw = {power_mw:.4f}")
     print(f"fc_step_up_pct = {100 * (fc_up / fc - 1):.3f}")
     print(f"fc_step_down_pct = {100 * (1 - fc_down / fc):.3f}")
-    print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.3f}")
+    print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.4f}")
 
 
 if __name__ == "__main__":
