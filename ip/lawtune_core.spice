@@ -104,7 +104,7 @@ XC2N1 lpn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2N2 lpn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2N3 lpn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC2N4 lpn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCFP  bpp lpp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ Cf 0.21 pF: Cf (gm1 - gm2) cancels the node losses, Q 10.3 at tt
+XCFP  bpp lpp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ Cf 0.21 pF: Cf (gm1 - gm2) trims the node losses, Q 10.2 at the reset code (tt)
 XCFN  bpn lpn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matched to XCFP
 
 * ---------------------------------------------------------------- wire estimates
