@@ -1,22 +1,23 @@
 # Tuning range at ss_hot
 
-With the first-cut core and tail currents from ideal sources (quick .ac runs
-in build/core, 0.5 pF load, reset-code currents scaled by k):
+The whole-circuit calibration (`signoff run signoff/lawtune.toml`, cal bench,
+schematic) finds code 63 at ss_hot and ends at 17.55 MHz, missing the
+specification's 19.4 to 20.6 MHz. The other corners land between 20.13 and
+20.34 MHz (codes 8 to 40).
 
-| corner | k = 0.39 (code 0) | k = 1 (reset) | k = 1.57 (code 63) | k = 2.2 |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 13.0 MHz | 19.8 MHz | 23.8 MHz | |
-| ss, 1.7 V, 85 C, cap high | 10.4 MHz | 15.5 MHz | 17.8 MHz | 18.4 MHz |
-| ff, 1.9 V, -40 C, cap low | 17.2 MHz | 27.3 MHz | 33.2 MHz | 38.2 MHz |
+The code sweep at tt (`signoff sim signoff/lawtune.toml sweep --corner tt`)
+spans 13.02 MHz at code 0 to 23.37 MHz at code 63; fc at the reset code is
+19.55 MHz at tt, 15.10 at ss_hot and 26.92 at ff_cold.
 
 Cause: the loop pairs run in strong inversion, so fc grows only as about the
-square root of the tail current (exponent 0.41 at tt), and at ss_hot the
-Gm1 tail leaves saturation above k = 1.5 at 1.7 V. A linear DAC that resets
-at code 32 cannot span the 0.5x to 2.1x current that ss_hot and ff_cold need.
-ff_cold is covered; ss_hot is not.
+square root of the tail current, and the DAC is linear with its reset at
+code 32. The code-63 current (1.57 times the reset current) lifts fc by 20 %
+at tt, while ss_hot needs 32 %. Quick .ac runs of the core with ideal tails
+at ss_hot (1.7 V, 85 C, high MIM) gave 15.5 MHz at the reset current and only
+18.4 MHz at 2.2 times it, where the Gm1 tail already leaves saturation.
 
-Status: open. The typical corner calibrates; fc_cal at ss_hot is expected to
-pin at code 63 near 17.8 MHz. Ways to close it belong to the corner work:
-a coarse capacitor step selected before the search, pairs nearer weak
-inversion with a higher common mode, or a DAC whose range is set from these
-curves (R4).
+Status: open. The range has to grow by about 15 % at the top without losing
+ff_cold (code 8 today). Ways to close it, for the corner work: a coarse
+capacitor step chosen before the search, pairs nearer weak inversion so that
+gm follows the current more closely, or a higher common mode that gives the
+tails room at code 63.
