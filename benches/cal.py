@@ -16,6 +16,8 @@ T_CAL_END = 9.6e-6
 T_TWO_TONE = 3.5e-6
 T_TWO_TONE_START = 1.5e-6
 LOGIC_THRESHOLD = 0.85
+SETTLE_FIRST = 36
+VOTES = 8
 
 DECK = """* lawtune calibration at one corner
 .include {header}
@@ -210,7 +212,10 @@ def main():
     fc_down, _, _ = fc_of(folder, "ac_down.dat")
     code = found_code(folder)
 
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)"])
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)", "vbp"])
+    # BP at the rising edges whose decisions the first trial's votes take
+    first_vote = round(T_RELEASE * F_TONE) + SETTLE_FIRST
+    first_trial = [measure.value_at(t, vectors["vbp"], edge / F_TONE) for edge in range(first_vote, first_vote + VOTES)]
     vddd = float(environment("SIGNOFF_VDDD"))
     cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
     t_done = T_RELEASE + cal_time_us * 1e-6
@@ -236,6 +241,7 @@ def main():
     print(f"power_mw = {power_mw:.4f}")
     print(f"fc_step_up_pct = {100 * (fc_up / fc - 1):.3f}")
     print(f"fc_step_down_pct = {100 * (1 - fc_down / fc):.3f}")
+    print(f"first_trial_bp_mv = {1e3 * min(first_trial, key=abs):.3f}")
     print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.4f}")
 
 
