@@ -19,7 +19,7 @@ cal: all
 	signoff sim signoff/lawtune.toml cal --corner tt --samples 0
 
 # unit tests, then the whole sign-off
-test: all
+test: all gmid
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lawtune.toml
 
