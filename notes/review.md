@@ -15,7 +15,7 @@ schematic (no layout is drawn yet), from runs made on 2026-12-23:
 | R5 | tests/test_sar_cosim.py: dec changes 3 ns after the rising edge, the SAR samples on the falling edge | every code change falls on a falling edge; done after exactly 164 falling edges; the flow's constraint on dec is not written yet (flow not built) | met in co-simulation |
 | R6 | cal: fc_uncal beside fc_cal | 19.55 MHz at tt (-2.3 %); 15.10 at ss_hot, 26.92 at ff_cold | met at tt |
 | R7 | model bench | not built yet | open (signoff/pending) |
-| R8 | run times | one cal run: 2 min 24 s on one thread (`signoff sim ... cal --corner tt`); the whole `signoff run` with 13 cal runs on 8 cores: 6 min 4 s; .ci/run on a clean clone: see below | met |
+| R8 | run times | one cal run: 2 min 24 s on one thread (`signoff sim ... cal --corner tt`); the whole `signoff run` with 13 cal runs on 8 cores: 6 min 4 s; .ci/run on a clean clone: 5 min 57 s | met |
 | S1 | configuration of kind analog on the extracted core | the core is not drawn yet | open (signoff/pending) |
 | S2 | cal: BP at the first trial's eight decision edges (first_trial_bp_mv) | +8.8 mV at ff_cold, +6.0 mV at ss_cold, -8.1 mV at ss_hot, -25.9 mV at tt; the comparator's offset is 0.86 mV sigma (2.6 mV at 3 sigma) from 30 fixed-seed Monte Carlo runs at tt only | met on the schematic; forced offsets in the model open |
 
@@ -25,4 +25,4 @@ schematic (no layout is drawn yet), from runs made on 2026-12-23:
 |---|---|
 | cal bench, tt, one thread | 2 min 24 s |
 | `signoff run signoff/lawtune.toml` | 6 min 4 s |
-| .ci/run on a clean clone with an empty HOME | recorded in the closing run |
+| .ci/run on a clean clone with an empty HOME (pytest, the whole sign-off with its fault) | 5 min 57 s |
