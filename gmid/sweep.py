@@ -20,14 +20,14 @@ CORNERS = {
     "ff_cold": ("ff", -40.0),
     "ff_hot": ("ff", 85.0),
 }
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 WIDTH = 5.0
 DIFFUSION = 0.29
 VDS = 0.5
 VGS_STEP = 0.01
 VGS_MAX = 1.8
 SWEEPS = (("nfet", 0.0), ("nfet", 0.4), ("pfet", 0.0))
-GM_ID_TARGETS = (6.0, 8.0, 10.0, 12.0)
+GM_ID_TARGETS = (6.0, 8.0, 10.0, 12.0, 14.0)
 OP_PARAMS = ("gm", "gds", "id", "cgg", "cgso", "cgdo")
 MAX_PROCESSES = 2
 RUN_TIMEOUT = 300

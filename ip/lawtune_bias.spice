@@ -2,7 +2,7 @@
 .subckt lawtune_bias ibias ibdac vcm vdd vss
 
 * input diode and sink
-XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 1.25 uA/um, gm/ID 10 (own sweep, tt): Vgs 0.73 V
+XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 1.25 uA/um: gm/ID 10 (1.16 uA/um at L=4, tt table), Vgs 0.73 V
 XM2 pgate ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XM1; L=4 because its Vds moves with vdd
 
 * PMOS diode and sourced outputs

@@ -22,7 +22,7 @@ def section():
     for bit in range(6):
         lines += ["", f"* code{bit}"]
         lines += [f"XC{bit}_{k} sum code{bit} ibdac vss lawtune_dac_unit" for k in range(1, 2 ** bit + 1)]
-    lines += ["", "* PMOS diode units: 2 uA each at the reset code, gm/ID 15 (own sweep, tt)",
+    lines += ["", "* PMOS diode units: 2 uA each at the reset code, 0.125 uA/um: above gm/ID 14 (0.20 uA/um at L=2, tt table)",
               "* so Vsg stays near 1.2 V and leaves the cells 0.5 V at ss, -40 C, 1.7 V"]
     lines += [f"XMD{k} sum sum vdd vdd {PFET}" for k in range(1, N_DIODE + 1)]
     for name, count in OUTPUTS:

@@ -87,7 +87,7 @@ Build everything from source, run the unit tests and the whole sign-off:
     make test
 
 `make gmid` writes the gm/ID tables (nfet_01v8 and pfet_01v8, L from 0.15 to
-3 um, five corners) into build/gmid/. CI runs `.ci/run`, which installs what
+4 um, five corners) into build/gmid/. CI runs `.ci/run`, which installs what
 the checks use, runs `make test` and prints signoff/pending.
 
 ## Layout of the repository
