@@ -16,6 +16,12 @@ T_CAL_END = 9.6e-6
 T_TWO_TONE = 3.5e-6
 T_TWO_TONE_START = 1.5e-6
 LOGIC_THRESHOLD = 0.85
+
+# .ac of BP at the code held, written to NAME.dat
+AC_HELD = """reset
+ac dec 400 5e6 60e6
+let vbp = v(bpp) - v(bpn)
+wrdata {name}.dat vbp"""
 SETTLE_FIRST = 36
 VOTES = 8
 
@@ -118,17 +124,11 @@ alterparam powered = 1
 alterparam t_release = 1
 alterparam force = 1
 alterparam code_held = 32
-reset
-ac dec 400 5e6 60e6
-let vbp = v(bpp) - v(bpn)
-wrdata ac_uncal.dat vbp
+{ac_uncal}
 
 * the found code held
 alterparam code_held = $found
-reset
-ac dec 400 5e6 60e6
-let vbp = v(bpp) - v(bpn)
-wrdata ac_cal.dat vbp
+{ac_cal}
 noise v(bpp,bpn) vtone dec 200 15e6 30e6
 print inoise_total
 setplot previous
@@ -136,23 +136,14 @@ wrdata noise_cal.dat inoise_spectrum
 
 * calibration mode at the found code
 alterparam cal_mode = 1
-reset
-ac dec 400 5e6 60e6
-let vbp = v(bpp) - v(bpn)
-wrdata ac_calmode.dat vbp
+{ac_calmode}
 alterparam cal_mode = 0
 
 * neighbouring codes
 alterparam code_held = $found_up
-reset
-ac dec 400 5e6 60e6
-let vbp = v(bpp) - v(bpn)
-wrdata ac_up.dat vbp
+{ac_up}
 alterparam code_held = $found_down
-reset
-ac dec 400 5e6 60e6
-let vbp = v(bpp) - v(bpn)
-wrdata ac_down.dat vbp
+{ac_down}
 
 * two tones at the found code
 alterparam code_held = $found
@@ -193,7 +184,9 @@ def main():
     folder = environment("SIGNOFF_DIR")
     deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                        root=ROOT, cosim=COSIM, cells=STD_CELLS, t_release=T_RELEASE, f_tone=F_TONE,
-                       t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD)
+                       t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD,
+                       **{name: AC_HELD.format(name=name)
+                          for name in ("ac_uncal", "ac_cal", "ac_calmode", "ac_up", "ac_down")})
     if not os.path.exists(STD_CELLS):
         raise SystemExit(f"cal: {STD_CELLS} is missing (PDK_ROOT)")
     if not os.path.exists(COSIM):

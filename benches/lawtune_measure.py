@@ -142,6 +142,18 @@ def _crossing(x, y, level, start, step):
     return None
 
 
+def _response(freq, values, name):
+    """Checked frequency sweep and complex response, with its magnitude."""
+    freq = _real(freq, "freq", minimum=5)
+    values = _complex(values, name, freq.size)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq: not positive and increasing")
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        raise ValueError(f"{name}: zero magnitude")
+    return freq, values, magnitude
+
+
 def bandpass(freq, h):
     """Centre frequency, Q and peak gain of a bandpass response.
 
@@ -150,13 +162,7 @@ def bandpass(freq, h):
     linearly in dB vs log f; gain_db: the parabola's peak. Needs at
     least 3 points within the -3 dB band.
     """
-    freq = _real(freq, "freq", minimum=5)
-    h = _complex(h, "h", freq.size)
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("freq: not positive and increasing")
-    magnitude = np.abs(h)
-    if np.any(magnitude == 0):
-        raise ValueError("h: zero magnitude")
+    freq, h, magnitude = _response(freq, h, "h")
     x = np.log10(freq)
     db = 20 * np.log10(magnitude)
     peak = int(np.argmax(db))
@@ -387,13 +393,7 @@ def phase_margin(freq, z):
     Fails when |z| has not dropped 20 dB by the top of the sweep, on
     a2 <= 0 or on a relative rms fit error above 10 %.
     """
-    freq = _real(freq, "freq", minimum=5)
-    z = _complex(z, "z", freq.size)
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise ValueError("freq: not positive and increasing")
-    magnitude = np.abs(z)
-    if np.any(magnitude == 0):
-        raise ValueError("z: zero magnitude")
+    freq, z, magnitude = _response(freq, z, "z")
     band = magnitude >= magnitude.max() / 10
     if band[-1]:
         raise ValueError("z still within 20 dB of its peak at the top of the sweep")

@@ -17,7 +17,7 @@ schematic (no layout is drawn yet), from runs made on 2026-12-23:
 | R7 | model bench | not built yet | open (signoff/pending) |
 | R8 | run times | one cal run: 2 min 24 s on one thread (`signoff sim ... cal --corner tt`); the whole `signoff run` with 13 cal runs on 8 cores: 6 min 4 s; .ci/run on a clean clone: 5 min 57 s | met |
 | S1 | configuration of kind analog on the extracted core | the core is not drawn yet | open (signoff/pending) |
-| S2 | cal: BP at the first trial's eight decision edges (first_trial_bp_mv) | +8.8 mV at ff_cold, +6.0 mV at ss_cold, -8.1 mV at ss_hot, -25.9 mV at tt; the comparator's offset is 0.86 mV sigma (2.6 mV at 3 sigma) from 30 fixed-seed Monte Carlo runs at tt only | met on the schematic; forced offsets in the model open |
+| S2 | cal: BP at the first trial's eight decision edges (first_trial_bp_mv, the smallest of the eight) | +8.8 mV at ff_cold, +5.9 mV at ss_cold, -8.1 mV at ss_hot, -25.9 mV at tt (cal bench in .ci/run); the comparator's offset is 0.86 mV sigma (2.6 mV at 3 sigma) from 30 fixed-seed Monte Carlo runs at tt only | met on the schematic; forced offsets in the model open |
 
 ## Run times
 
