@@ -4,7 +4,8 @@ The whole-circuit calibration run (`signoff run signoff/lawtune.toml`, cal
 bench, schematic) gives 145.6 nV/rtHz at tt but 171.9 at ff_hot and 171.8 at
 ss_hot, against the specification's 160.
 
-Cause: a quick .noise of the core alone (ideal tail currents, 1.7 V, 85 C, ff
+Cause: a quick .noise of the core alone (a design deck outside the repository,
+not kept; ideal tail currents, 1.7 V, 85 C, ff
 models, tails at the ff_hot found code) ranks the contributions the same way
 at both corners: the four loop-pair devices (Gm1 and Gm2 inputs) first, then
 the fixed PMOS loads of Gm1 and Gm2, which run at gm/ID 8 against the pairs'

@@ -12,9 +12,10 @@ spans 13.02 MHz at code 0 to 23.37 MHz at code 63; fc at the reset code is
 Cause: the loop pairs run in strong inversion, so fc grows only as about the
 square root of the tail current, and the DAC is linear with its reset at
 code 32. The code-63 current (1.57 times the reset current) lifts fc by 20 %
-at tt, while ss_hot needs 32 %. Quick .ac runs of the core with ideal tails
-at ss_hot (1.7 V, 85 C, high MIM) gave 15.5 MHz at the reset current and only
-18.4 MHz at 2.2 times it, where the Gm1 tail already leaves saturation.
+at tt, while ss_hot needs 32 %. Quick .ac runs of the core alone with ideal tail currents at ss_hot (1.7 V,
+85 C, high MIM; design decks outside the repository, not kept) gave 15.5 MHz
+at the reset current and only 18.4 MHz at 2.2 times it, where the Gm1 tail
+already leaves saturation.
 
 Status: open. The range has to grow by about 15 % at the top without losing
 ff_cold (code 8 today). Ways to close it, for the corner work: a coarse
