@@ -1,11 +1,15 @@
-* lawtune bench fixture: the analog blocks at the code in param code, loaded by the next stage
+* lawtune bench fixture: the analog blocks at the setting in params slice (coarse bit) and code, loaded by the next stage
+
+* the half-LSB cell on and calibration mode off, as after the calibration; a deck may alterparam them
+.param half=1
+.param cal_mode=0
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ibias vdd ibias 10u
 
-* code from the logic supply through driver resistance
+* code, half cell, calibration mode and slice from the logic supply through driver resistance
 vb0 b0 0 {vddd*(floor(code/1)-2*floor(code/2))}
 vb1 b1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 {vddd*(floor(code/4)-2*floor(code/8))}
@@ -18,17 +22,19 @@ rb2 b2 code2 100
 rb3 b3 code3 100
 rb4 b4 code4 100
 rb5 b5 code5 100
-vhalf hs 0 {vddd}
+vhalf hs 0 {vddd*half}
 rhalf hs half 100
-vcalh chs 0 0
+vcalh chs 0 {vddd*cal_mode}
 rcalh chs calh 100
-vcalhb cbs 0 {vddd}
+vcalhb cbs 0 {vddd*(1-cal_mode)}
 rcalhb cbs calhb 100
+vslice ks 0 {vddd*slice}
+rslice ks slice 100
 
 * the IP's analog blocks
 xbias ibias ibdac vcm vdd 0 lawtune_bias
 xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
-xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb vdd 0 lawtune_core
+xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd 0 lawtune_core
 
 * next stage: the comparator with its clock gated off, and 0.5 pF a side
 xcomp 0 bpp bpn dec decb vdd 0 lawtune_comp

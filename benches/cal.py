@@ -1,10 +1,13 @@
-"""Calibration bench: the whole IP calibrates itself, then .ac, .noise and two tones at the found code."""
+"""Calibration bench: the whole IP calibrates itself, then .ac, .noise and two tones at the found setting,
+and the shares of the lock offset."""
+import functools
+import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lawtune_measure as measure
+import bench_run  # noqa: E402
+import lawtune_measure as measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COSIM = os.path.join(ROOT, "build", "cosim", "lawtune_sar_cosim.so")
@@ -12,18 +15,22 @@ STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", 
 
 F_TONE = 20e6
 T_RELEASE = 200e-9
-T_CAL_END = 9.6e-6
-T_TWO_TONE = 3.5e-6
-T_TWO_TONE_START = 1.5e-6
+T_CAL_END = 10.2e-6  # done near 9.58 us, then whole tone cycles for the power average
+T_LARGE = 1.2e-6     # the calibration tone at the found setting, for the loop's compression
+T_TWO_TONE = 3.02e-6  # 1 us (six decay times) to settle, then 2 us: whole cycles of both tones
+T_TWO_TONE_START = 1.0e-6
 LOGIC_THRESHOLD = 0.85
 
 # .ac of BP at the code held, written to NAME.dat
 AC_HELD = """reset
-ac dec 400 5e6 60e6
+ac dec 200 10e6 45e6
 let vbp = v(bpp) - v(bpn)
 wrdata {name}.dat vbp"""
 SETTLE_FIRST = 36
+SETTLE_NEXT = 16
 VOTES = 8
+# design runs only: the bench's clock this much later than the tone's rising zero crossing
+CLOCK_LATE_NS = float(os.environ.get("LAWTUNE_CAL_CLOCK_LATE_NS", "0"))
 
 DECK = """* lawtune calibration at one corner
 .include {header}
@@ -38,6 +45,8 @@ DECK = """* lawtune calibration at one corner
 .param a_tone=0
 .param force=0
 .param code_held=32
+.param coarse_held=1
+.param half_held=1
 .param cal_mode=0
 
 * supplies ramp in 100 ns; the analyses after the calibration start powered
@@ -56,7 +65,7 @@ rsp sp inp 500
 rsn sn inn 500
 
 * clock rising at the tone's rising zero crossing, 50 ohm, 0.2 ns edges
-vclk ck 0 pulse(0 {{vddd}} 49.9n 0.2n 0.2n 24.8n 50n)
+vclk ck 0 pulse(0 {{vddd}} {clock_delay} 0.2n 0.2n 24.8n 50n)
 rclk ck clk 50
 
 * reset released at t_release through 1 kohm
@@ -73,7 +82,8 @@ vfc2 f2 0 {{vddd*(floor(code_held/4)-2*floor(code_held/8))}}
 vfc3 f3 0 {{vddd*(floor(code_held/8)-2*floor(code_held/16))}}
 vfc4 f4 0 {{vddd*(floor(code_held/16)-2*floor(code_held/32))}}
 vfc5 f5 0 {{vddd*(floor(code_held/32)-2*floor(code_held/64))}}
-vfhalf fh 0 {{vddd}}
+vfhalf fh 0 {{vddd*half_held}}
+vfslice fs 0 {{vddd*coarse_held}}
 vfcalh fch 0 {{vddd*cal_mode}}
 vfcalhb fcb 0 {{vddd*(1-cal_mode)}}
 rfc0 f0 xip.code0 {{r_force}}
@@ -83,6 +93,7 @@ rfc3 f3 xip.code3 {{r_force}}
 rfc4 f4 xip.code4 {{r_force}}
 rfc5 f5 xip.code5 {{r_force}}
 rfhalf fh xip.half {{r_force}}
+rfslice fs xip.slice {{r_force}}
 rfcalh fch xip.calh {{r_force}}
 rfcalhb fcb xip.calhb {{r_force}}
 
@@ -96,13 +107,16 @@ cdone done 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+* KLU: the same waveforms within 0.1 mV, about 15 % faster on the extracted core; ngspice's
+* noise analysis needs the sparse solver
+option klu
 
 * calibration
-save v(bpp) v(bpn) v(done) i(vdd) v(vdd) v(xip.code0) v(xip.code1) v(xip.code2) v(xip.code3) v(xip.code4) v(xip.code5)
+save v(bpp) v(bpn) v(done) i(vdd) v(vdd) v(xip.gclk) v(xip.slice) v(xip.code0) v(xip.code1) v(xip.code2) v(xip.code3) v(xip.code4) v(xip.code5)
 tran 0.1n {t_cal_end} 0 1n
 let vbp = v(bpp) - v(bpn)
 let idd = i(vdd)
-wrdata tran_cal.dat v(done) idd v(vdd) vbp
+wrdata tran_cal.dat v(done) idd v(vdd) vbp v(xip.gclk) v(xip.slice) v(xip.code0) v(xip.code1) v(xip.code2) v(xip.code3) v(xip.code4) v(xip.code5)
 let last = length(v(done)) - 1
 let code = 0
 let code = code + 1 * (v(xip.code0)[last] gt {threshold})
@@ -111,12 +125,15 @@ let code = code + 4 * (v(xip.code2)[last] gt {threshold})
 let code = code + 8 * (v(xip.code3)[last] gt {threshold})
 let code = code + 16 * (v(xip.code4)[last] gt {threshold})
 let code = code + 32 * (v(xip.code5)[last] gt {threshold})
+let coarse = v(xip.slice)[last] gt {threshold}
 let code_up = code + 1 - (code gt 62)
 let code_down = code - 1 + (code lt 1)
 set found = "$&code"
 set found_up = "$&code_up"
 set found_down = "$&code_down"
+set found_coarse = "$&coarse"
 echo "found_code = $found" > found_code.txt
+echo "found_coarse = $found_coarse" > found_coarse.txt
 save all
 
 * reset code, powered, logic held in reset
@@ -126,10 +143,13 @@ alterparam force = 1
 alterparam code_held = 32
 {ac_uncal}
 
-* the found code held
+* the found setting held
+alterparam coarse_held = $found_coarse
 alterparam code_held = $found
 {ac_cal}
+option sparse
 noise v(bpp,bpn) vtone dec 200 15e6 30e6
+option klu
 print inoise_total
 setplot previous
 wrdata noise_cal.dat inoise_spectrum
@@ -139,11 +159,26 @@ alterparam cal_mode = 1
 {ac_calmode}
 alterparam cal_mode = 0
 
-* neighbouring codes
+* neighbouring codes, and the found code with the half cell off
 alterparam code_held = $found_up
 {ac_up}
 alterparam code_held = $found_down
 {ac_down}
+alterparam code_held = $found
+alterparam half_held = 0
+{ac_nohalf}
+alterparam half_held = 1
+
+* the calibration tone in calibration mode at the found setting: the loop's phase at 20 MHz
+* at the amplitude the search sees
+alterparam cal_mode = 1
+reset
+save v(bpp) v(bpn) v(d1)
+tran 0.1n {t_large} 0 1n
+let vbp = v(bpp) - v(bpn)
+let vsrc = v(d1)
+wrdata tran_large.dat vbp vsrc
+alterparam cal_mode = 0
 
 * two tones at the found code
 alterparam code_held = $found
@@ -151,7 +186,7 @@ alterparam a_cal = 0
 alterparam a_tone = 0.0125
 reset
 save v(bpp) v(bpn)
-tran 0.1n {t_two_tone} 0 0.5n
+tran 0.1n {t_two_tone} 0 1n
 let vbp = v(bpp) - v(bpn)
 wrdata tran_two_tone.dat vbp
 .endc
@@ -159,11 +194,7 @@ wrdata tran_two_tone.dat vbp
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"cal: {name} is not set")
-    return value
+environment = functools.partial(bench_run.environment, "cal")
 
 
 def fc_of(folder, name):
@@ -171,13 +202,19 @@ def fc_of(folder, name):
     return measure.bandpass(freq, vectors["vbp"])
 
 
-def found_code(folder):
-    path = os.path.join(folder, "found_code.txt")
+def found(folder, name):
+    path = os.path.join(folder, f"found_{name}.txt")
     try:
         text = open(path).read().split("=")
         return int(round(float(text[1])))
     except (OSError, IndexError, ValueError) as error:
-        raise SystemExit(f"cal: no found code in {path}: {error}")
+        raise SystemExit(f"cal: no found {name} in {path}: {error}")
+
+
+def trial_edges(trial):
+    """Tone cycles (rising clock edges) whose samples a trial's votes take; trial 0 is the coarse bit."""
+    first = round(T_RELEASE * F_TONE) + SETTLE_FIRST + trial * (VOTES + SETTLE_NEXT)
+    return range(first, first + VOTES)
 
 
 def main():
@@ -185,31 +222,30 @@ def main():
     deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                        root=ROOT, cosim=COSIM, cells=STD_CELLS, t_release=T_RELEASE, f_tone=F_TONE,
                        t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD,
+                       t_large=T_LARGE, clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n",
                        **{name: AC_HELD.format(name=name)
-                          for name in ("ac_uncal", "ac_cal", "ac_calmode", "ac_up", "ac_down")})
+                          for name in ("ac_uncal", "ac_cal", "ac_calmode", "ac_up", "ac_down", "ac_nohalf")})
     if not os.path.exists(STD_CELLS):
         raise SystemExit(f"cal: {STD_CELLS} is missing (PDK_ROOT)")
     if not os.path.exists(COSIM):
         raise SystemExit(f"cal: {COSIM} is missing (make cosim)")
-    with open(os.path.join(folder, "cal.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, "cal.log"), "w") as log:
-        run = subprocess.run(["ngspice", "-b", "cal.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        raise SystemExit(f"cal: ngspice failed ({run.returncode}), see {folder}/cal.log")
+    bench_run.ngspice("cal", folder, "cal", deck)
 
     fc_uncal, _, _ = fc_of(folder, "ac_uncal.dat")
     fc, q, gain_db = fc_of(folder, "ac_cal.dat")
     fc_calmode, _, _ = fc_of(folder, "ac_calmode.dat")
     fc_up, _, _ = fc_of(folder, "ac_up.dat")
     fc_down, _, _ = fc_of(folder, "ac_down.dat")
-    code = found_code(folder)
+    fc_nohalf, _, _ = fc_of(folder, "ac_nohalf.dat")
+    code = found(folder, "code")
+    coarse = found(folder, "coarse")
 
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)", "vbp"])
-    # BP at the rising edges whose decisions the first trial's votes take
-    first_vote = round(T_RELEASE * F_TONE) + SETTLE_FIRST
-    first_trial = [measure.value_at(t, vectors["vbp"], edge / F_TONE) for edge in range(first_vote, first_vote + VOTES)]
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)", "vbp", "v(xip.gclk)"])
+    # smallest |BP| at the rising edges whose samples the coarse and the first current trial take
+    leading = [min((measure.value_at(t, vectors["vbp"], edge / F_TONE) for edge in trial_edges(trial)), key=abs)
+               for trial in (0, 1)]
     vddd = float(environment("SIGNOFF_VDDD"))
+    clock_delay = measure.edge_delay(t, vectors["v(xip.gclk)"], vddd / 2, 1 / F_TONE, T_RELEASE + 1e-6, T_RELEASE + 8e-6)
     cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
     t_done = T_RELEASE + cal_time_us * 1e-6
     cycles = int((T_CAL_END - t_done - 0.3e-6) * F_TONE)
@@ -223,7 +259,26 @@ def main():
     t, vectors = measure.read_wrdata(os.path.join(folder, "tran_two_tone.dat"), ["vbp"])
     im3_dbc = measure.im3(t, vectors["vbp"], 19.5e6, 20.5e6, T_TWO_TONE_START)[0]
 
+    # shares of the lock offset, each in % of 20 MHz with its sign: near fc the bandpass phase at
+    # 20 MHz is 2 Q (fc - 20 MHz) / fc, and the search ends where the sampled phase crosses zero;
+    # lag and compression are taken in calibration mode, as the search sees them
+    freq, vectors = measure.read_wrdata(os.path.join(folder, "ac_calmode.dat"), ["vbp"])
+    lag = -measure.phase_at(freq, vectors["vbp"], fc_calmode)
+    phase_small = measure.phase_at(freq, vectors["vbp"], F_TONE)
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_large.dat"), ["vbp", "vsrc"])
+    phase_large = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    offset_pct = 100 * (fc / F_TONE - 1)
+    shares = {
+        "lag": 100 * lag / (2 * q),
+        "compression": 100 * (phase_small - phase_large) / (2 * q),
+        "clock": -100 * 2 * math.pi * F_TONE * clock_delay / (2 * q),
+        "half": 100 * (fc - fc_nohalf) / F_TONE,
+    }
+    # the rest: where 20 MHz fell within the step, and the comparator's offset
+    shares["rest"] = offset_pct - sum(shares.values())
+
     print(f"code = {code}")
+    print(f"coarse = {coarse}")
     print(f"fc_mhz = {fc / 1e6:.4f}")
     print(f"fc_uncal_mhz = {fc_uncal / 1e6:.4f}")
     print(f"cal_time_us = {cal_time_us:.4f}")
@@ -234,7 +289,13 @@ def main():
     print(f"power_mw = {power_mw:.4f}")
     print(f"fc_step_up_pct = {100 * (fc_up / fc - 1):.3f}")
     print(f"fc_step_down_pct = {100 * (1 - fc_down / fc):.3f}")
-    print(f"first_trial_bp_mv = {1e3 * min(first_trial, key=abs):.3f}")
+    print(f"coarse_trial_bp_mv = {1e3 * leading[0]:.3f}")
+    print(f"first_trial_bp_mv = {1e3 * leading[1]:.3f}")
+    print(f"fc_offset_pct = {offset_pct:.3f}")
+    for name, share in shares.items():
+        print(f"offset_{name}_pct = {share:.3f}")
+    print(f"clock_delay_ns = {clock_delay * 1e9:.3f}")
+    print(f"half_share_of_step = {(fc - fc_nohalf) / (fc_up - fc):.3f}")
     print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.4f}")
 
 

@@ -1,5 +1,6 @@
-* lawtune CM loops of BP and LP at codes 0 and 63
+* lawtune CM loops of BP and LP at the lowest (coarse 0, code 0) and highest (coarse 1, code 63) settings
 .param code=0
+.param slice=0
 .param inject_bp=1
 .param inject_lp=0
 .param vin_cm=1.2
@@ -22,6 +23,9 @@ set wr_singlescale
 set wr_vecnames
 foreach c 0 63
   alterparam code = $c
+  let s = $c / 63
+  set slice_now = "$&s"
+  alterparam slice = $slice_now
   alterparam inject_bp = 1
   alterparam inject_lp = 0
   reset

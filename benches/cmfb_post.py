@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lawtune_measure as measure
 
 LOOPS = ("bp", "lp")
-CODES = (0, 63)
+CODES = (0, 63)  # code 0 with coarse 0, code 63 with coarse 1
 
 
 def main(folder):

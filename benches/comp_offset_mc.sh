@@ -1,9 +1,17 @@
 #!/bin/sh
-# usage: benches/comp_offset_mc.sh [SEEDS]  (kit mismatch on, tt, fixed seeds 1..SEEDS)
+# usage: benches/comp_offset_mc.sh [SEEDS] [CORNER]  (kit mismatch on, fixed seeds 1..SEEDS;
+# CORNER: tt, ss_cold, ff_cold)
 set -e
 seeds=${1:-30}
+corner=${2:-tt}
+case $corner in
+  tt)      process=tt; vsup=1.8; temp=27;  res=nom;  cap=nom ;;
+  ss_cold) process=ss; vsup=1.7; temp=-40; res=high; cap=high ;;
+  ff_cold) process=ff; vsup=1.9; temp=-40; res=low;  cap=low ;;
+  *) echo "unknown corner $corner" >&2; exit 2 ;;
+esac
 root=$(cd "$(dirname "$0")/.." && pwd)
-run="$root/build/comp/mc"
+run="$root/build/comp/mc_$corner"
 mkdir -p "$run"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spiceinit"
 
@@ -14,7 +22,9 @@ for seed in $(seq 1 "$seeds"); do
     /^\.param mc_mm_switch=0/ { sub("mc_mm_switch=0", "mc_mm_switch=1"); print ".option seed=" seed }
     /^tran 0.02n 12.6u/ { $0 = "tran 0.02n 12.15u 0 0.2n" }
     { gsub("\\.\\./\\.\\./ip/", root "/ip/"); print }
-  ' root="$root" "$root/benches/comp.sp" > "$run/seed$seed.sp"
+  ' root="$root" "$root/benches/comp.sp" | sed -e "s#parameters_fet_tt#parameters_fet_$process#" \
+      -e "s#parameters_res_nom#parameters_res_$res#" -e "s#parameters_cap_nom#parameters_cap_$cap#" \
+      -e "s#^\.param vsup=.*#.param vsup=$vsup#" -e "s#^\.temp .*#.temp $temp#" > "$run/seed$seed.sp"
 done
 
 # two runs at a time

@@ -1,5 +1,5 @@
 #!/bin/sh
-# usage: benches/corner.sh BENCH CORNER  (CORNER: tt, ss_cold, ff_hot)
+# usage: benches/corner.sh BENCH CORNER  (CORNER: tt, ss_cold, ff_hot, ss_lowrc, ff_highrc)
 set -e
 bench=$1
 corner=${2:-tt}
@@ -13,6 +13,9 @@ case $corner in
   tt)      process=tt; vsup=1.8; temp=27;  res=nom;  cap=nom ;;
   ss_cold) process=ss; vsup=1.7; temp=-40; res=high; cap=high ;;
   ff_hot)  process=ff; vsup=1.7; temp=85;  res=low;  cap=low ;;
+  # crossings: passives against transistors
+  ss_lowrc)  process=ss; vsup=1.7; temp=-40; res=low;  cap=low ;;
+  ff_highrc) process=ff; vsup=1.7; temp=85;  res=high; cap=high ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 

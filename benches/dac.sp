@@ -28,23 +28,23 @@ rbit4 code4_source code4 100
 rbit5 code5_source code5 100
 rhalf half_source half 100
 
-* DAC into stand-ins of the core tail diodes (W=4 L=1 per 10 uA)
-ibdac vdd ibdac 10u
+* DAC into copies of the core's tail diodes (XMD1, XMD2, XMDI), fed 15 uA as the bias block gives
+ibdac vdd ibdac 15u
 xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
 vsense1 itail1 load1 0
 vsense2 itail2 load2 0
 vsense_in itail_in load_in 0
-xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xload_in load_in load_in 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=54 L=1 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=42 L=1 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xload_in load_in load_in 0 0 sky130_fd_pr__nfet_01v8 W=5.4 L=1 nf=3 ad=1.044 as=1.044 pd=8.36 ps=8.36
 
 * compliance copies: outputs held at 0.6 V and at 1.0 V
-ibdac_low vdd ibdac_low 10u
+ibdac_low vdd ibdac_low 15u
 xdac_low code0 code1 code2 code3 code4 code5 half ibdac_low in_low itail1_low two_low vdd 0 lawtune_dac
 vlow1 itail1_low 0 0.6
 vlow2 two_low 0 0.6
 vlow_in in_low 0 0.6
-ibdac_high vdd ibdac_high 10u
+ibdac_high vdd ibdac_high 15u
 xdac_high code0 code1 code2 code3 code4 code5 half ibdac_high in_high itail1_high two_high vdd 0 lawtune_dac
 vhigh1 itail1_high 0 1.0
 vhigh2 two_high 0 1.0

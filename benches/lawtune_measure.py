@@ -441,3 +441,94 @@ def value_at(x, y, x0):
     if not x[0] <= x0 <= x[-1]:
         raise ValueError(f"x0 = {x0:.6g} is outside {x[0]:.6g} .. {x[-1]:.6g}")
     return float(np.interp(x0, x, y))
+
+
+def phase_at(freq, h, f0):
+    """Phase in radians, wrapped to (-pi, pi], of a complex response at f0.
+
+    The phase is unwrapped along the sweep and interpolated linearly in f;
+    f0 must lie inside the sweep.
+    """
+    freq, h, _ = _response(freq, h, "h")
+    f0 = _scalar(f0, "f0")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"f0 = {f0:.6g} is outside {freq[0]:.6g} .. {freq[-1]:.6g}")
+    phase = float(np.interp(f0, freq, np.unwrap(np.angle(h))))
+    return float(math.remainder(phase, 2 * math.pi))
+
+
+def tone_phase(t, v, reference, f, t_start):
+    """Phase in radians, wrapped to (-pi, pi], of v against reference at the tone f.
+
+    Both records are cut from t_start to the last whole cycle of f, resampled onto a
+    uniform grid as in im3, and taken by a single-bin DFT at f. Positive: v leads.
+    """
+    t = _time(t)
+    v = _real(v, "v", t.size)
+    reference = _real(reference, "reference", t.size)
+    f = _scalar(f, "f")
+    t_start = _scalar(t_start, "t_start")
+    if f <= 0:
+        raise ValueError("f: not positive")
+    t, keep = np.unique(t, return_index=True)
+    v, reference = v[keep], reference[keep]
+    if not t[0] <= t_start < t[-1] or t.size < 4:
+        raise ValueError("t_start: outside the record")
+    cycles = int(math.floor((t[-1] - t_start) * f * (1 + 1e-9)))
+    if cycles < 2:
+        raise ValueError("record shorter than two cycles of the tone")
+    steps = np.diff(t[np.searchsorted(t, t_start):])
+    step = float(np.median(steps)) if steps.size else math.inf
+    if step * f > 0.05:
+        raise ValueError("time step too coarse for the tone")
+    count = int(math.ceil(cycles / f / step))
+    grid, vv = _resample(t, v, t_start, cycles / f / count, count)
+    _, rr = _resample(t, reference, t_start, cycles / f / count, count)
+    tone = np.exp(-2j * math.pi * f * grid)
+    x, r = np.mean(vv * tone), np.mean(rr * tone)
+    if abs(x) == 0 or abs(r) == 0:
+        raise ValueError("no tone in a record")
+    return float(math.remainder(np.angle(x) - np.angle(r), 2 * math.pi))
+
+
+def edge_delay(t, clock, threshold, period, t_start, t_end):
+    """Mean delay in seconds of the clock's rising edges after the nearest multiple of period.
+
+    Edges through threshold in [t_start, t_end], interpolated linearly; each delay is taken
+    in (-period/2, period/2]. Needs at least two edges.
+    """
+    t = _time(t)
+    clock = _real(clock, "clock", t.size)
+    threshold = _scalar(threshold, "threshold")
+    period = _scalar(period, "period")
+    t_start = _scalar(t_start, "t_start")
+    t_end = _scalar(t_end, "t_end")
+    if period <= 0 or not t[0] <= t_start < t_end <= t[-1]:
+        raise ValueError("period not positive or window outside the record")
+    k = np.flatnonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))
+    dt = t[k + 1] - t[k]
+    keep = dt > 0
+    k, dt = k[keep], dt[keep]
+    edges = t[k] + (threshold - clock[k]) * dt / (clock[k + 1] - clock[k])
+    edges = edges[(edges >= t_start) & (edges <= t_end)]
+    if edges.size < 2:
+        raise ValueError("fewer than two rising edges in the window")
+    delay = edges - period * np.round(edges / period)
+    return float(np.mean(delay))
+
+
+def found_setting(fc, target, coarse_code):
+    """(coarse, code) that the calibration's rule picks from the centre frequencies fc[coarse, code].
+
+    The coarse bit is kept (1) where fc[1, coarse_code] lies below target, as the SAR's vote
+    decides it; then the code of that range whose fc lies nearest target. Both ranges must hold
+    every code from 0 to 63.
+    """
+    target = _scalar(target, "target")
+    for key in [(coarse, code) for coarse in (0, 1) for code in range(64)]:
+        if key not in fc:
+            raise ValueError(f"no centre frequency at coarse {key[0]}, code {key[1]}")
+        _scalar(fc[key], f"fc{key}")
+    coarse = int(fc[1, coarse_code] < target)
+    code = min(range(64), key=lambda c: abs(fc[coarse, c] - target))
+    return coarse, code

@@ -1,5 +1,6 @@
-* lawtune free ring-down at codes 0, 32 and 63
+* lawtune free ring-down at the lowest (coarse 0, code 0), middle and highest (coarse 1, code 63) settings
 .param code=32
+.param slice=1
 .param vin_cm=1.2
 
 .include benches/analog_fixture.inc
@@ -15,12 +16,18 @@ rsn sn inn 500
 .control
 set wr_singlescale
 set wr_vecnames
-foreach c 0 32 63
-  alterparam code = $c
+* middle: the top of range L, the bottom of range H and the reset setting; k = 100 coarse + code
+foreach k 0 63 100 132 163
+  let s = floor($k / 100)
+  let c = $k - 100 * s
+  set slice_now = "$&s"
+  set code_now = "$&c"
+  alterparam slice = $slice_now
+  alterparam code = $code_now
   reset
   tran 0.2n 1.5u 0 0.5n
   let vbp = v(bpp) - v(bpn)
-  wrdata ring_code$c vbp
+  wrdata ring_setting$k vbp
 end
 .endc
 .end

@@ -8,12 +8,17 @@
 * analog blocks
 xbias ibias ibdac vcm vdd vss lawtune_bias
 xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd vss lawtune_dac
-xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb vdd vss lawtune_core
+xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd vss lawtune_core
 xcomp gclk bpp bpn dec decb vdd vss lawtune_comp
 
-* clock buffer and gate
+* clock buffer, delay and gate
+* The two delay gates (about 0.9 ns at tt) make the comparator sample later than the tone's
+* crossing: a late sample locks low, which offsets the input path's lag and the loop's
+* compression at the calibration amplitude (the cal bench prints each share).
 xclkbuf clk vss vss vddd vddd clkb sky130_fd_sc_hd__clkbuf_4
-xgate clkb cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
+xdly1 clkb vss vss vddd vddd clkd1 sky130_fd_sc_hd__dlygate4sd3_1
+xdly2 clkd1 vss vss vddd vddd clkd2 sky130_fd_sc_hd__dlygate4sd3_1
+xgate clkd2 cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
 
 * logic boundary
 * Bridges switch at 0.85 V with 10 ps: the kit cells around them give the real edges and delays.
@@ -21,9 +26,9 @@ xgate clkb cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
 .model lawtune_to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
 ain [clkb rst_n dec] [clk_d rst_d dec_d] lawtune_to_logic
 asar [dec_d rst_d clk_d]
-+ [done_d cal_en_d half_d code5_d code4_d code3_d code2_d code1_d code0_d] lawtune_sar_model
-aout [done_d cal_en_d half_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [done_l cal_en_l half_l code5_l code4_l code3_l code2_l code1_l code0_l] lawtune_to_analog
++ [done_d cal_en_d half_d coarse_d code5_d code4_d code3_d code2_d code1_d code0_d] lawtune_sar_model
+aout [done_d cal_en_d half_d coarse_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [done_l cal_en_l half_l coarse_l code5_l code4_l code3_l code2_l code1_l code0_l] lawtune_to_analog
 
 * drivers on vddd
 xdcode0 code0_l vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
@@ -33,6 +38,7 @@ xdcode3 code3_l vss vss vddd vddd code3 sky130_fd_sc_hd__buf_2
 xdcode4 code4_l vss vss vddd vddd code4 sky130_fd_sc_hd__buf_2
 xdcode5 code5_l vss vss vddd vddd code5 sky130_fd_sc_hd__buf_2
 xdhalf half_l vss vss vddd vddd half sky130_fd_sc_hd__buf_2
+xdslice coarse_l vss vss vddd vddd slice sky130_fd_sc_hd__buf_2
 xdcal cal_en_l vss vss vddd vddd cal_en_buf sky130_fd_sc_hd__buf_2
 xdcalh cal_en_buf vss vss vddd vddd calh sky130_fd_sc_hd__buf_2
 xdcalhb cal_en_buf vss vss vddd vddd calhb sky130_fd_sc_hd__inv_2

@@ -1,7 +1,7 @@
 // d_cosim wrapper: one input and one output vector, kept in bit order by the generated shim.
 module lawtune_sar_cosim (
     input  logic [2:0] din,
-    output logic [8:0] dout
+    output logic [9:0] dout
 );
 
     lawtune_sar sar (
@@ -9,9 +9,10 @@ module lawtune_sar_cosim (
         .rst_n (din[1]),
         .dec   (din[2]),
         .code  (dout[5:0]),
-        .half  (dout[6]),
-        .cal_en(dout[7]),
-        .done  (dout[8])
+        .coarse(dout[6]),
+        .half  (dout[7]),
+        .cal_en(dout[8]),
+        .done  (dout[9])
     );
 
 endmodule

@@ -321,3 +321,101 @@ def test_value_at_fails_outside_or_garbled():
         measure.value_at(x[::-1], y, 2.0)
     with pytest.raises(ValueError):
         measure.value_at(x, np.array([1.0, np.nan, 2.0]), 2.0)
+
+
+# phase of a response, of a tone, and clock edges
+
+def test_phase_at_single_pole():
+    freq = np.logspace(6, 8, 201)
+    h = 1 / (1 + 1j * freq / 2e7)
+    assert measure.phase_at(freq, h, 2e7) == pytest.approx(-math.pi / 4, abs=2e-3)
+    assert measure.phase_at(freq, np.conj(h), 2e7) == pytest.approx(math.pi / 4, abs=2e-3)
+    # wrapped into (-pi, pi] after an inversion
+    assert measure.phase_at(freq, -h, 2e7) == pytest.approx(3 * math.pi / 4, abs=2e-3)
+
+
+def test_phase_at_fails():
+    freq = np.logspace(6, 8, 201)
+    h = 1 / (1 + 1j * freq / 2e7)
+    with pytest.raises(ValueError):
+        measure.phase_at(freq, h, 2e8)
+    bad = h.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.phase_at(freq, bad, 2e7)
+    with pytest.raises(ValueError):
+        measure.phase_at(freq[:-1], h, 2e7)
+
+
+@pytest.mark.parametrize("lead", [0.3, -0.3, 2.0])
+def test_tone_phase_known_lead(lead):
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 1e-6], rng.uniform(0, 1e-6, 4000))))
+    reference = np.sin(2 * math.pi * 2e7 * t)
+    v = 0.5 * np.sin(2 * math.pi * 2e7 * t + lead) + 0.01
+    assert measure.tone_phase(t, v, reference, 2e7, 0.4e-6) == pytest.approx(lead, abs=2e-3)
+    assert measure.tone_phase(t, reference, v, 2e7, 0.4e-6) == pytest.approx(-lead, abs=2e-3)
+
+
+def test_tone_phase_fails():
+    t = np.linspace(0, 1e-6, 2001)
+    reference = np.sin(2 * math.pi * 2e7 * t)
+    with pytest.raises(ValueError):
+        measure.tone_phase(t, reference, reference, 2e7, 0.95e-6)  # under two cycles
+    with pytest.raises(ValueError):
+        measure.tone_phase(t, reference[:-1], reference, 2e7, 0.2e-6)
+    with pytest.raises(ValueError):
+        measure.tone_phase(t, np.zeros_like(t), reference, 2e7, 0.2e-6)
+    with pytest.raises(ValueError):
+        measure.tone_phase(np.linspace(0, 1e-6, 21), reference[:21], reference[:21], 2e7, 0.0)
+
+
+@pytest.mark.parametrize("delay", [1.3e-9, -2e-9])
+def test_edge_delay_known(delay):
+    t = np.linspace(0, 1e-6, 20001)
+    clock = 1.8 * ((np.mod(t - delay, 50e-9) < 25e-9))
+    assert measure.edge_delay(t, clock, 0.9, 50e-9, 0.1e-6, 0.9e-6) == pytest.approx(delay, abs=0.06e-9)
+
+
+def test_edge_delay_fails():
+    t = np.linspace(0, 1e-6, 20001)
+    clock = 1.8 * ((np.mod(t, 50e-9) < 25e-9))
+    with pytest.raises(ValueError):
+        measure.edge_delay(t, np.zeros_like(t), 0.9, 50e-9, 0.1e-6, 0.9e-6)
+    with pytest.raises(ValueError):
+        measure.edge_delay(t, clock, 0.9, 50e-9, 0.1e-6, 2e-6)
+    with pytest.raises(ValueError):
+        measure.edge_delay(t, clock[:-1], 0.9, 50e-9, 0.1e-6, 0.9e-6)
+
+
+# the setting the calibration's rule picks
+
+def ranges(scale_low, scale_high):
+    return {(coarse, code): (scale_high if coarse else scale_low) * (10e6 + 0.25e6 * code)
+            for coarse in (0, 1) for code in range(64)}
+
+
+def test_found_setting_known():
+    # range H at code 20 is 15 MHz: below 20 MHz, keep H; 20 MHz at code 40
+    assert measure.found_setting(ranges(0.8, 1.0), 20e6, 20) == (1, 40)
+    # range H at code 20 is 22.5 MHz: range L, where 20 MHz lies at code 26.7
+    assert measure.found_setting(ranges(1.2, 1.5), 20e6, 20) == (0, 27)
+    # the nearest code, not the one below: 20 MHz lies 0.3 of a step above code 40 of H
+    fc = ranges(0.8, 1.0)
+    fc[1, 40] = 19.925e6
+    fc[1, 41] = 20.175e6
+    assert measure.found_setting(fc, 20e6, 20) == (1, 40)
+    fc[1, 40] = 19.85e6
+    fc[1, 41] = 20.10e6
+    assert measure.found_setting(fc, 20e6, 20) == (1, 41)
+
+
+def test_found_setting_fails():
+    fc = ranges(0.8, 1.0)
+    del fc[0, 63]
+    with pytest.raises(ValueError):
+        measure.found_setting(fc, 20e6, 20)
+    fc = ranges(0.8, 1.0)
+    fc[1, 5] = float("nan")
+    with pytest.raises(ValueError):
+        measure.found_setting(fc, 20e6, 20)

@@ -1,19 +1,33 @@
 # Input-referred noise at 85 C
 
-The whole-circuit calibration run (`signoff run signoff/lawtune.toml`, cal
-bench, schematic) gives 145.6 nV/rtHz at tt but 171.9 at ff_hot and 171.8 at
-ss_hot, against the specification's 160.
+The earlier core gave 145.6 nV/rtHz at tt but 171.9 at ff_hot and 171.8 at
+ss_hot (cal bench, schematic), against the specification's 160.
 
-Cause: a quick .noise of the core alone (a design deck outside the repository,
-not kept; ideal tail currents, 1.7 V, 85 C, ff
-models, tails at the ff_hot found code) ranks the contributions the same way
-at both corners: the four loop-pair devices (Gm1 and Gm2 inputs) first, then
-the fixed PMOS loads of Gm1 and Gm2, which run at gm/ID 8 against the pairs'
-6 and so add about 1.3 times the pair noise. At 85 C kT is 19 % higher, and
-because calibration pins gm to w0 C, gm cannot rise with the current to make
-up for it; at ss_hot the search also pins at code 63 below 20 MHz.
+Cause: with calibration gm is pinned to w0 C, so noise goes as
+Q sqrt(kT (1 + a) / (w0 C)), and at 85 C kT is 19 % higher. The fixed PMOS
+loads at gm/ID 8 added about 1.3 times the pairs' noise (a).
 
-Status: open. Ways to close it, for the corner work: scale C and the loop
-currents up together (noise falls as 1/sqrt(gm); the power row leaves about
-0.75 mW at tt), and run the fixed loads at a lower gm/ID once the common-mode
-plan leaves them the headroom.
+Fix: C1 and C2 from 4 to 5 MIM units a node (gm follows C), the fixed loads at
+L = 6 um and lower gm/ID, and a DAC scaled so that the hot corners lock with
+more current. Cal bench on the schematic (`signoff sim signoff/lawtune.toml cal
+--corner C --samples 0 --schematic`): 145.8 nV/rtHz at ff_hot, 124.1 at
+ss_hot, 129.2 at tt.
+
+Ranking at ff_hot, range L, code 31 (the found setting), from a .noise of the
+analog blocks at 20 MHz (design deck build/explore/nz.sp, schematic; the
+sum of the listed devices is 99.9 % of the output noise):
+
+| contributors | share of the output noise power |
+|---|---|
+| Gm1 input pair (XM1P, XM1N) | 33.3 % |
+| Gm2 input pair (XM2P, XM2N) | 30.5 % |
+| Gm1 fixed loads (XMF1P, XMF1N) | 10.7 % |
+| Gm2 fixed loads (XMF2P, XMF2N) | 10.1 % |
+| damping pair (XMBP, XMBN) | 4.2 % |
+| Gm1 and Gm2 CMFB loads (XMC1*, XMC2*) | 4.3 % |
+| GmIn signal pairs (XMG1*, XMG2*) | 3.5 % |
+| GmIn fixed loads (XMFIP, XMFIN) | 2.8 % |
+| the rest (switches, CMFB sense, source resistors) | under 0.5 % |
+
+The loop pairs dominate; the loads now add about a third of the pairs' noise
+(a of about 0.33) against 1.3 before.

@@ -17,8 +17,13 @@ at tt, while ss_hot needs 32 %. Quick .ac runs of the core alone with ideal tail
 at the reset current and only 18.4 MHz at 2.2 times it, where the Gm1 tail
 already leaves saturation.
 
-Status: open. The range has to grow by about 15 % at the top without losing
-ff_cold (code 8 today). Ways to close it, for the corner work: a coarse
-capacitor step chosen before the search, pairs nearer weak inversion so that
-gm follows the current more closely, or a higher common mode that gives the
-tails room at code 63.
+Fix: one coarse bit that switches a half-width slice in parallel with every
+input pair at the slow end (notes/coarse-step-comparison.md), wider tails
+(XMT1 540 um) and a DAC of 13 fixed units at 0.75 uA. The SAR votes the coarse
+bit first at code 20 (rtl/lawtune_sar.sv). With it ss_hot locks in range H (cal on the schematic, `signoff sim
+signoff/lawtune.toml cal --schematic --samples 0`: code 32, 19.95 MHz; on the
+extracted core code 38). The sweep bench on the extracted core at ss_hot
+(`signoff sim signoff/lawtune.toml sweep --corner ss_hot`) gives range L 8.65 to
+18.20 MHz and range H 10.02 to 23.18 MHz; range L at code 56 lies 6.5 % above
+range H at code 20 (overlap_pct), so whichever range the vote picks holds
+20 MHz.

@@ -1,0 +1,66 @@
+# Crossings: the blocks at the corners between the specification's corners
+
+Run outside CI, on the schematic, on 2026-12-24; run again on the tree of
+this note with the same figures. Corners beyond the specification's five
+(`benches/corner.sh BENCH CORNER` for the bias, DAC and comparator decks; for
+the core `signoff sim` of the ring bench through a scratch configuration in
+build/, not committed, that holds the four corners below):
+
+| name | process | vdd | temp | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.7 V | -40 C | high |
+| ff_hot | ff | 1.7 V | 85 C | low |
+| ss_lowrc | ss | 1.7 V | -40 C | low (passives fast against slow transistors) |
+| ff_highrc | ff | 1.7 V | 85 C | high (passives slow against fast transistors) |
+
+## Bias (benches/bias.sp at 1.7 V)
+
+| corner | DAC reference (uA) | at vdd - 1 V (uA) | vcm (V) |
+|---|---|---|---|
+| ss_cold | 14.72 | 14.74 | 1.133 |
+| ff_hot | 14.97 | 14.97 | 1.133 |
+| ss_lowrc | 14.72 | 14.74 | 1.133 |
+| ff_highrc | 14.97 | 14.97 | 1.133 |
+
+vcm is a ratio of equal res_high_po units, so the resistor corner does not move it.
+
+## DAC (benches/dac.sp at 1.7 V, fed 15 uA)
+
+| corner | LSB on itail1 (uA) | worst DNL (LSB) | half cell (LSB) | itail1 at code 63 with half (uA) | compliance 0.6 to 1.0 V (%) |
+|---|---|---|---|---|---|
+| ss_cold | 1.047 | 0.205 | 0.446 | 80.18 | 0.76 |
+| ff_hot | 1.072 | 0.176 | 0.471 | 82.08 | 0.68 |
+| ss_lowrc | 1.047 | 0.205 | 0.446 | 80.18 | 0.76 |
+| ff_highrc | 1.072 | 0.176 | 0.471 | 82.08 | 0.68 |
+
+The DAC has no passives, so the RC crossings equal their transistor corners.
+The worst DNL was 0.005 LSB at tt and at these corners while every unit was
+its own instance; with one multi-finger device a bit it is 0.005 LSB at tt but
+0.18 to 0.21 LSB at ss and ff. The cause has not been traced; monotonicity
+holds and the step stays within 0.8 to 1.2 LSB.
+
+## Comparator (benches/comp.sp at 1.7 V, no mismatch)
+
+| corner | offset (mV) | delay at 1 mV overdrive (ns) | at 0.5 mV (ns) |
+|---|---|---|---|
+| ss_cold | 0.025 | 3.62 | 4.02 |
+| ff_hot | 0.025 | 3.86 | 4.06 |
+| ss_lowrc | 0.025 | 3.62 | 4.02 |
+| ff_highrc | 0.025 | 3.86 | 4.06 |
+
+The SAR takes dec on the falling edge, 25 ns after the comparator's clock
+rises, so a 4 ns decision leaves 21 ns.
+
+## Core (ring bench, free ring-down Q at five settings)
+
+| corner | coarse 0 code 0 | coarse 0 code 63 | coarse 1 code 0 | coarse 1 code 32 | coarse 1 code 63 |
+|---|---|---|---|---|---|
+| ss_cold | 10.37 | 9.68 | 11.01 | 10.42 | 10.06 |
+| ff_hot | 10.63 | 8.51 | 11.63 | 10.43 | 9.40 |
+| ss_lowrc | 11.12 | 10.35 | 12.24 | 11.57 | 11.13 |
+| ff_highrc | 9.97 | 8.06 | 10.55 | 9.51 | 8.64 |
+
+The resonator decays at every setting of every crossing (ring row: at most
+30). Q at the crossings spans 8.1 to 12.2 over the whole tuning range, the
+ends of which a calibration does not pick; the crossings move no block out of
+its function, so no new row is needed.

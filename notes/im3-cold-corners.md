@@ -1,0 +1,23 @@
+# IM3 at the cold corners misses the design target
+
+The design target for IM3 on the schematic is -46 dBc at every corner (two 25
+mVpp tones, code held; the specification's limit is -40 dBc). The cal bench on
+the schematic (`signoff sim signoff/lawtune.toml cal --schematic --samples 0`)
+gave -41.6 dBc at ss_cold and -42.5 at ff_cold; on the extracted core
+-41.7 (ss_cold) and -43.8 (ff_cold), and -41.4 to -45.8 over eight mismatch
+seeds at each.
+
+Cause: IM3 follows the loop pairs' overdrive at the found setting, and the
+cold corners lock at the lowest: ff_cold at code 10 to 13 of range L, and
+ss_cold at code 14 to 18 of range H, about 130 to 150 mV. ss_cold sits at the
+coarse vote's boundary and takes range H, where the wider pairs (slice on)
+run at two thirds of the density. The code held for the vote cannot rise
+above 20: range L at code 56 must stay above range H at the held code
+(notes/tuning-range.md). A design run with every pair 0.8 times as wide
+(build/explore, not kept) lifted the overdrive but left ss_hot below 20 MHz
+at code 56 of range H.
+
+Status: a miss of the design target, written down in notes/review.md; the row
+(-40 dBc) is met with 1.4 dB to spare at the worst seed. Ways to close it: a
+degenerated input pair (more linear range for the same gm), or a second
+coarse step that lifts the fast and cold corners' overdrive.
