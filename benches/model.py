@@ -1,0 +1,532 @@
+"""Model bench: the blocks simulated at the corner, their figures as the model's record, then the model's
+calibration over mismatch seeds; at the typical corner the transistor calibration beside it."""
+import functools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_run  # noqa: E402
+import lawtune_measure as measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import lawtune_model as model  # noqa: E402
+
+STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+FIXTURE = os.path.join(ROOT, "benches", "analog_fixture.inc")
+KIT_MATCHING = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
+
+F_TONE = 20e6
+A_CAL = 0.1            # the cal bench's tone, volts peak differential at the source
+R_SOURCE = 1000.0      # 500 ohm a side
+COARSE_CODE = 20       # rtl/lawtune_sar.sv
+VOTES = 8
+GRID_CODES = list(range(0, 64, 8)) + [63]
+SEEDS = 1000
+T_LARGE = 1.2e-6
+BOLTZMANN = 1.380649e-23
+
+# BP's loss beside gin_b: Gm2's loads against LP's Gm1 loads (XMF2 against XMF1, 294.84 / 393.12 um).
+# Only the ports are reachable on the extracted core, so G1 and gin_b are split by this ratio.
+BP_LOSS_OVER_LP = 0.75
+
+# The comparator's offset: its input pair and its latch pair XM4/XM5, whose offset reaches the input
+# scaled by about 0.14 (the latch's gain ratio, ip/lawtune_comp.spice)
+COMP_PAIR_AREA = 24 * 2
+COMP_LATCH_AREA = 2 * 1
+COMP_LATCH_SHARE = 0.14
+
+# current mirrors between the DAC and each pair's tail: (diode area, output area) in um^2
+DAC_MIRROR = (224 * 2, {"gm1": 320 * 2, "gm2": 240 * 2, "gin": 32 * 2})
+TAIL_MIRROR = {"gm1": (54 * 1, 540 * 1), "gm2": (40.5 * 1, 405 * 1), "gin": (5.4 * 1, 54 * 1)}
+DAC_UNIT_AREA = 1 * 4
+
+# the blocks at a setting as the other benches load them (benches/analog_fixture.inc: half cell on and
+# calibration mode off unless the control block alters them), the source through 500 ohm a side at
+# 1.2 V, and test currents into bpp (out of bpn) and into lpp (out of lpn)
+ANALOG_DECK = """* lawtune model bench: {title}
+.include {header}
+.include {netlist}
+.param code={code}
+.param slice={coarse}
+.param a_bp=0
+.param a_lp=0
+.param a_in={a_in}
+.param a_tone=0
+.include {fixture}
+
+vac dp 0 dc 0 ac {{a_in}} sin(0 {{a_tone}} 20e6)
+vcm icm 0 1.2
+esp sp icm dp 0 0.5
+esn sn icm dp 0 -0.5
+rsp sp inp 500
+rsn sn inn 500
+ibp bpn bpp dc 0 ac {{a_bp}}
+ilp lpn lpp dc 0 ac {{a_lp}}
+{options}
+.control
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+# Newton from the start and then source stepping: gmin stepping fails at every setting of the
+# extracted core and only costs time
+CORE_OPTIONS = ".options gminsteps=0"
+
+# port responses and node noise at every grid setting, half cell on
+CORE_CONTROL = """foreach s 0 1
+  alterparam slice = $s
+  foreach c {grid_codes}
+    alterparam code = $c
+    let k = 100 * $s + $c
+    set setting = "$&k"
+    alterparam a_bp = 1
+    reset
+    ac lin 3 19e6 21e6
+    wrdata port_bp$setting v(bpp,bpn) v(lpp,lpn)
+    alterparam a_bp = 0
+    alterparam a_lp = 1
+    reset
+    ac lin 3 19e6 21e6
+    wrdata port_lp$setting v(bpp,bpn) v(lpp,lpn)
+    alterparam a_lp = 0
+    alterparam a_in = 1
+    reset
+    ac lin 3 19e6 21e6
+    wrdata port_in$setting v(bpp,bpn) v(lpp,lpn)
+    noise v(bpp,bpn) vac lin 3 19e6 21e6
+    setplot previous
+    wrdata noise_bp$setting onoise_spectrum
+    noise v(lpp,lpn) vac lin 3 19e6 21e6
+    setplot previous
+    wrdata noise_lp$setting onoise_spectrum
+    alterparam cal_mode = 1
+    reset
+    ac lin 3 19e6 21e6
+    wrdata port_cal$setting v(bpp,bpn) v(lpp,lpn)
+    alterparam cal_mode = 0
+    alterparam a_in = 0
+  end
+end"""
+
+# BP's phase at the calibration tone, small and large signal, at one setting in calibration mode
+LARGE_CONTROL = """alterparam half = 0
+alterparam cal_mode = 1
+reset
+ac lin 5 18e6 22e6
+wrdata small.dat v(bpp,bpn)
+alterparam a_tone = {a_cal}
+reset
+save v(bpp) v(bpn) v(dp)
+tran 0.1n {t_large} 0 1n
+let vbp = v(bpp) - v(bpn)
+let vsrc = v(dp)
+wrdata large.dat vbp vsrc"""
+
+DAC_DECK = """* lawtune model bench: the DAC's current at every code, into copies of the core's reference diodes
+.include {header}
+.include {netlist}
+.param code=0
+.param half=0
+
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+ibias vdd ibias 10u
+
+* code and half cell from the logic supply through driver resistance
+vb0 b0 0 {{vddd*(floor(code/1)-2*floor(code/2))}}
+vb1 b1 0 {{vddd*(floor(code/2)-2*floor(code/4))}}
+vb2 b2 0 {{vddd*(floor(code/4)-2*floor(code/8))}}
+vb3 b3 0 {{vddd*(floor(code/8)-2*floor(code/16))}}
+vb4 b4 0 {{vddd*(floor(code/16)-2*floor(code/32))}}
+vb5 b5 0 {{vddd*(floor(code/32)-2*floor(code/64))}}
+rb0 b0 code0 100
+rb1 b1 code1 100
+rb2 b2 code2 100
+rb3 b3 code3 100
+rb4 b4 code4 100
+rb5 b5 code5 100
+vhalf hs 0 {{vddd*half}}
+rhalf hs half 100
+
+xbias ibias ibdac vcm vdd 0 lawtune_bias
+xdac code0 code1 code2 code3 code4 code5 half ibdac dac_in dac1 dac2 vdd 0 lawtune_dac
+vmi dac_in itail_in 0
+vm1 dac1 itail1 0
+vm2 dac2 itail2 0
+
+* the core's reference diodes (ip/lawtune_core.spice)
+{diodes}
+
+.control
+* every code with the half cell off, and code 0 with it on; the unit's gm/ID at code 63
+foreach h 0 1
+  alterparam half = $h
+  foreach c {codes}
+    if $h eq 0 or $c eq 0
+      alterparam code = $c
+      reset
+      op
+      let i1 = vm1#branch
+      let i2 = vm2#branch
+      let ii = vmi#branch
+      let v1 = v(itail1)
+      let v2 = v(itail2)
+      let vi = v(itail_in)
+      let vs = v(xdac.sum)
+      echo "dac $c $h $&i1 $&i2 $&ii $&v1 $&v2 $&vi $&vs"
+      if $h eq 0 and $c eq 63
+        let unit_gm = @m.xdac.xc0m.msky130_fd_pr__nfet_01v8[gm]
+        let unit_id = @m.xdac.xc0m.msky130_fd_pr__nfet_01v8[id]
+        echo "dac_unit $&unit_gm $&unit_id"
+      end
+    end
+  end
+end
+.endc
+.end
+"""
+
+# the IP's clock path, taken from ip/lawtune.spice, into the comparator
+CLOCK_DECK = """* lawtune model bench: the comparator's sampling delay after the clock pin, and its decision delay
+.include {header}
+.include {netlist}
+.include {cells}
+
+vdd vdd 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* clock as the cal bench gives it: 50 ohm, 0.2 ns edges, rising at 20 ns + k 50 ns
+vclk ck 0 pulse(0 {{vddd}} 20n 0.2n 0.2n 24.8n 50n)
+rclk ck clk 50
+
+* clock gate enabled from the logic supply through its driver's resistance
+ven en 0 {{vddd}}
+ren en cal_en_buf 100
+
+{clock_path}
+
+* inputs at 1.2 V, 5 mV apart, the sign swapped every cycle from 45 ns
+vinp ip 0 pulse(1.2025 1.1975 45n 0.2n 0.2n 49.8n 100n)
+vinn in 0 pulse(1.1975 1.2025 45n 0.2n 0.2n 49.8n 100n)
+rinp ip bpp 500
+rinn in bpn 500
+xcomp gclk bpp bpn dec decb vdd 0 lawtune_comp
+cnp bpp 0 0.5p
+cnn bpn 0 0.5p
+xload dec 0 0 vddd vddd dec_buffered sky130_fd_sc_hd__buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.01n 420n 0 0.05n
+wrdata clock.dat v(ck) v(gclk) v(dec)
+.endc
+.end
+"""
+
+environment = functools.partial(bench_run.environment, "model bench")
+ngspice = functools.partial(bench_run.ngspice, "model bench")
+
+
+def kit_matching():
+    """Pelgrom constants of the kit's threshold mismatch, V um."""
+    text = open(KIT_MATCHING).read()
+    constants = {}
+    for device in ("nfet_01v8", "pfet_01v8"):
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise SystemExit(f"model bench: no matching constant of {device} in {KIT_MATCHING}")
+        constants[device] = float(match[1])
+    return constants
+
+
+# DAC
+
+def reference_diodes():
+    lines = [line for line in open(os.path.join(ROOT, "ip", "lawtune_core.spice")) if re.match(r"XMD[12I]\s", line)]
+    if len(lines) != 3:
+        raise SystemExit("model bench: ip/lawtune_core.spice's reference diodes are not the expected three lines")
+    return "".join("XLOAD" + re.sub(r"\bvss\b", "0", line[3:].split("$")[0]).rstrip() + "\n" for line in lines)
+
+
+def dac_record(log):
+    rows, unit_gmid = {}, None
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "dac_unit":
+            unit_gmid = float(fields[1]) / float(fields[2])
+        if len(fields) == 10 and fields[0] == "dac":
+            code, half = int(fields[1]), int(fields[2])
+            rows[code, half] = [float(value) for value in fields[3:]]
+    for code in range(64):
+        if (code, 0) not in rows:
+            raise SystemExit(f"model bench: no DAC current at code {code} in the DAC deck's log")
+    if unit_gmid is None or not unit_gmid > 0:
+        raise SystemExit("model bench: no gm/ID of the DAC's unit in the DAC deck's log")
+    if (0, 1) not in rows:
+        raise SystemExit("model bench: no DAC current with the half cell on")
+    current = {key: value[0] for key, value in rows.items()}
+    lsb = (current[63, 0] - current[0, 0]) / 63
+    if not lsb > 0:
+        raise SystemExit("model bench: the DAC's current does not rise from code 0 to 63")
+    dac = {"code_units": [current[code, 0] / lsb for code in range(64)],
+           "half_units": (current[0, 1] - current[0, 0]) / lsb}
+    return dac, rows, unit_gmid
+
+
+def units_of(dac, code, half):
+    return dac["code_units"][code] + half * dac["half_units"]
+
+
+def gm_over_id(rows, column, voltage, sign):
+    """Mean gm/ID of a diode over the DAC's range: d ln(I) / d V from code 0 to 63."""
+    low, high = rows[0, 0], rows[63, 0]
+    return math.log(high[column] / low[column]) / (sign * (high[voltage] - low[voltage]))
+
+
+def mismatch_record(rows, unit_gmid, matching):
+    a_n, a_p = matching["nfet_01v8"], matching["pfet_01v8"]
+    gmid_sum = gm_over_id(rows, 0, 6, -1)  # PMOS diode: its gate falls as the current rises
+    gmid_tail = {"gm1": gm_over_id(rows, 0, 3, 1), "gm2": gm_over_id(rows, 1, 4, 1), "gin": gm_over_id(rows, 2, 5, 1)}
+    record = {}
+    for name in ("gm1", "gm2", "gin"):
+        dac_part = gmid_sum * a_p * math.sqrt(1 / DAC_MIRROR[0] + 1 / DAC_MIRROR[1][name])
+        diode, tail = TAIL_MIRROR[name]
+        tail_part = gmid_tail[name] * a_n * math.sqrt(1 / diode + 1 / tail)
+        record[f"{name}_sigma"] = math.hypot(dac_part, tail_part)
+    record["dac_unit_sigma"] = unit_gmid * a_n / math.sqrt(DAC_UNIT_AREA)
+    pair = a_n * math.sqrt(2 / COMP_PAIR_AREA)
+    latch = COMP_LATCH_SHARE * a_n * math.sqrt(2 / COMP_LATCH_AREA)
+    record["offset_sigma_v"] = math.hypot(pair, latch)
+    return record
+
+
+# core
+
+def port(folder, name, setting):
+    freq, vectors = measure.read_wrdata(os.path.join(folder, f"{name}{setting}"), ["v(bpp,bpn)", "v(lpp,lpn)"])
+    middle = int(np.argmin(abs(freq - F_TONE)))
+    if abs(freq[middle] - F_TONE) > 1:
+        raise SystemExit(f"model bench: {name}{setting}.dat has no point at 20 MHz")
+    return np.array([vectors["v(bpp,bpn)"][middle], vectors["v(lpp,lpn)"][middle]])
+
+
+def noise_at(folder, name, setting):
+    freq, vectors = measure.read_wrdata(os.path.join(folder, f"{name}{setting}"), ["onoise_spectrum"])
+    return measure.value_at(freq, vectors["onoise_spectrum"], F_TONE) ** 2
+
+
+def core_setting(folder, coarse, code, units, kelvin):
+    """The core's parameters at 20 MHz from its port responses: the node equations
+    (G1 + gin_b P + s(C1 + Cf)) V1 + (gm2 P - s Cf) V2 = I1 and (-gm1 P - s Cf) V1 + (G2 + s(C2 + Cf)) V2 = I2,
+    P = 1 / (1 + s/wp), solved exactly at 20 MHz."""
+    setting = 100 * coarse + code
+    w0 = 2 * math.pi * F_TONE
+    impedance = np.column_stack([port(folder, "port_bp", setting), port(folder, "port_lp", setting)])
+    admittance = np.linalg.inv(impedance)
+    y11, y12, y21, y22 = admittance[0, 0], admittance[0, 1], admittance[1, 0], admittance[1, 1]
+
+    # loop pairs and Cf
+    pole_factor = (y12 - y21)
+    x = -math.tan(math.atan2(pole_factor.imag, pole_factor.real))
+    p = 1 / (1 + 1j * x)
+    loop_sum = abs(pole_factor) * math.sqrt(1 + x * x)
+    total = y12 + y21
+    difference = total.real / p.real
+    cf = (difference * p.imag - total.imag) / (2 * w0)
+    gm2 = (loop_sum + difference) / 2
+    gm1 = (loop_sum - difference) / 2
+
+    # node losses and capacitances
+    g2 = y22.real
+    c2 = y22.imag / w0 - cf
+    g1 = BP_LOSS_OVER_LP * g2
+    gin_b = (y11.real - g1) * (1 + x * x)
+    c1 = (y11.imag + gin_b * x / (1 + x * x)) / w0 - cf
+
+    # input pair: the source's drive as a current at BP, normal and calibration mode
+    inputs = {}
+    for mode in ("in", "cal"):
+        current = admittance @ port(folder, f"port_{mode}", setting)
+        inputs[mode] = current[0]
+    x_in = -math.tan(math.atan2(inputs["in"].imag, inputs["in"].real))
+    gin_a = abs(inputs["in"]) * math.sqrt(1 + x_in * x_in)
+    gin_a_cal = abs(inputs["cal"]) * math.sqrt(1 + x_in * x_in)
+
+    # node noise currents from the two outputs' noise, less the source resistance's share
+    four_kt = 4 * BOLTZMANN * kelvin
+    drive = port(folder, "port_in", setting)
+    source = four_kt * R_SOURCE * abs(drive) ** 2
+    outputs = np.array([noise_at(folder, "noise_bp", setting), noise_at(folder, "noise_lp", setting)]) - source
+    node = np.linalg.solve(abs(impedance) ** 2, outputs)
+    n_loop = node[1] / (four_kt * gm1)
+    n_in = (node[0] - four_kt * n_loop * gm2) / (four_kt * (gin_a + gin_b))
+
+    return {"coarse": coarse, "code": code, "units": units, "gm1": gm1, "gm2": gm2, "gin_a": gin_a,
+            "gin_a_cal": gin_a_cal, "gin_b": gin_b, "G1": g1, "G2": g2, "C1": c1, "C2": c2, "Cf": cf,
+            "pole_hz": F_TONE / x if x > 0 else math.inf, "pole_in_hz": F_TONE / x_in if x_in > 0 else math.inf,
+            "n_loop": n_loop, "n_in": n_in}
+
+
+# clock path
+
+def clock_path():
+    lines = [line for line in open(os.path.join(ROOT, "ip", "lawtune.spice"))
+             if re.match(r"(xclkbuf|xdly\d|xgate|cwclk|cwdec)\s", line)]
+    if len(lines) != 6:
+        raise SystemExit("model bench: ip/lawtune.spice's clock path is not the expected six lines")
+    return "".join(re.sub(r"\bvss\b", "0", line) for line in lines)
+
+
+def sampling_record(folder, vddd):
+    t, vectors = measure.read_wrdata(os.path.join(folder, "clock.dat"), ["v(ck)", "v(gclk)", "v(dec)"])
+    period = 1 / F_TONE
+    pin = measure.edge_delay(t, vectors["v(ck)"], vddd / 2, period, 60e-9, 400e-9)
+    gated = measure.edge_delay(t, vectors["v(gclk)"], vddd / 2, period, 60e-9, 400e-9)
+    # decision: dec's crossing after each rising edge of the comparator's clock, either direction
+    edges = [gated + k * period for k in range(2, 8)]
+    level = vddd / 2
+    dec = vectors["v(dec)"]
+    delays = []
+    for edge in edges:
+        window = (t > edge) & (t < edge + period / 2)
+        index = np.flatnonzero(window[:-1] & ((dec[:-1] - level) * (dec[1:] - level) < 0))
+        if index.size == 0:
+            raise SystemExit("model bench: the comparator did not decide after a clock edge")
+        k = index[0]
+        crossing = t[k] + (level - dec[k]) * (t[k + 1] - t[k]) / (dec[k + 1] - dec[k])
+        delays.append(crossing - edge)
+    return {"delay_s": gated - pin, "comparator_delay_s": float(np.mean(delays))}
+
+
+# the lock offset's shares in the model, each in % of 20 MHz with its sign, as the cal bench takes them:
+# near fc the bandpass phase at 20 MHz is 2 Q (fc - 20 MHz) / fc
+
+def lock_offset_shares(record, found, fit):
+    search = model.setting_values(record, found.coarse, found.code, 1)
+    small = model.core_at(search, cal_mode=True)
+    large = model.core_at(search, cal_mode=True, k_df=record.k_df)
+    fc_search, _ = model.peak(small)
+    lag = -float(np.angle(model.response(small, fc_search)))
+    compression = float(np.angle(model.response(small, F_TONE) / model.response(large, F_TONE)))
+    fc_half_off, _ = model.peak(model.core_at(model.setting_values(record, found.coarse, found.code, 0)))
+    shares = {"lag": 100 * lag / (2 * fit.q),
+              "compression": 100 * compression / (2 * fit.q),
+              "clock": -100 * 2 * math.pi * F_TONE * record.delay_s / (2 * fit.q),
+              "half": 100 * (fit.fc - fc_half_off) / F_TONE}
+    shares["rest"] = 100 * (fit.fc / F_TONE - 1) - sum(shares.values())
+    return shares
+
+
+# transistor calibration at the typical corner
+
+def transistor_calibration(folder):
+    cal_folder = os.path.join(folder, "cal")
+    os.makedirs(cal_folder, exist_ok=True)
+    environ = dict(os.environ, SIGNOFF_DIR=cal_folder)
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py")], env=environ,
+                         capture_output=True, text=True)
+    with open(os.path.join(cal_folder, "command.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SystemExit(f"model bench: the transistor calibration failed, see {cal_folder}/command.log")
+    values = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    try:
+        return int(values["coarse"]), int(values["code"]), float(values["fc_mhz"]) * 1e6
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"model bench: no found setting in the transistor calibration's output: {error}")
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    vddd = float(environment("SIGNOFF_VDDD"))
+    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+    if not os.path.exists(STD_CELLS):
+        raise SystemExit(f"model bench: {STD_CELLS} is missing (PDK_ROOT)")
+
+    # block runs
+    log = ngspice(folder, "dac", DAC_DECK.format(header=header, netlist=netlist, diodes=reference_diodes(),
+                                                 codes=" ".join(map(str, range(64)))))
+    dac, rows, unit_gmid = dac_record(log)
+    ngspice(folder, "core", ANALOG_DECK.format(
+        title="the core's port admittances and node noise at every grid setting", header=header, netlist=netlist,
+        fixture=FIXTURE, code=0, coarse=0, a_in=0, options=CORE_OPTIONS,
+        control=CORE_CONTROL.format(grid_codes=" ".join(map(str, GRID_CODES)))))
+    settings = [core_setting(folder, coarse, code, units_of(dac, code, 1), kelvin)
+                for coarse in (0, 1) for code in GRID_CODES]
+    ngspice(folder, "clock", CLOCK_DECK.format(header=header, netlist=netlist, cells=STD_CELLS, clock_path=clock_path()))
+
+    record = {"corner": environment("SIGNOFF_CORNER"), "temp_c": kelvin - 273.15, "f_tone_hz": F_TONE,
+              "r_source_ohm": R_SOURCE, "sar": {"coarse_code": COARSE_CODE, "votes": VOTES},
+              "settings": settings, "dac": dac, "mismatch": mismatch_record(rows, unit_gmid, kit_matching()),
+              "sampling": sampling_record(folder, vddd),
+              "compression": {"coarse": 1, "code": COARSE_CODE, "a_cal_v": A_CAL, "phase_small_rad": 0.0,
+                              "phase_large_rad": 0.0}}
+
+    # the loop's compression at the calibration tone, at the setting the model finds without it
+    nominal = model.calibrate(model.load_record(record))
+    large = ANALOG_DECK.format(
+        title="BP's phase at the calibration tone, small and large signal", header=header, netlist=netlist,
+        fixture=FIXTURE, code=nominal.code, coarse=nominal.coarse, a_in=1, options="",
+        control=LARGE_CONTROL.format(a_cal=A_CAL, t_large=T_LARGE))
+    ngspice(folder, "large", large)
+    freq, vectors = measure.read_wrdata(os.path.join(folder, "small.dat"), ["v(bpp,bpn)"])
+    phase_small = measure.phase_at(freq, vectors["v(bpp,bpn)"], F_TONE)
+    t, vectors = measure.read_wrdata(os.path.join(folder, "large.dat"), ["vbp", "vsrc"])
+    phase_large = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    record["compression"] = {"coarse": nominal.coarse, "code": nominal.code, "a_cal_v": A_CAL,
+                             "phase_small_rad": phase_small, "phase_large_rad": phase_large}
+    with open(os.path.join(folder, "record.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+
+    # the model
+    loaded = model.load_record(record)
+    found = model.calibrate(loaded)
+    values = model.setting_values(loaded, found.coarse, found.code, 1)
+    core = model.core_at(values)
+    fit = model.bandpass(core)
+    noise = float(model.input_noise(core, fit.fc, loaded.temp_c, loaded.r_source_ohm, values["n_loop"], values["n_in"]))
+    seeds = model.run_seeds(loaded, seeds=SEEDS)
+    shares = lock_offset_shares(loaded, found, fit)
+    np.savetxt(os.path.join(folder, "seeds.dat"), seeds.errors_pct, fmt="%.5f")
+    print(f"coarse = {found.coarse}")
+    print(f"code = {found.code}")
+    print(f"fc_mhz = {fit.fc / 1e6:.4f}")
+    print(f"q = {fit.q:.3f}")
+    print(f"gain_db = {fit.gain_db:.3f}")
+    print(f"noise_nv = {noise * 1e9:.2f}")
+    print(f"k_df = {loaded.k_df:.4f}")
+    print(f"sampling_delay_ns = {1e9 * record['sampling']['delay_s']:.3f}")
+    print(f"comparator_delay_ns = {1e9 * record['sampling']['comparator_delay_s']:.3f}")
+    print(f"offset_sigma_mv = {1e3 * record['mismatch']['offset_sigma_v']:.3f}")
+    print(f"dac_unit_sigma_pct = {100 * record['mismatch']['dac_unit_sigma']:.3f}")
+    for name, share in shares.items():
+        print(f"offset_{name}_pct = {share:.3f}")
+    print(f"cal_err_pct = {seeds.cal_err_pct:.3f}")
+    print(f"cal_err_mean_pct = {seeds.mean_pct:.3f}")
+    print(f"cal_err_3sigma_pct = {seeds.three_sigma_pct:.3f}")
+    print(f"offset_plus3_err_pct = {seeds.plus3_err_pct:.3f}")
+    print(f"offset_minus3_err_pct = {seeds.minus3_err_pct:.3f}")
+
+    # the transistors at the typical corner
+    if environment("SIGNOFF_CORNER") == "tt":
+        cal_coarse, cal_code, cal_fc = transistor_calibration(folder)
+        print(f"cal_coarse = {cal_coarse}")
+        print(f"cal_code = {cal_code}")
+        print(f"cal_fc_mhz = {cal_fc / 1e6:.4f}")
+        print(f"fc_agree_pct = {100 * abs(found.fc - cal_fc) / cal_fc:.3f}")
+
+
+if __name__ == "__main__":
+    main()

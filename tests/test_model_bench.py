@@ -1,0 +1,198 @@
+"""benches/model.py's readings of its block runs, on records with known answers."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import model as bench  # noqa: E402
+
+lawtune_model = bench.model
+KELVIN = 300.15
+FREQ = np.array([19e6, 20e6, 21e6])
+
+
+def write_complex(path, freq, columns):
+    names = ["frequency"] + [name for name in columns for _ in (0, 1)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for k, f in enumerate(freq):
+            values = [f] + [part for name in columns for part in (columns[name][k].real, columns[name][k].imag)]
+            handle.write(" ".join(f"{value:.15e}" for value in values) + "\n")
+
+
+def write_real(path, freq, name, values):
+    with open(path, "w") as handle:
+        handle.write(f"frequency {name}\n")
+        for f, value in zip(freq, values):
+            handle.write(f"{f:.15e} {value:.15e}\n")
+
+
+# a core whose every figure differs, gm1 above gm2 and a loop pole of 1.3 GHz
+TRUTH = {"gm1": 0.80e-3, "gm2": 0.60e-3, "gin_a": 0.070e-3, "gin_b": 0.085e-3, "G2": 8.0e-6, "C1": 5.3e-12,
+         "C2": 4.9e-12, "Cf": 0.13e-12, "pole_hz": 1.3e9, "pole_in_hz": 0.25e9, "gin_a_cal": 0.035e-3,
+         "n_loop": 3.2, "n_in": 2.7}
+
+
+def runs_of(folder, truth, setting):
+    core = lawtune_model.Core(gm1=truth["gm1"], gm2=truth["gm2"], gin_a=truth["gin_a"], gin_b=truth["gin_b"],
+                              G1=bench.BP_LOSS_OVER_LP * truth["G2"], G2=truth["G2"], C1=truth["C1"], C2=truth["C2"],
+                              Cf=truth["Cf"], pole_hz=truth["pole_hz"], pole_in_hz=truth["pole_in_hz"])
+    y11, y12, y21, y22 = lawtune_model.node_matrix(core, FREQ)
+    det = y11 * y22 - y12 * y21
+    z = np.array([[y22, -y12], [-y21, y11]]) / det
+    lag_in = 1 / (1 + 1j * FREQ / truth["pole_in_hz"])
+    drive = {"bp": np.array([1, 0]), "lp": np.array([0, 1])}
+    for name, current in drive.items():
+        v = z[:, 0] * current[0] + z[:, 1] * current[1]
+        write_complex(os.path.join(folder, f"port_{name}{setting}"), FREQ, {"v(bpp,bpn)": v[0], "v(lpp,lpn)": v[1]})
+    for name, gin in (("in", truth["gin_a"]), ("cal", truth["gin_a_cal"])):
+        v = z[:, 0] * gin * lag_in
+        write_complex(os.path.join(folder, f"port_{name}{setting}"), FREQ, {"v(bpp,bpn)": v[0], "v(lpp,lpn)": v[1]})
+    four_kt = 4 * bench.BOLTZMANN * KELVIN
+    s_bp = four_kt * (truth["n_loop"] * truth["gm2"] + truth["n_in"] * (truth["gin_a"] + truth["gin_b"]))
+    s_lp = four_kt * truth["n_loop"] * truth["gm1"]
+    h = z[:, 0] * truth["gin_a"] * lag_in
+    source = four_kt * bench.R_SOURCE
+    for row, name in ((0, "bp"), (1, "lp")):
+        density = abs(z[row, 0]) ** 2 * s_bp + abs(z[row, 1]) ** 2 * s_lp + abs(h[row]) ** 2 * source
+        write_real(os.path.join(folder, f"noise_{name}{setting}"), FREQ, "onoise_spectrum", np.sqrt(density))
+
+
+def test_core_setting_recovers_every_figure(tmp_path):
+    runs_of(str(tmp_path), TRUTH, 107)
+    found = bench.core_setting(str(tmp_path), 1, 7, 25.0, KELVIN)
+    assert (found["coarse"], found["code"], found["units"]) == (1, 7, 25.0)
+    for name, value in TRUTH.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+    assert found["G1"] == pytest.approx(bench.BP_LOSS_OVER_LP * TRUTH["G2"], rel=1e-6)
+
+
+def test_core_setting_gm2_above_gm1(tmp_path):
+    truth = dict(TRUTH, gm1=0.55e-3, gm2=0.90e-3)
+    runs_of(str(tmp_path), truth, 3)
+    found = bench.core_setting(str(tmp_path), 0, 3, 16.0, KELVIN)
+    assert found["gm1"] == pytest.approx(0.55e-3, rel=1e-6)
+    assert found["gm2"] == pytest.approx(0.90e-3, rel=1e-6)
+    assert found["Cf"] == pytest.approx(TRUTH["Cf"], rel=1e-6)
+
+
+def test_core_setting_without_pole(tmp_path):
+    truth = dict(TRUTH, pole_hz=math.inf)
+    runs_of(str(tmp_path), truth, 0)
+    found = bench.core_setting(str(tmp_path), 0, 0, 13.5, KELVIN)
+    assert found["gm1"] == pytest.approx(TRUTH["gm1"], rel=1e-6)
+    assert found["pole_hz"] > 1e15
+
+
+def test_core_setting_missing_run(tmp_path):
+    runs_of(str(tmp_path), TRUTH, 5)
+    os.remove(os.path.join(str(tmp_path), "noise_lp5"))
+    with pytest.raises(ValueError, match="noise_lp5"):
+        bench.core_setting(str(tmp_path), 0, 5, 20.0, KELVIN)
+
+
+def test_core_setting_without_20_mhz(tmp_path):
+    runs_of(str(tmp_path), TRUTH, 5)
+    path = os.path.join(str(tmp_path), "port_bp5")
+    lines = open(path).read().split("\n")
+    lines[2] = lines[2].replace("2.000000000000000e+07", "2.010000000000000e+07", 1)
+    open(path, "w").write("\n".join(lines))
+    with pytest.raises(SystemExit, match="no point at 20 MHz"):
+        bench.core_setting(str(tmp_path), 0, 5, 20.0, KELVIN)
+
+
+# DAC
+
+def dac_log(skip=None, falling=False):
+    lines = ["Note: something else"]
+    for code in range(64):
+        if code == skip:
+            continue
+        units = 13 + code if not falling else 76 - code
+        lines.append(f"dac {code} 0 {units * 1e-6:.6e} {units * 0.75e-6:.6e} {units * 0.1e-6:.6e} "
+                     f"{0.58 + 0.0015 * code:.6f} 0.58 0.59 {0.78 - 0.0018 * code:.6f}")
+    lines.append("dac_unit 8.6e-06 7.5e-07")
+    lines.append(f"dac 0 1 {13.46e-6:.6e} {13.46 * 0.75e-6:.6e} {13.46 * 0.1e-6:.6e} 0.58 0.58 0.59 0.78")
+    return "\n".join(lines)
+
+
+def test_dac_record_units():
+    dac, rows, unit_gmid = bench.dac_record(dac_log())
+    assert dac["code_units"][0] == pytest.approx(13.0, rel=1e-6)
+    assert dac["code_units"][37] == pytest.approx(50.0, rel=1e-6)
+    assert dac["half_units"] == pytest.approx(0.46, rel=1e-4)
+    assert unit_gmid == pytest.approx(8.6e-6 / 7.5e-7)
+    assert bench.units_of(dac, 37, 1) == pytest.approx(50.46, rel=1e-6)
+
+
+def test_dac_record_missing_code():
+    with pytest.raises(SystemExit, match="code 17"):
+        bench.dac_record(dac_log(skip=17))
+
+
+def test_dac_record_falling_current():
+    with pytest.raises(SystemExit, match="does not rise"):
+        bench.dac_record(dac_log(falling=True))
+
+
+# clock path and comparator
+
+def clock_record(folder, gate_delay, decision_delay, decide=True):
+    t = np.arange(0, 420e-9, 0.01e-9)
+
+    def clock(delay):
+        phase = np.mod(t - 20e-9 - delay, 50e-9)
+        rise = np.clip(phase / 0.2e-9, 0, 1)
+        fall = np.clip((phase - 25e-9) / 0.2e-9, 0, 1)
+        return 1.8 * (rise - fall) * (t >= 20e-9 + delay)
+
+    # dec crosses half the supply decision_delay after the comparator clock's own crossing, 0.1 ns into its edge
+    start = 20e-9 + gate_delay + 0.1e-9 + decision_delay
+    cycles = np.floor((t - start) / 50e-9)
+    dec = 1.8 * (np.mod(cycles, 2) == 0) * (t >= start)
+    if not decide:
+        dec = np.zeros_like(t)
+    with open(os.path.join(folder, "clock.dat"), "w") as handle:
+        handle.write("time v(ck) v(gclk) v(dec)\n")
+        for row in zip(t, clock(0.0), clock(gate_delay), dec):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("gate, decision", [(1.3e-9, 2.5e-9), (2.5e-9, 1.3e-9)])
+def test_sampling_record(tmp_path, gate, decision):
+    clock_record(str(tmp_path), gate, decision)
+    found = bench.sampling_record(str(tmp_path), 1.8)
+    assert found["delay_s"] == pytest.approx(gate, abs=0.02e-9)
+    assert found["comparator_delay_s"] == pytest.approx(decision, abs=0.02e-9)
+
+
+def test_sampling_record_without_decisions(tmp_path):
+    clock_record(str(tmp_path), 1.3e-9, 2.5e-9, decide=False)
+    with pytest.raises(SystemExit, match="did not decide"):
+        bench.sampling_record(str(tmp_path), 1.8)
+
+
+# the lock offset's shares
+
+def test_lock_offset_shares_of_an_ideal_loop():
+    # the linear record: ideal loops, Q 10, fc = 20 MHz u / 50.3; with a 1 ns sampling delay the search keeps
+    # code 37 (u = 50 with the half cell off), and the half cell adds 0.5 units
+    from test_model import linear_record
+
+    data = linear_record(50.3)
+    data["sampling"] = {"delay_s": 1e-9, "comparator_delay_s": 3e-9}
+    record = lawtune_model.Record(data, "linear")
+    found = lawtune_model.calibrate(record)
+    assert (found.coarse, found.code) == (0, 36)
+    fit = lawtune_model.bandpass(lawtune_model.core_at(lawtune_model.setting_values(record, 0, 36, 1)))
+    shares = bench.lock_offset_shares(record, found, fit)
+    assert shares["lag"] == pytest.approx(0.0, abs=1e-6)
+    assert shares["compression"] == pytest.approx(0.0, abs=1e-9)
+    assert shares["clock"] == pytest.approx(-100 * 2 * math.pi * 20e6 * 1e-9 / 20, rel=1e-3)
+    assert shares["half"] == pytest.approx(100 * 0.5 / 50.3, rel=1e-3)
+    total = 100 * (49.5 / 50.3 - 1)
+    assert sum(shares.values()) == pytest.approx(total, rel=1e-6)
