@@ -66,9 +66,11 @@ the last column names the run or row of this project that answers it.
      - A small-signal model and the transistor SAR lock on different fc
        (compression, sampling delay), so they pick neighbouring codes.
      - serious
-     - The model will take the describing-function gm and the comparator
+     - The model takes the describing-function gm and the comparator
        path's delay from block runs at each corner.
-     - model bench (not built yet, listed in ``signoff/pending``)
+     - ``model`` bench: both found settings and ``fc_agree_pct`` at tt
+       (``notes/model.md``; on the extracted core tt sits at the coarse
+       boundary and the two take different ranges, 0.50 % apart)
    * - R8
      - At 8 minutes a calibration run the CI exceeds its time.
      - budget
@@ -84,15 +86,123 @@ the last column names the run or row of this project that answers it.
      - Once the core is drawn, a configuration of kind analog for lawtune_core
        runs cal, cmfb and ring on the extracted core (DAC and comparator as
        schematics) at every corner against the same limits.
-     - not built yet: listed in ``signoff/pending``
+     - ``signoff/lawtune.toml`` gives the core its layout, so cal, cmfb and
+       ring run on the extracted core; ``signoff/lawtune_core.toml`` adds DRC,
+       LVS and the core bench (``notes/review.md``)
    * - S2
      - At ff_cold the first trial (code 32) sits far below resonance, so the
        sampled BP is only a few mV and a comparator offset inside a 5 mV
        budget could reverse the MSB.
      - serious
      - The offset budget is set from the smallest sample at any trial and
-       corner (3 mV at 3 sigma); the model's calibration cases will force
-       +3 and -3 sigma offsets at every corner.
+       corner (3 mV at 3 sigma); the model's calibration cases force +3 and
+       -3 sigma offsets at every corner.
      - ``cal`` at ff_cold (BP at the first trial's clock edges, recorded in
-       ``notes/review.md``); the comparator's offset Monte Carlo; the model
-       cases are not built yet
+       ``notes/review.md``); the comparator's offset Monte Carlo; the
+       ``model`` bench's forced offsets (``offset_plus3_err_pct``,
+       ``offset_minus3_err_pct``)
+
+Review of the whole circuit at typical
+--------------------------------------
+
+A later review ran the whole circuit at every corner on the schematic and
+found the cases below. Each is answered in ``notes/review.md`` with the run
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - L1
+     - Current alone cannot tune across the corners: ss_hot pinned at code 63
+       (17.55 MHz) while ff_cold ran at the lowest overdrive.
+     - serious
+     - A coarse slice on every input pair at the slow end, wider tails, a
+       rescaled DAC; the SAR votes the coarse bit first
+       (``notes/coarse-step-comparison.md``).
+     - ``cal`` prints the coarse setting beside the code; ``sweep`` over both
+       settings; ``optable`` at a given setting
+   * - L2
+     - Noise 171.9 nV/rtHz at ff_hot against 160.
+     - serious
+     - Larger C1 and C2, loads at L = 6 um and lower gm/ID.
+     - ``cal`` at every corner; ranking at ff_hot in ``notes/noise-hot.md``
+   * - L3
+     - IM3 -41.1 dBc at ff_cold, 1 dB of margin.
+     - serious
+     - Target -46 dBc on the schematic; not reached at ff_cold (the slice
+       does not lift its overdrive), written down as a miss.
+     - ``cal`` at every corner
+   * - L4
+     - Q from 8.2 to 11.7 across corners.
+     - moderate
+     - The tails stay saturated; loads get headroom (vcm 2/3 vdd); GmIn's
+       slices hold Q between the settings.
+     - ``cal``; ``ring`` and ``cmfb`` at the lowest and highest settings
+   * - L5
+     - Every corner locked 0.6 to 1.7 % high.
+     - moderate
+     - Each share measured with its sign; two delay gates in the IP's clock
+       path cancel the constant lag.
+     - ``cal`` prints the shares; a design run with the clock 1 ns later
+   * - L6
+     - The comparator offset known at tt only.
+     - moderate
+     - Offset runs at ss_cold and ff_cold.
+     - ``cal`` prints the smallest BP at the coarse and first current
+       trials' edges; ``benches/comp_offset_mc.sh``
+   * - L7
+     - The CM phase margin is a two-pole fit.
+     - minor
+     - Once compared with an open-loop CM loop gain at tt and ff_cold.
+     - ``notes/review.md``
+
+Review of the revised plan (coarse step)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - P1
+     - A capacitor step at the fast end leaves ss_hot where it is.
+     - serious
+     - The coarse step is a slice added at the slow end.
+     - ``optable`` and ``sweep`` at ss_hot
+   * - P2
+     - One coarse bit cannot reach a 1.8 : 1 overdrive band; two bits miss
+       10 us.
+     - serious
+     - One coarse bit (188 cycles, 9.4 us); absolute targets in place of an
+       overdrive ratio; the cal transient runs past done for the power
+       average.
+     - ``cal`` prints the coarse setting and calibration time
+   * - P3
+     - A plain SAR decides the coarse bit at the edge of its range.
+     - serious
+     - The vote holds the code at 20 (the slow corner's range H is 15 %
+       below 20 MHz there); range L at code 56 lies above range H at code 20.
+     - ``tests/test_sar_cosim.py`` across the boundary; ``sweep``
+       (``overlap_pct``); ``cal`` at every corner
+   * - P4
+     - Q does not hold across a capacitor step.
+     - serious
+     - No capacitor is switched; the slices add no current or capacitance to
+       the signal nodes, and GmIn's slices hold Q.
+     - ``sweep`` and ``ring`` over both settings
+   * - P5
+     - The fc budget is 2.8 % of 3 %, and the clock-delay share had the
+       wrong sign.
+     - serious
+     - Shares budgeted with their signs; delay gates cancel the lag.
+     - as L5

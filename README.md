@@ -22,59 +22,112 @@ signoff/pending.
              +--------------+  BP  +------+   LP   +------+                           |
              | GmIn          |--o--| Gm1  |---o----| Gm2  |--(inverting)--> BP ------+
              | gin_a vin     |  |  +------+   |    +------+
-             | - gin_b BP    |  C1            C2
-             +--------------+   |
+             | - gin_b BP    |  C1            C2      every input pair has a slice
+             +--------------+   |                     switched in by coarse (range H)
                                 +--> bpp/bpn (next stage, 0.5 pF)
                                 +--> StrongARM + SR latch --> dec
- clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> code[5:0], half, cal_en, done
-                        +--> clock gate (cal_en) --> comparator clock
+ clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
+                        +--> two delay gates --> clock gate (cal_en) --> comparator clock
  ibias (10 uA) --> bias --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails of GmIn, Gm1, Gm2
 ```
 
+The drawn core (layout/lawtune_core.png, drawn by layout/lawtune_core.py,
+350 x 214 um, 0.0745 mm2): C1 and C2 as two rows of ten 30 x 30 um MIM units
+with the P and N sides on common centroids, above five rows of devices (PMOS
+loads and CMFBs, then the NMOS pairs with their slices, then the tails).
+
+![lawtune_core layout](layout/lawtune_core.png)
+
 | block | file | function |
 |---|---|---|
-| lawtune_core | ip/lawtune_core.spice | GmIn (two pairs into one load, the second half of the signal pair switched to the input midpoint during calibration), Gm1, Gm2, three continuous-time CMFBs, C1, C2, Cf |
-| lawtune_dac | ip/lawtune_dac.spice | 6-bit binary current DAC, fixed part and half-LSB cell, one PMOS mirror to the three tail references |
+| lawtune_core | ip/lawtune_core.spice | GmIn (two pairs into one load, the second half of the signal pair switched to the input midpoint during calibration), Gm1, Gm2, three continuous-time CMFBs, C1, C2, Cf; a slice beside every input pair that the coarse bit switches into the pair's tail |
+| lawtune_dac | ip/lawtune_dac.spice | 6-bit binary current DAC of 1 um x 4 um units (13 fixed), half-LSB cell, one PMOS mirror to the three tail references |
 | lawtune_comp | ip/lawtune_comp.spice | StrongARM latch with a NAND SR latch |
-| lawtune_bias | ip/lawtune_bias.spice | mirror of the bench's 10 uA, CM reference (2/3 of vdd) |
-| lawtune | ip/lawtune.spice | the whole IP: the blocks above, kit sky130_fd_sc_hd clock buffer, clock gate and drivers, the SAR through d_cosim |
-| lawtune_sar | rtl/lawtune_sar.sv | MSB-first search, 8-sample majority per bit, dec taken on the falling clock edge, 164 cycles to done |
+| lawtune_bias | ip/lawtune_bias.spice | 15 uA from the bench's 10 uA to the DAC, CM reference (2/3 of vdd) |
+| lawtune | ip/lawtune.spice | the whole IP: the blocks above, kit sky130_fd_sc_hd clock buffer, delay gates, clock gate and drivers, the SAR through d_cosim |
+| lawtune_sar | rtl/lawtune_sar.sv | the coarse bit voted first at code 20, then the six code bits MSB first, 8-sample majority per bit, dec taken on the falling clock edge, 188 cycles to done |
 
 The calibration works as a phase detector. The bench's clock rises at the
 rising zero crossing of a 200 mVpp 20 MHz reference tone, so BP sampled at
-that edge is positive when fc is above 20 MHz. The SAR keeps each trial bit
-when at least five of eight samples say fc is below 20 MHz. During the search
-the DAC's half-LSB cell is off and GmIn's signal gain is halved, which keeps
-the loop out of compression without moving any DC current; after done the
-half cell turns on, so the code rounds to the nearest step, and the
-comparator's clock stops.
+that edge is positive when fc is above 20 MHz. The SAR first votes the coarse
+bit with the code held at 20: range H (the slices on, used at the slow and hot
+end) is kept when at least five of eight samples say fc is below 20 MHz. It
+then searches the code in the chosen range, keeping each trial bit on the same
+vote. During the search the DAC's half-LSB cell is off and GmIn's signal gain
+is halved, which keeps the loop out of compression without moving any DC
+current; after done the half cell turns on, so the code rounds to the nearest
+step, and the comparator's clock stops. Two kit delay gates make the
+comparator sample about 1 ns after the tone's crossing, which offsets most of the
+input path's lag and the loop's compression (the cal bench prints each share
+of the lock offset).
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one
-`signoff run signoff/lawtune.toml` made on 2026-12-23, cal bench unless the
-row says otherwise. Corners are those of signoff/lawtune.limits.toml.
+All figures below come from the run of `.ci/run` on a clean clone of f21bbb1 with an empty HOME, made
+on 2026-12-24 (29 min 43 s on this machine's 8 cores): the
+sign-off of signoff/lawtune.toml (SIGNOFF PASS), whose cal, model, cmfb and
+ring benches run on the **extracted** core (drawn by layout/lawtune_core.py,
+extracted by Magic) with the DAC, comparator and bias as schematics, and of
+signoff/lawtune_core.toml (SIGNOFF OPEN, core_q below). signoff labels these
+rows "met on the schematic" because those three blocks are not drawn. Cal
+bench unless the row says otherwise; corners are those of
+signoff/lawtune.limits.toml. doc/datasheet.md holds the same run's table of
+every row and its curves.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fc after calibration (MHz) | 19.4 to 20.6 | 20.13 | **17.55** | 20.21 | 20.34 | 20.18 |
-| fc before calibration, reset code (MHz) | reported | 19.55 | 15.10 | 20.55 | 26.92 | 19.20 |
-| code found | | 36 | 63 | 30 | 8 | 40 |
-| calibration time (us) | at most 10 | 8.18 | 8.18 | 8.18 | 8.18 | 8.18 |
-| Q | 8 to 12 | 10.11 | 8.21 | 10.29 | 11.67 | 9.79 |
-| gain at fc (dB) | -3 to 3 | 0.26 | -1.78 | 0.83 | 1.48 | -0.15 |
-| input noise at fc (nV/rtHz) | at most 160 (stretch 120) | 145.6 | **171.8** | 115.4 | 129.6 | **171.9** |
-| IM3, 2 x 25 mVpp (dBc) | at most -40 | -56.95 | -77.36 | -49.35 | -41.08 | -61.01 |
-| power on vdd (mW) | at most 2.7, tt | 1.95 | | | | |
-| CM loop phase margin, worst of BP and LP at codes 0 and 63 (deg, cmfb bench, two-pole fit of the closed-loop CM response) | at least 45 | 64.9 | 68.0 | 68.4 | 61.1 | 62.8 |
-| free ring-down Q, worst of codes 0, 32, 63 (ring bench) | at most 30 | 10.7 | 9.9 | 10.4 | 11.8 | 10.9 |
+| coarse setting and code found | | 1, 18 | 1, 38 | 1, 17 | 0, 13 | 0, 38 |
+| fc after calibration (MHz) | 19.4 to 20.6 | 20.13 | 19.97 | 20.19 | 20.37 | 20.01 |
+| fc before calibration, reset setting (MHz) | reported | 23.92 | 18.99 | 24.76 | 31.92 | 23.83 |
+| calibration time (us) | at most 10 | 9.376 | 9.376 | 9.376 | 9.376 | 9.376 |
+| Q | 8 to 12 | 10.47 | 9.32 | 10.58 | 10.69 | 9.35 |
+| gain at fc (dB) | -3 to 3 | -0.47 | -0.28 | -0.81 | -0.85 | -0.33 |
+| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 128.0 | 119.9 | 111.0 | 128.1 | 138.1 |
+| IM3, 2 x 25 mVpp (dBc) | at most -40 | -45.2 | -53.2 | -41.7 | -43.8 | -58.7 |
+| power on vdd (mW) | at most 2.7, tt | 1.52 | | | | |
+| CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.5 | 75.3 | 76.9 | 70.8 | 72.4 |
+| free ring-down Q, worst of five settings (ring bench) | at most 30 | 10.96 | 10.41 | 10.96 | 11.79 | 11.16 |
+| core alone: Q at the setting nearest 20 MHz (core bench, lawtune_core.toml) | 8 to 12 | 9.69 | 9.32 | 9.99 | 10.70 | 9.35 |
+| model: coarse setting and code found | | 0, 36 | 1, 39 | 0, 31 | 0, 12 | 0, 38 |
+| model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.74 | 0.90 | 1.23 | 1.85 | 0.61 |
+| model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.50 | | | | |
 
-fc after calibration with mismatch (8 fixed seeds at tt) spans 20.09 to
-20.27 MHz. Figures in bold miss their limit and stand in signoff/pending,
-with their causes in notes/tuning-range.md and notes/noise-hot.md. The noise
-figure is from .noise with the code held. The model, the logic's own bench
-and flow, and the core's layout are not built yet; their rows stand in
-signoff/pending as well.
+fc after calibration with mismatch (8 fixed seeds at tt, extracted core) spans
+19.95 to 20.26 MHz. The core row is met at every corner but stands in
+signoff/pending, because its bench uses the undrawn DAC, comparator and bias.
+tt and ss_cold sit at the coarse vote's boundary on the extracted core and take
+range H; power at tt is 2.3 mW where a seed takes range L. The schematic's
+figures at every corner, the targets that the design was held to there and its
+misses (IM3 at the cold corners against -46 dBc, fc at ff_cold against 1 %),
+the lock offset's shares and the runs behind each review item are in
+notes/review.md. The core's area is 350 x 214 um, 0.0745 mm2 (DRC clean in the
+kit's KLayout deck and in Magic, LVS matched by netgen).
+
+The model (model/lawtune_model.py, notes/model.md) takes its parameters from
+block runs at the corner in the model bench: the core's port admittances and
+node noise at both coarse settings, the DAC at every code, the clock path and
+comparator, and the loop's compression at the tone. At tt it picks range L
+and the transistors range H, 0.50 % apart, because tt sits at the coarse
+vote's boundary on the extracted core; the design review's test that both
+find the same setting at tt is therefore not met, and stands in
+signoff/pending. Its mismatch sigmas come from the kit's
+matching constants, not from block runs, because signoff turns mismatch on
+only for a row's samples; this stands in signoff/pending as a tool item.
+
+The logic rows, from the logic and flow benches of the same run (no corners: the logic simulation is the same at every corner, and
+the flow reads its own slow and fast Liberty):
+
+| figure | limit | result |
+|---|---|---|
+| SAR self-checking bench in Verilator around a behavioural resonator and comparator: failed checks (241 targets across the coarse boundary, found codes 12 to 50; both sides of the boundary; dec stuck at 0 and at 1; ties; reset mid-search) | 0 | 0 |
+| Icarus reset test: unknown output bits after reset and through a search | 0 | 0 |
+| stock OpenROAD flow on sky130hd: routing and antenna violations | 0 | 0 |
+| worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, 5 % derate (ns) | at least 0 | 12.35 (slow) |
+| worst hold slack, same corners and derate (ns) | at least 0 | 0.32 (fast) |
+
+The flow constrains dec to arrive 6 ns after the clock's rising edge (the
+comparator decides in 4.1 ns at its worst crossing, notes/crossings.md); the
+SAR takes it on the falling edge.
 
 ## Commands
 
@@ -86,19 +139,43 @@ Build everything from source, run the unit tests and the whole sign-off:
 
     make test
 
+`make layout` writes the drawn core to build/gds/lawtune_core.gds (never
+committed) and `make layout-png` renders layout/lawtune_core.png from it;
+`make test` draws it before the sign-off, which extracts it.
+
 `make gmid` writes the gm/ID tables (nfet_01v8 and pfet_01v8, L from 0.15 to
 4 um, five corners) into build/gmid/. CI runs `.ci/run`, which installs what
-the checks use, runs `make test` and prints signoff/pending.
+the checks use, runs `make test` and prints signoff/pending. Other benches
+run one at a time at any corner, for example
+
+    signoff sim signoff/lawtune.toml sweep --corner ss_hot
+    signoff sim signoff/lawtune.toml optable --corner ss_hot --at slice=1 --at code=32
+    signoff sim signoff/lawtune.toml logic flow
+    signoff sim signoff/lawtune.toml model --corner ff_cold
+
+The model bench leaves its record in its run folder, and the model runs on it
+alone:
+
+    python3 model/lawtune_model.py build/signoff/lawtune.sim.model/spec/model/ff_cold/record.json
+
+doc/plots.py draws the datasheet's curves from the run folders of a whole
+sign-off run (it needs matplotlib, which CI does not install):
+
+    python3 -m pip install matplotlib
+    python3 doc/plots.py build/signoff
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | ip/ | the SPICE subcircuits |
+| layout/ | the drawn core: its gdstk script and its picture (the GDS is built, never committed) |
 | rtl/ | the SAR, its d_cosim wrapper and the library build |
-| benches/ | ngspice decks and the calibration bench; lawtune_measure.py holds the measurements |
+| flow/ | the SAR's configuration and constraints for the stock OpenROAD flow, and the flow bench |
+| benches/ | ngspice decks, the calibration, model and logic benches (benches/logic/); lawtune_measure.py holds the measurements |
+| model/ | the model of errors and noise |
 | gmid/ | the gm/ID sweep |
 | signoff/ | the configuration, the locked limits copy and the open list |
 | tests/ | unit tests; tests/cases/ inputs written here; tests/faults/ planted faults |
 | notes/ | design failures with their causes and fixes, and the review table |
-| doc/ | the design review of the plan |
+| doc/ | the datasheet with its curves and their plot script, and the design review of the plan |

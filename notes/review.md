@@ -1,28 +1,211 @@
 # Design review items and the runs that answer them
 
-The review cases themselves are in doc/design_review.rst. This table says
-what has been run for each and what it showed. All figures are from the
-schematic (no layout is drawn yet), from runs made on 2026-12-23:
-`signoff run signoff/lawtune.toml` (the whole configuration, all corners) and
-`signoff sim signoff/lawtune.toml BENCH` for the optable and sweep benches.
+The review cases themselves are in doc/design_review.rst. This file says what
+was run for each and what it showed. Runs, all on 2026-12-24, on the tree of
+this note (S, O, the sweep, the offset runs and the 8-seed runs were run again
+after its last bench change, and the figures here are theirs; the L7 run and
+the runs before the clock path's delay gates were not run again):
 
-| ID | Answered by | Result | State |
-|---|---|---|---|
-| R1 | optable bench: VDS - VDSsat of tails and loads at codes 0, 32, 63, from a 2 us transient | tt: Gm1 tail 258 / 121 / 37 mV, GmIn signal tail 238 / 88 / -6 mV, loads 303 mV or more. Code 63 puts the Gm1 tail in triode at ss_hot (-43 mV), ss_cold (-23 mV) and ff_hot (-12 mV) | met at tt up to code 32; open at code 63 on the slow and hot corners |
-| R2 | optable (integrator gm/G), sweep (Q at every code) | tt: gm/G on LP 136 / 101 / 81 and on BP 107 / 79 / 64 at codes 0 / 32 / 63; Q 10.68 / 10.17 / 9.71. ss_hot code 63: gm/G 43 (LP), 49 (BP), Q 8.2 | met at tt; open at ss_hot and ff_hot code 63 |
-| R3 | cal: fc in calibration mode against normal mode at the found code | shift below 0.001 % at every corner (tt 0.0000 %, largest 0.0005 % at ss_cold). The compression of the loop at the calibration amplitude (small-signal against large-signal fc) is not measured yet | mode change met; compression open |
-| R4 | sweep: fc at every code; cal prints the steps beside the found code | tt: 13.02 to 23.37 MHz, largest step 2.28 % (code 0 to 1); step at the found code 0.69 % (tt, code 36), 1.66 to 1.70 % (ff_cold, code 8). ss_hot needs more than code 63 gives (17.55 MHz) | range open at ss_hot (notes/tuning-range.md) |
-| R5 | tests/test_sar_cosim.py: dec changes 3 ns after the rising edge, the SAR samples on the falling edge | every code change falls on a falling edge; done after exactly 164 falling edges; the flow's constraint on dec is not written yet (flow not built) | met in co-simulation |
-| R6 | cal: fc_uncal beside fc_cal | 19.55 MHz at tt (-2.3 %); 15.10 at ss_hot, 26.92 at ff_cold | met at tt |
-| R7 | model bench | not built yet | open (signoff/pending) |
-| R8 | run times | one cal run: 2 min 24 s on one thread (`signoff sim ... cal --corner tt`); the whole `signoff run` with 13 cal runs on 8 cores: 6 min 4 s; .ci/run on a clean clone: 5 min 57 s | met |
-| S1 | configuration of kind analog on the extracted core | the core is not drawn yet | open (signoff/pending) |
-| S2 | cal: BP at the first trial's eight decision edges (first_trial_bp_mv, the smallest of the eight) | +8.8 mV at ff_cold, +5.9 mV at ss_cold, -8.1 mV at ss_hot, -25.9 mV at tt (cal bench in .ci/run); the comparator's offset is 0.86 mV sigma (2.6 mV at 3 sigma) from 30 fixed-seed Monte Carlo runs at tt only | met on the schematic; forced offsets in the model open |
+- S: the schematic at every corner, `signoff sim signoff/lawtune.toml cal cmfb
+  ring --schematic --samples 0` (the core without wiring capacitance: its
+  wire-estimate capacitors went when the layout came).
+- O: `signoff sim signoff/lawtune.toml optable --schematic --corner C --at
+  slice=S --at code=N` at the setting that S found at each corner.
+- X: the extracted core (DAC, comparator and bias as schematics), from the
+  sign-off run of .ci/run on a clean clone of f21bbb1 (2026-12-24, 29 min 43 s).
+- Design runs outside the repository's benches are named where they are used.
+- The sweep bench on the extracted core (`signoff sim signoff/lawtune.toml
+  sweep --corner ss_hot,ff_cold`): ss_hot range L 8.65 to 18.20 MHz, range H
+  10.02 to 23.18 MHz, range H at code 20 16.55 MHz, range L at code 56 6.5 %
+  above it; ff_cold range L 14.17 to 33.14 MHz, range H 16.32 to 40.67 MHz,
+  overlap 15.7 %.
+
+## Part 1 targets on the schematic (run S, and O for margins and gm/G)
+
+| target | tt | ss_hot | ss_cold | ff_cold | ff_hot | met |
+|---|---|---|---|---|---|---|
+| coarse, code found | 0, 30 | 1, 32 | 1, 14 | 0, 10 | 0, 31 | codes 8 to 56: yes |
+| fc within 1 % (MHz) | 20.04 | 19.95 | 20.05 | **20.34 (+1.68 %)** | 20.12 | no at ff_cold |
+| tails and loads above VDSsat (mV), at least 50 | 220 / 319 | 177 / 261 | 227 / 393 | 362 / 443 | 172 / 246 | yes |
+| integrator gm/G, LP / BP, at least 60 | 104 / 85 | 105 / 86 | 139 / 111 | 131 / 106 | 88 / 73 | yes |
+| Q, 9 to 11 | 9.93 | 9.58 | 10.72 | **11.06** | 9.76 | no at ff_cold (by 0.06) |
+| gain within 1.5 dB | -0.30 | -0.23 | -0.69 | -0.76 | -0.21 | yes |
+| noise (nV/rtHz), at most 145 | 129.1 | 125.4 | 113.9 | 134.6 | **145.6** | no at ff_hot (by 0.6) |
+| IM3 (dBc), at most -46 | -54.4 | -51.9 | **-41.6** | **-42.5** | -56.1 | no at ss_cold and ff_cold |
+| power at tt (mW), at most 2.5 | 2.06 | | | | | yes |
+| CM phase margin (deg), at least 55 | 71.4 | 73.7 | 75.4 | 68.6 | 69.8 | yes |
+
+Tails and loads: the smallest of the Gm1, Gm2 and GmIn tails, and of the Gm1,
+Gm2 and GmIn fixed loads. Q at the other coarse setting of each corner, from
+the ring bench (free ring-down) at the ends and middle of both ranges, lies in
+8.1 to 12.4 (run S); the sweep bench gives Q over every setting.
+
+The misses, written down:
+- fc at ff_cold: at code 10 one step is 2.2 % of fc (the DAC's 13 fixed units
+  make the low codes coarse), so the half cell leaves up to about 1.1 % either
+  way; ff_cold is the fastest corner and locks lowest.
+- Q at ff_cold: 11.06 against 11; the lowest overdrive gives the most excess
+  phase.
+- Noise at ff_hot: 145.6 against 145; the row's limit is 160.
+- IM3 at ss_cold and ff_cold: the corners that lock at the lowest overdrive
+  (about 130 to 150 mV): ff_cold at code 10 of range L, and ss_cold, which sits
+  at the coarse vote's boundary and takes range H at code 14. The slice does
+  not lift the fast corner's overdrive (notes/coarse-step-comparison.md); the
+  row's limit is -40 dBc.
+
+## L1 to L7
+
+| ID | Answered by | Result |
+|---|---|---|
+| L1 | cal (coarse beside code), sweep, optable | Every corner locks (run S above; run X below). Sweep on the extracted core at ss_hot and ff_cold as listed at the top. Tails at least 172 mV above VDSsat at the found setting of every corner (O). |
+| L2 | cal at every corner; .noise ranking | Run S: 113.9 to 145.6 nV/rtHz. Ranking at ff_hot in notes/noise-hot.md: loop pairs 64 %, fixed loads 21 %. |
+| L3 | cal at every corner | -41.6 dBc (ss_cold) to -56.1 (ff_hot), run S; the -46 dBc target is missed at ss_cold and ff_cold (above). |
+| L4 | cal, ring, cmfb | Q 9.58 to 11.06 at the found settings (S); free ring-down Q 8.1 to 12.4 over five settings of both ranges at every corner; CM phase margin at least 68.6 deg. |
+| L5 | cal shares; design run with the clock 1 ns later | See "Lock offset" below. |
+| L6 | comparator offset runs; cal's smallest samples | See "Comparator offset and the leading trials" below. |
+| L7 | design run: CM loop broken at the CMFB load gates | See "CM loop gain" below. |
+
+### Lock offset (L5, P5)
+
+The cal bench prints each share in % of 20 MHz with its sign. From run S:
+
+| share | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| total fc offset | +0.22 | -0.28 | +0.23 | +1.68 | +0.61 |
+| input path's lag | +0.23 | +0.34 | +0.33 | +0.26 | +0.27 |
+| loop compression at the calibration amplitude | +0.35 | +0.40 | +0.93 | +0.71 | +0.30 |
+| comparator clock delay (late sample) | -0.70 | -0.69 | -0.59 | -0.48 | -0.69 |
+| half cell | +0.44 | +0.40 | +0.88 | +1.08 | +0.42 |
+| rest: rounding within the step, comparator | -0.10 | -0.72 | -1.32 | +0.11 | +0.32 |
+| clock delay from the tone's crossing (ns) | 1.10 | 1.06 | 1.00 | 0.84 | 1.07 |
+
+Before the two delay gates went into the clock path every corner locked high
+(+0.50 to +1.26 %, cal on the schematic before the gates); the gates add about
+0.8 ns at tt and move every corner down by about 0.5 %. A design run of the cal
+bench at tt with the bench's clock 1 ns later (`LAWTUNE_CAL_CLOCK_LATE_NS=1
+signoff sim signoff/lawtune.toml cal --corner tt --schematic --samples 0`,
+2026-12-24, with the gates) moved the clock share from -0.70 % to -1.33 % and
+fc from 20.04 MHz (code 30) to 19.85 MHz (code 29): -0.96 %, one code, against
+the expected -0.64 % (the rest is the step).
+
+### Comparator offset and the leading trials (L6, S2)
+
+`benches/comp_offset_mc.sh 30 CORNER` (kit mismatch, seeds 1 to 30, one
+comparator alone): sigma 0.864 mV at tt, 0.849 mV at ss_cold and 0.836 mV at
+ff_cold, 3 sigma 2.5 to 2.6 mV.
+
+Smallest |BP| at the eight decision edges of the coarse trial and of the first
+current trial (cal, mV):
+
+| run | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S, coarse trial | 1.44 | -7.71 | -2.02 | 1.50 | 3.35 |
+| S, first current trial | 1.60 | -16.67 | 7.97 | 6.52 | -5.53 |
+
+Three times the 3-sigma offset is 7.6 mV; most leading trials have a smaller
+sample somewhere in their eight. Two causes: a corner whose fc lies near 20 MHz
+at a trial's setting samples near zero by definition (tt, ss_cold at the
+coarse vote), and then either answer ends within the overlap of the ranges or
+within a step of the right code; and at ff_cold the first two of the coarse
+trial's eight samples still carry the start-up transient (-1.7 and -1.0 mV at
+ff_cold on the extracted core, the other six +2.8 to +11.5 mV), so the vote
+holds by six to two. The 8-seed cal runs at ss_cold and ff_cold below are the
+test of both with mismatch.
+
+### Mismatch at the cold corners (outside CI)
+
+`signoff sim signoff/lawtune.toml cal --corner C --samples 8 -j 3` on the
+extracted core (kit mismatch, the sign-off's fixed seeds 1 to 8), once:
+
+| corner | coarse | codes | fc (MHz) | Q | IM3 (dBc) | smallest coarse-trial sample (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold | 1 in all eight | 16 to 18 | 19.97 to 20.23 | 10.12 to 10.91 | -43.3 to -41.4 | -3.26 to -1.00 |
+| ff_cold | 0 in all eight | 12 to 13 | 20.03 to 20.25 | 10.28 to 10.98 | -45.8 to -44.5 | -1.36 to 5.21 |
+
+Every seed picks the same range as the nominal run and lands within 1.3 % of
+20 MHz; the nominal runs on the extracted core gave 20.19 MHz (ss_cold, range
+H, code 17) and 20.37 MHz (ff_cold, range L, code 13).
+
+### CM loop gain (L7)
+
+A design run (not kept in the repository: build/l7/, a copy of the core with
+the gates of the CMFB loads on their own node, fed from the CMFB diode through
+1 GH and driven through 1 F, dummy loads in place of the gates on the diode)
+gave the open-loop phase margin at tt and ff_cold at the lowest (coarse 0, code
+0) and highest (coarse 1, code 63) settings, against the cmfb bench's two-pole
+fit of the closed-loop CM response (schematic):
+
+| loop, setting | tt loop gain | tt fit | ff_cold loop gain | ff_cold fit |
+|---|---|---|---|---|
+| LP, lowest | 74.3 | 73.6 | 71.7 | 71.0 |
+| LP, highest | 77.8 | 77.6 | 73.3 | 72.5 |
+| BP, lowest | 86.2 | 71.4 | 83.0 | 69.1 |
+| BP, highest | 96.3 | 73.3 | 89.2 | 68.6 |
+
+LP agrees within 0.8 deg. On BP two CMFBs (Gm2's and GmIn's) act on one node
+and the run broke only Gm2's, so it measures a different loop; the fit is the
+lower figure. The cmfb bench keeps the fit, and prints no loop-gain figure: the
+extracted core cannot be broken at the CMFB gates (signoff/pending,
+cmfb-loop-gain).
+
+## P1 to P5
+
+| ID | Answered by | Result |
+|---|---|---|
+| P1 | optable, sweep at ss_hot | ss_hot locks in range H at code 32 (S) with tails 177 mV and loads 261 mV above VDSsat, gm/G 105 / 86 (O). |
+| P2 | cal | One coarse bit; calibration 9.376 us at every corner (188 falling edges); the transient runs to 10.2 us, so power is averaged over six whole tone cycles after done. |
+| P3 | tests/test_sar_cosim.py; sweep; cal | Co-simulation cases either side of the boundary (targets 60 and 61 at a held code of 20) and stuck, tied and toggling dec; found codes at every corner 10 to 32 (S). |
+| P4 | sweep, ring | No capacitor is switched and the slices add no current; the free ring-down Q at tt is 10.46 at coarse 0, code 0 and 11.22 at coarse 1, code 0 (S). |
+| P5 | cal shares | As L5. |
+
+## R1 to R4 at every corner
+
+| ID | Answered by | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| R1 | O: smallest tail / load above VDSsat (mV) | 220 / 319 | 177 / 261 | 227 / 393 | 362 / 443 | 172 / 246 |
+| R2 | O: gm/G on LP / BP | 104 / 85 | 105 / 86 | 139 / 111 | 131 / 106 | 88 / 73 |
+| R3 | cal: fc shift of the calibration mode (%) | 0.0022 | 0.0036 | 0.0071 | 0.0019 | 0.0019 |
+| R4 | cal: fc step at the found code, up / down (%) | 0.95 / 0.96 | 0.88 / 1.09 | 1.87 / 2.00 | 2.23 / 2.19 | 0.69 / 0.90 |
+
+## On the extracted core (run X)
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| coarse, code | 1, 18 | 1, 38 | 1, 17 | 0, 13 | 0, 38 |
+| fc (MHz), offset | 20.13, +0.66 % | 19.97, -0.15 % | 20.19, +0.96 % | 20.37, +1.84 % | 20.01, +0.05 % |
+| Q | 10.47 | 9.32 | 10.58 | 10.69 | 9.35 |
+| gain (dB) | -0.47 | -0.28 | -0.81 | -0.85 | -0.33 |
+| noise (nV/rtHz) | 128.0 | 119.9 | 111.0 | 128.1 | 138.1 |
+| IM3 (dBc) | -45.2 | -53.2 | -41.7 | -43.8 | -58.7 |
+| lock offset shares: lag / compression / clock / half / rest (%) | 0.37 / 0.65 / -0.66 / 0.74 / -0.43 | 0.35 / 0.35 / -0.71 / 0.34 / -0.48 | 0.34 / 0.84 / -0.59 / 0.79 / -0.43 | 0.27 / 0.61 / -0.49 / 0.94 / +0.51 | 0.29 / 0.26 / -0.72 / 0.33 / -0.11 |
+| smallest sample, coarse / first current trial (mV) | -2.42 / 12.13 | -6.43 / -22.35 | -1.71 / 9.48 | -0.96 / 7.90 | 0.90 / -23.20 |
+| core bench: setting nearest 20 MHz by .ac, Q | 0, 36, 9.69 | 1, 38, 9.32 | 0, 31, 9.99 | 0, 12, 10.70 | 0, 38, 9.35 |
+
+The wiring adds about 0.5 pF to each BP and LP node (about 5 % of C1 and C2),
+so every corner locks higher in code than on the schematic and tt and ss_cold
+move to the coarse vote's boundary, where the calibration (which sees the lag
+and compression) takes range H and the core bench's .ac takes range L; both
+ranges hold 20 MHz there. Power at tt is 1.52 mW in range H and 2.31 to
+2.33 mW for the mismatch seeds that take range L. fc with mismatch at tt:
+19.95 to 20.26 MHz (8 seeds). The sign-off notes that some operating points of
+the cmfb, ring and core benches converged only by ngspice's transient
+fallback; their figures are as printed.
 
 ## Run times
 
+All on 2026-12-24, on this machine's 8 cores; times inside .ci/run are from
+the run folders' file times.
+
 | run | time |
 |---|---|
-| cal bench, tt, one thread | 2 min 24 s |
-| `signoff run signoff/lawtune.toml` | 6 min 4 s |
-| .ci/run on a clean clone with an empty HOME (pytest, the whole sign-off with its fault) | 5 min 57 s |
+| cal bench on the extracted core, tt, one thread, machine otherwise idle (`signoff sim signoff/lawtune.toml cal --corner tt --samples 0 -j 1`): the bench alone / with signoff | 6 min 24 s / 6 min 30 s |
+| of which the calibration transient (10.2 us, with parsing and the operating point) | 5 min 9 s |
+| cal bench on the schematic, tt, run S (other runs on the machine) | 1 min 35 s |
+| core bench (128 .ac on the extracted core), one corner, inside .ci/run | 1 min 40 s to 4 min 35 s |
+| cal bench on the extracted core, tt, inside .ci/run with the eight cores busy | 8 min 20 s |
+| model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run | 56 s to 2 min 29 s |
+| model bench at tt, with its own transistor calibration, inside .ci/run | 7 min 8 s |
+| .ci/run on a clean clone of f21bbb1 with an empty HOME (pytest, both sign-offs with their faults) | 29 min 43 s |
+
+The cal bench misses the 6-minute aim for one run on one thread by 24 s here
+(signoff/pending, cal-run-time).

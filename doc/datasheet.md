@@ -1,0 +1,184 @@
+# lawtune: self-calibrating 20 MHz Gm-C bandpass biquad
+
+lawtune is a second-order Gm-C bandpass filter for the IF strip of a
+low-power receiver on SKY130, with its own start-up calibration. After reset a
+successive-approximation search tunes the centre frequency to 20 MHz against a
+reference tone, at a Q near 10 and unity gain, over 1.7 to 1.9 V and -40 to
+85 C. The filter is two integrators in a loop (Gm1 and Gm2 on MIM capacitors)
+fed by a differential-difference input transconductor (GmIn), whose second
+pair sets the damping. One 6-bit current DAC with a half-LSB cell sets the
+tails of all three transconductors, so their gm ratios, and with them Q and
+gain, hold while the centre frequency is tuned. A coarse bit adds a slice to
+every input pair for the slow and hot end of the range.
+
+## Block diagram
+
+```
+            2 x 500 ohm               +------------ Cf (bpp-lpp, bpn-lpn) -----------+
+ inp/inn ----/\/\---+                 |                                               |
+                    v                 v                                               |
+             +--------------+  BP  +------+   LP   +------+                           |
+             | GmIn          |--o--| Gm1  |---o----| Gm2  |--(inverting)--> BP ------+
+             | gin_a vin     |  |  +------+   |    +------+
+             | - gin_b BP    |  C1            C2      every input pair has a slice
+             +--------------+   |                     switched in by coarse (range H)
+                                +--> bpp/bpn (next stage, 0.5 pF)
+                                +--> StrongARM + SR latch --> dec
+ clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
+                        +--> two delay gates --> clock gate (cal_en) --> comparator clock
+ ibias (10 uA) --> bias --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails of GmIn, Gm1, Gm2
+```
+
+![the drawn core](../layout/lawtune_core.png)
+
+The drawn core (layout/lawtune_core.py) measures 350 x 214 um, 0.0745 mm2:
+C1 and C2 as two rows of ten 30 x 30 um MIM units above the PMOS loads, the
+CMFBs, the NMOS pairs with their slices and the tails. The DAC, comparator,
+bias and the SAR are not drawn.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| inp, inn | input | common mode 1.2 V | differential input; during calibration the 20 MHz reference tone, 200 mVpp differential, through 500 ohm a side |
+| bpp, bpn | output | common mode 2/3 of vdd | bandpass output; drives 0.5 pF a side (the next stage) |
+| clk | input | 0 to vddd | 20 MHz calibration clock; its rising edge at the tone's rising zero crossing |
+| rst_n | input | 0 to vddd | active low; release it after both supplies are good, and calibration starts |
+| done | output | 0 to vddd | high when the calibration has finished; the setting is then held |
+| ibias | input | about 0.7 V | 10 uA reference current into the pin |
+| vdd | supply | 1.7 to 1.9 V | analog supply |
+| vddd | supply | 1.8 V | logic supply (kit standard cells) |
+| vss | supply | 0 V | ground |
+
+## Operation
+
+Hold rst_n low while vdd and vddd come up, and apply the reference tone and
+the clock. The benches ramp both supplies in 100 ns and release rst_n at
+200 ns. The SAR runs on the clock's falling edge. It first votes the coarse
+bit with the code held at 20, then the six code bits, MSB first, each on a
+majority of eight comparator decisions, and raises done 188 clock cycles after
+the release (9.376 us at 20 MHz). During the search GmIn's signal gain is
+halved and the DAC's half cell is off; at done the half cell turns on, the
+comparator's clock stops and the setting is held until the next reset.
+
+The calibration compares BP with the tone's phase: the comparator samples BP
+about 1 ns after the clock's rising edge, so the clock must rise at the
+tone's rising zero crossing. A clock that rises late locks low, by about
+0.64 % a nanosecond at Q 10 (a design run of the cal bench at tt on the
+schematic with the clock 1 ns late moved fc by -0.96 %, one code; notes/review.md). After done the setting no longer
+depends on the tone or the clock, because the comparator's clock is gated off
+and the SAR holds; the benches keep both running, so that case was not
+simulated without them.
+
+## Results
+
+Every figure below comes from the run of `.ci/run` on a clean clone of f21bbb1 with an empty HOME, made
+on 2026-12-24 (29 min 43 s on this machine's 8 cores), which ran
+`signoff run` on signoff/lawtune.toml (SIGNOFF PASS) and on
+signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands in signoff/pending
+because its bench uses undrawn blocks). The transistor rows ran on the
+**extracted** core, drawn by layout/lawtune_core.py and extracted by Magic,
+with the DAC, comparator and bias as schematics; signoff's own table marks
+them "schematic" because those three blocks are not drawn. model_agree and
+model_cal come from the model on block runs of the same kind; the logic and
+flow rows from the RTL and the stock OpenROAD flow (no corners). The table was
+printed by `python3 doc/plots.py build/signoff --table` from the run's
+values.csv files.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| fc_cal_tt | at least 19.4, at most 20.6 MHz | 20.1319 |  |  |  |  |
+| fc_cal | at least 19.4, at most 20.6 MHz | 20.1319 | 19.9697 | 20.1911 | 20.3671 | 20.0093 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.9532 to 20.2642 (8 mismatch samples) |  |  |  |  |
+| cal_time | at most 10 us | 9.3763 | 9.3763 | 9.3764 | 9.3762 | 9.3763 |
+| fc_uncal | reported MHz | 23.9209 | 18.9882 | 24.7594 | 31.9172 | 23.8268 |
+| q | at least 8, at most 12  | 10.468 | 9.324 | 10.579 | 10.685 | 9.346 |
+| gain | at least -3, at most 3 dB | -0.474 | -0.282 | -0.808 | -0.854 | -0.331 |
+| noise | at most 160 nV/rtHz | 128.02 | 119.88 | 110.98 | 128.13 | 138.12 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 128.02 | 119.88 | 110.98 | 128.13 | 138.12 |
+| im3 | at most -40 dBc | -45.17 | -53.22 | -41.72 | -43.82 | -58.73 |
+| power | at most 2.7 mW | 1.5228 |  |  |  |  |
+| cmfb_pm | at least 45 deg | 73.47 to 79.32 (4 values) | 75.28 to 86.88 (4 values) | 76.92 to 88.15 (4 values) | 70.77 to 74.42 (4 values) | 72.38 to 81.25 (4 values) |
+| loop_ring | at most 30  | 9.208 to 10.96 (5 values) | 7.978 to 10.41 (5 values) | 9.598 to 10.96 (5 values) | 10.13 to 11.79 (5 values) | 8.386 to 11.16 (5 values) |
+| model_agree | at most 1.5 % | 0.501 |  |  |  |  |
+| model_cal | at most 3 % | 0.741 | 0.902 | 1.233 | 1.848 | 0.614 |
+| logic_bench | at most 0  | 0 |  |  |  |  |
+| logic_reset | at most 0  | 0 |  |  |  |  |
+| flow_violations | at most 0  | 0 |  |  |  |  |
+| flow_setup | at least 0 ns | 12.3536 |  |  |  |  |
+| flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
+| core_q | at least 8, at most 12  | 9.688 | 9.322 | 9.987 | 10.699 | 9.348 |
+
+Rows in the table: fc_cal_tt, fc_cal and fc_cal_mismatch are the centre
+frequency after calibration (8 fixed mismatch samples at tt); cal_time runs
+from the release of rst_n to done; fc_uncal is the reset setting's centre
+frequency before calibration; noise is input-referred at fc; im3 is for two
+25 mVpp tones at 19.5 and 20.5 MHz; power is on vdd at tt, without the logic;
+cmfb_pm is the common-mode loops' phase margin at the lowest and highest
+settings; loop_ring is the Q of a free ring-down at five settings; model_cal is
+the worst calibrated error of the model's 1000 seeds and its forced +3 and -3
+sigma comparator offsets; core_q is the drawn core's Q at the setting nearest
+20 MHz, from its own bench in signoff/lawtune_core.toml.
+
+The calibration found these settings (coarse bit, code): tt 1, 18; ss_hot 1,
+38; ss_cold 1, 17; ff_cold 0, 13; ff_hot 0, 38. The model found 0, 36 at tt
+(tt sits at the coarse vote's boundary, and both ranges hold 20 MHz there),
+1, 39 at ss_hot, 0, 31 at ss_cold, 0, 12 at ff_cold and 0, 38 at ff_hot.
+The design review's test that the model and the transistors find the same
+setting at tt is therefore not met; it stands in signoff/pending.
+
+## Area and power
+
+| item | figure | source |
+|---|---|---|
+| core area, drawn | 0.0745 mm2 (74522 um2, 350 x 214 um) | signoff's bounding box of the drawn core |
+| supply power at tt, 1.8 V, 27 C, on vdd | 1.52 mW | cal bench, averaged over whole tone cycles after done |
+| supply power at tt where a mismatch sample takes range L | 2.31 to 2.33 mW (samples 3, 4 and 6 of 8) | cal bench, the same run |
+
+The power depends on the range that the coarse vote picks: at tt the two
+ranges meet near 20 MHz, and range L at code 35 to 37 takes about 1.6 times
+the tail current of range H at code 18 and 19.
+
+## Curves
+
+The curves are drawn by doc/plots.py from the run folders of the same
+sign-off run (extracted core, DAC, comparator and bias as schematics).
+
+Response at the found setting of every corner:
+
+![response](response.png)
+
+Centre frequency against code for both coarse settings (core bench, every
+setting's .ac on the extracted core):
+
+![tuning](tuning.png)
+
+Input-referred noise with the found setting held (.noise; the comparator's
+clock is stopped after done, so this is the filter's own noise):
+
+![noise](noise.png)
+
+The calibration at tt: BP during the search, and the code, coarse bit and done:
+
+![calibration](calibration.png)
+
+The model's residual error after calibration over its 1000 mismatch seeds at
+every corner:
+
+![residuals](residuals.png)
+
+## Limits of use and what was not run
+
+- The calibration runs once after reset. The centre frequency drifts with
+  temperature and supply after it; that drift was not simulated. Reset the IP
+  to calibrate again.
+- Only the core is drawn and extracted. The DAC, comparator, bias, clock path
+  and the SAR are simulated as schematics and RTL, with the kit cells'
+  netlists, which carry no junction areas.
+- Noise is from .noise with the setting held and the comparator's clock
+  stopped, as the IP runs after done; no periodic noise analysis was run.
+- Mismatch was simulated at the typical corner with 8 fixed seeds on the
+  transistors; the model covers 1000 seeds at every corner with sigmas from
+  the kit's matching constants (notes/model.md).
+- Not run: supply rejection, blocking and large out-of-band signals, start-up
+  with slow supply ramps, ESD, and the fourth-order cascade.
