@@ -2,6 +2,7 @@
 # usage: benches/comp_offset_mc.sh [SEEDS] [CORNER]  (kit mismatch on, fixed seeds 1..SEEDS;
 # CORNER: tt, ss_cold, ff_cold)
 set -e
+[ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set" >&2; exit 2; }
 seeds=${1:-30}
 corner=${2:-tt}
 case $corner in
@@ -24,7 +25,8 @@ for seed in $(seq 1 "$seeds"); do
     { gsub("\\.\\./\\.\\./ip/", root "/ip/"); print }
   ' root="$root" "$root/benches/comp.sp" | sed -e "s#parameters_fet_tt#parameters_fet_$process#" \
       -e "s#parameters_res_nom#parameters_res_$res#" -e "s#parameters_cap_nom#parameters_cap_$cap#" \
-      -e "s#^\.param vsup=.*#.param vsup=$vsup#" -e "s#^\.temp .*#.temp $temp#" > "$run/seed$seed.sp"
+      -e "s#^\.param vsup=.*#.param vsup=$vsup#" -e "s#^\.temp .*#.temp $temp#" \
+      -e "s#/opt/pdk/#$PDK_ROOT/#" > "$run/seed$seed.sp"
 done
 
 # two runs at a time

@@ -1,6 +1,7 @@
 #!/bin/sh
 # usage: benches/corner.sh BENCH CORNER  (CORNER: tt, ss_cold, ff_hot, ss_lowrc, ff_highrc)
 set -e
+[ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set" >&2; exit 2; }
 bench=$1
 corner=${2:-tt}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -19,7 +20,7 @@ case $corner in
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 
-# the decks are written at tt; other corners swap the model files, supply and temperature
+# the decks are written at tt with the kit at /opt/pdk; the kit is taken from $PDK_ROOT, and other corners swap the model files, supply and temperature
 sed -e "s#parameters_fet_tt#parameters_fet_$process#" \
     -e "s#parameters_res_nom#parameters_res_$res#" \
     -e "s#parameters_cap_nom#parameters_cap_$cap#" \
@@ -27,6 +28,7 @@ sed -e "s#parameters_fet_tt#parameters_fet_$process#" \
     -e "s#^\.temp .*#.temp $temp#" \
     -e "s#^echo corner = .*#echo corner = $corner#" \
     -e "s#\.\./\.\./ip/#$root/ip/#" \
+    -e "s#/opt/pdk/#$PDK_ROOT/#" \
     "$root/benches/$name.sp" > "$run/${name}_$corner.sp"
 cd "$run" && ngspice -b "${name}_$corner.sp" > "${name}_$corner.log" 2>&1
 grep -E '^[a-z_0-9]+ = ' "${name}_$corner.log"

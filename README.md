@@ -63,8 +63,8 @@ of the lock offset).
 
 ## Results
 
-All figures below come from the run of `.ci/run` on a clean clone of f21bbb1 with an empty HOME, made
-on 2026-12-24 (29 min 43 s on this machine's 8 cores): the
+All figures below come from the run of `.ci/run` on a clean clone of 9b398cd with an empty HOME, made
+on 2026-12-24 (28 min 11 s on this machine's 8 cores): the
 sign-off of signoff/lawtune.toml (SIGNOFF PASS), whose cal, model, cmfb and
 ring benches run on the **extracted** core (drawn by layout/lawtune_core.py,
 extracted by Magic) with the DAC, comparator and bias as schematics, and of

@@ -72,8 +72,8 @@ simulated without them.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of f21bbb1 with an empty HOME, made
-on 2026-12-24 (29 min 43 s on this machine's 8 cores), which ran
+Every figure below comes from the run of `.ci/run` on a clean clone of 9b398cd with an empty HOME, made
+on 2026-12-24 (28 min 11 s on this machine's 8 cores), which ran
 `signoff run` on signoff/lawtune.toml (SIGNOFF PASS) and on
 signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands in signoff/pending
 because its bench uses undrawn blocks). The transistor rows ran on the

@@ -40,7 +40,7 @@ ff_cold. This stands in signoff/pending.
 ## Against the transistors
 
 All five corners on the extracted core, with the DAC, comparator and bias as
-schematics (the model bench in the run of .ci/run on a clean clone of f21bbb1,
+schematics (the model bench in the run of .ci/run on a clean clone of 9b398cd,
 2026-12-24):
 
 | corner | model: coarse, code | model fc (MHz) | Q | noise (nV/rtHz) | cal_err_pct, 1000 seeds and +-3 sigma | mean, 3 sigma (%) |

@@ -12,7 +12,7 @@ the runs before the clock path's delay gates were not run again):
 - O: `signoff sim signoff/lawtune.toml optable --schematic --corner C --at
   slice=S --at code=N` at the setting that S found at each corner.
 - X: the extracted core (DAC, comparator and bias as schematics), from the
-  sign-off run of .ci/run on a clean clone of f21bbb1 (2026-12-24, 29 min 43 s).
+  sign-off run of .ci/run on a clean clone of 9b398cd (2026-12-24, 28 min 11 s).
 - Design runs outside the repository's benches are named where they are used.
 - The sweep bench on the extracted core (`signoff sim signoff/lawtune.toml
   sweep --corner ss_hot,ff_cold`): ss_hot range L 8.65 to 18.20 MHz, range H
@@ -205,7 +205,7 @@ the run folders' file times.
 | cal bench on the extracted core, tt, inside .ci/run with the eight cores busy | 8 min 20 s |
 | model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run | 56 s to 2 min 29 s |
 | model bench at tt, with its own transistor calibration, inside .ci/run | 7 min 8 s |
-| .ci/run on a clean clone of f21bbb1 with an empty HOME (pytest, both sign-offs with their faults) | 29 min 43 s |
+| .ci/run on a clean clone of 9b398cd with an empty HOME (pytest, both sign-offs with their faults) | 28 min 11 s |
 
 The cal bench misses the 6-minute aim for one run on one thread by 24 s here
 (signoff/pending, cal-run-time).
