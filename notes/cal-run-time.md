@@ -23,3 +23,14 @@ Still over: on the drawn core's extraction the whole bench takes 6 min 24 s
 on one thread on an idle machine (2026-12-24, notes/review.md, run times), of
 which the calibration transient is 5 min 9 s; signoff/pending holds it as
 cal-run-time.
+
+Measured again, same command, same results (coarse 1, code 18, 20.132 MHz),
+machine otherwise idle, 2026-12-24: 5 min 35 s once, and 6 min 26 s on a new
+machine of the same kind (`time`, wall clock, with the 7 s extraction), where
+the file times give 4 min 25 s for the calibration transient, 28 s for the
+large-tone transient and 64 s for the two-tone transient. The same bench
+varies by about a minute between idle runs, so one run in seconds cannot
+show it under 6 minutes; it stays open. Not tried: a looser transient
+tolerance (it would move the figures the rows judge), and fewer, wider
+fingers in the drawn input pairs (a layout change that needs the corners,
+DRC and LVS again).
