@@ -414,6 +414,35 @@ def phase_margin(freq, z):
     return float(math.degrees(math.atan(2 * zeta / crossover)))
 
 
+def loop_phase_margin(freq, t):
+    """Phase margin in degrees of a loop from its return ratio t(f).
+
+    t is the return ratio of a negative-feedback loop broken at one point:
+    the signal that comes back, with its sign turned, over the one put in.
+    PM = 180 + the phase of t, wrapped to (-180, 180], at the crossover: the
+    highest frequency where |t| falls through 1, with log|t| and the
+    unwrapped phase taken as straight in log f between the two points around
+    it. Below the crossover nothing is judged: where a break also opens a
+    second path, t can start near 180 deg, or below 1, and still cross over
+    as a negative-feedback loop does. Fails when |t| never falls through 1
+    within the sweep, or when the phase there is not a lag of 0 to 180 deg
+    (a sign turned the wrong way, or no margin).
+    """
+    freq, t, magnitude = _response(freq, t, "t")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if falls.size == 0:
+        raise ValueError("|t| does not fall through 1 within the sweep")
+    k = falls[-1] + 1
+    phase = np.degrees(np.unwrap(np.angle(t[k - 1:k + 1])))
+    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    fraction = y0 / (y0 - y1)
+    crossing = float(phase[0] + fraction * (phase[1] - phase[0]))
+    crossing = math.degrees(math.remainder(math.radians(crossing), 2 * math.pi))
+    if not -180 < crossing < 0:
+        raise ValueError(f"phase {crossing:.1f} deg at |t| = 1: not a lag of 0 to 180 deg")
+    return 180 + crossing
+
+
 def worst(values, key):
     """(name, value) of the worst case: key 'min' (smallest) or 'max' (largest).
 

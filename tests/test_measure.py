@@ -284,6 +284,74 @@ def test_phase_margin_negative_a2():
         measure.phase_margin(freq, 1 / (1 + 0.5 * s - s * s))
 
 
+# loop_phase_margin
+
+def return_ratio(freq, p1, p2):
+    s = 2j * math.pi * freq
+    return A / ((1 + s / p1) * (1 + s / p2))
+
+
+@pytest.mark.parametrize("target", [45, 65, 80])
+def test_loop_phase_margin_two_pole_loop(target):
+    p1 = 2 * math.pi * 1e5
+    p2 = second_pole(p1, target)
+    freq = np.logspace(3, 11, 401)
+    pm = measure.loop_phase_margin(freq, return_ratio(freq, p1, p2))
+    assert pm == pytest.approx(target, abs=0.5)
+
+
+def test_loop_phase_margin_second_pole_halved():
+    # halving the second pole of a 65-degree loop takes the margin to 51.3 deg (loop_pm)
+    p1 = 2 * math.pi * 1e5
+    p2 = second_pole(p1, 65)
+    freq = np.logspace(3, 11, 401)
+    pm = measure.loop_phase_margin(freq, return_ratio(freq, p1, p2 / 2))
+    assert pm == pytest.approx(loop_pm(p1, p2 / 2), abs=0.5)
+    assert pm < 60
+
+
+def test_loop_phase_margin_sign_turned():
+    freq = np.logspace(3, 11, 401)
+    with pytest.raises(ValueError, match="not a lag"):
+        measure.loop_phase_margin(freq, -return_ratio(freq, 2 * math.pi * 1e5, 2 * math.pi * 1e9))
+
+
+def test_loop_phase_margin_positive_at_low_frequency():
+    # a 65-degree loop plus a second path of -103 that rolls off at 100 Hz: t starts near -3
+    # and is the plain loop within 0.01 % at its crossover near 10 MHz
+    p1 = 2 * math.pi * 1e5
+    p2 = second_pole(p1, 65)
+    freq = np.logspace(0, 11, 551)
+    t = return_ratio(freq, p1, p2) - 103 / (1 + 2j * math.pi * freq / (2 * math.pi * 100))
+    assert abs(t[0] + 3) < 1.5
+    assert measure.loop_phase_margin(freq, t) == pytest.approx(65, abs=0.5)
+
+
+def test_loop_phase_margin_below_one_at_low_frequency():
+    # as above with -99.5: t starts near 0.5, rises through 1 near 100 Hz and falls through it at
+    # the crossover; the margin is the crossover's, 45 deg
+    p1 = 2 * math.pi * 1e5
+    p2 = second_pole(p1, 45)
+    freq = np.logspace(-2, 11, 651)
+    t = return_ratio(freq, p1, p2) - 99.5 / (1 + 2j * math.pi * freq / (2 * math.pi * 100))
+    assert abs(t[0]) < 1
+    assert measure.loop_phase_margin(freq, t) == pytest.approx(45, abs=0.5)
+
+
+def test_loop_phase_margin_garbled():
+    freq = np.logspace(3, 11, 401)
+    t = return_ratio(freq, 2 * math.pi * 1e5, 2 * math.pi * 1e9)
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.loop_phase_margin(freq[:150], t[:150])
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.loop_phase_margin(freq, t / 1000)
+    t[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.loop_phase_margin(freq, t)
+    with pytest.raises(ValueError):
+        measure.loop_phase_margin(freq[:-1], t)
+
+
 # worst
 
 @pytest.mark.parametrize("order", [1, -1])

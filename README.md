@@ -153,6 +153,13 @@ run one at a time at any corner, for example
     signoff sim signoff/lawtune.toml logic flow
     signoff sim signoff/lawtune.toml model --corner ff_cold
 
+The design runs made once, outside CI, are in notes/review.md with their
+commands; for example the CM loops broken at their CMFB sense gates (design
+review L7), on a cmfb run folder of the schematic:
+
+    signoff sim signoff/lawtune.toml cmfb --schematic --corner tt --samples 0
+    python3 benches/cmfb_break.py build/signoff/lawtune.sim.cmfb/spec/cmfb/tt build/cmfb_break/tt
+
 The model bench leaves its record in its run folder, and the model runs on it
 alone:
 

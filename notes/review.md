@@ -3,8 +3,9 @@
 The review cases themselves are in doc/design_review.rst. This file says what
 was run for each and what it showed. Runs, all on 2026-12-24, on the tree of
 this note (S, O, the sweep, the offset runs and the 8-seed runs were run again
-after its last bench change, and the figures here are theirs; the L7 run and
-the runs before the clock path's delay gates were not run again):
+after its last bench change, and the figures here are theirs; the first L7
+run and the runs before the clock path's delay gates were not run again; the
+second L7 run is on the tree of this note):
 
 - S: the schematic at every corner, `signoff sim signoff/lawtune.toml cal cmfb
   ring --schematic --samples 0` (the core without wiring capacitance: its
@@ -63,7 +64,7 @@ The misses, written down:
 | L4 | cal, ring, cmfb | Q 9.58 to 11.06 at the found settings (S); free ring-down Q 8.1 to 12.4 over five settings of both ranges at every corner; CM phase margin at least 68.6 deg. |
 | L5 | cal shares; design run with the clock 1 ns later | See "Lock offset" below. |
 | L6 | comparator offset runs; cal's smallest samples | See "Comparator offset and the leading trials" below. |
-| L7 | design run: CM loop broken at the CMFB load gates | See "CM loop gain" below. |
+| L7 | benches/cmfb_break.py: each node's CM loop broken at its CMFB sense gates (schematic, tt and ff_cold) | Within 0.95 to 4.06 deg of the fit at all eight cases; see "CM loop gain" below. |
 
 ### Lock offset (L5, P5)
 
@@ -128,25 +129,46 @@ H, code 17) and 20.37 MHz (ff_cold, range L, code 13).
 
 ### CM loop gain (L7)
 
-A design run (not kept in the repository: build/l7/, a copy of the core with
-the gates of the CMFB loads on their own node, fed from the CMFB diode through
-1 GH and driven through 1 F, dummy loads in place of the gates on the diode)
-gave the open-loop phase margin at tt and ff_cold at the lowest (coarse 0, code
-0) and highest (coarse 1, code 63) settings, against the cmfb bench's two-pole
-fit of the closed-loop CM response (schematic):
+`python3 benches/cmfb_break.py RUN_DIR OUT_DIR` on the cmfb bench's run folders
+of `signoff sim signoff/lawtune.toml cmfb --schematic --corner tt,ff_cold
+--samples 0` (2026-12-24, schematic, the core without wiring capacitance). It
+breaks each node's CM loop at the gates of its CMFB sense pairs (DC through
+1 GH, the ac test through 1 F, the same on both sides), and on BP breaks both
+CMFBs that act on the node, Gm2's and GmIn's, at once, so the return ratio is
+the node's whole CM loop; the CMFB mirror node, the third pole that a two-pole
+fit could hide, is inside the broken loop. The break takes the sense gates'
+capacitance (2 to 4 um2 devices) off nodes that carry about 9 pF a side, which
+the run leaves out. Phase margin at the crossover (lawtune_measure.loop_phase_margin)
+against the cmfb bench's two-pole fit (lawtune_measure.phase_margin), at the
+lowest (coarse 0, code 0) and highest (coarse 1, code 63) settings:
 
-| loop, setting | tt loop gain | tt fit | ff_cold loop gain | ff_cold fit |
-|---|---|---|---|---|
-| LP, lowest | 74.3 | 73.6 | 71.7 | 71.0 |
-| LP, highest | 77.8 | 77.6 | 73.3 | 72.5 |
-| BP, lowest | 86.2 | 71.4 | 83.0 | 69.1 |
-| BP, highest | 96.3 | 73.3 | 89.2 | 68.6 |
+| loop, setting | tt loop gain | tt fit | difference | ff_cold loop gain | ff_cold fit | difference |
+|---|---|---|---|---|---|---|
+| LP, lowest | 74.56 | 73.58 | +0.98 | 71.98 | 71.02 | +0.95 |
+| LP, highest | 78.76 | 77.60 | +1.16 | 73.80 | 72.49 | +1.31 |
+| BP, lowest | 74.50 | 71.41 | +3.09 | 72.01 | 69.10 | +2.91 |
+| BP, highest | 77.35 | 73.29 | +4.06 | 72.13 | 68.62 | +3.51 |
 
-LP agrees within 0.8 deg. On BP two CMFBs (Gm2's and GmIn's) act on one node
-and the run broke only Gm2's, so it measures a different loop; the fit is the
-lower figure. The cmfb bench keeps the fit, and prints no loop-gain figure: the
-extracted core cannot be broken at the CMFB gates (signoff/pending,
-cmfb-loop-gain).
+All eight agree within 5 deg, and the fit is the lower figure in each, so the
+cmfb bench keeps the fit and prints no loop-gain figure. Below the crossover
+the broken-loop return ratio is not a plain one: with one node's CMFB open,
+the other node's CM moves with it through the pairs' tails, a second path of
+the opposite sign (a probe of the tt, LP, lowest case at 10 Hz: per volt on
+LP's sense gates, LP's CM moves +3.3 V, BP's -8.1 V and Gm1's tail node
+-6.6 V; read as LP CM to BP CM through Gm2's tail conductance and back through
+Gm1's). At tt the LP return ratio is -3.3 at DC (phase 180 deg) and
+turns to a lag of 90 deg near 150 kHz; at tt, BP, highest setting, it is 0.78 at
+10 kHz, rises through 1 near 100 kHz with a lag of 138 deg, peaks at 2.1 near
+0.6 MHz and falls through 1 near 2.6 MHz. The closed-loop CM impedance of the
+same runs has no peak below the crossover (at tt, BP, highest setting, 4.82
+kohm flat from 10 kHz to 0.6 MHz), so that low crossing is not a resonance of
+the closed loop; the margin is read at the crossover, the highest frequency
+where |t| falls through 1.
+
+A first run (not kept: build/l7/, a copy of the core with the gates of Gm2's
+CMFB loads on their own node, fed through 1 GH and driven through 1 F) broke
+only Gm2's CMFB on BP, leaving GmIn's closed on the same node, and read 13.9 to
+23.0 deg above the fit there (LP within 0.8 deg); it measured a different loop.
 
 ## P1 to P5
 
