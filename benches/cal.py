@@ -110,6 +110,9 @@ set wr_vecnames
 * KLU: the same waveforms within 0.1 mV, about 15 % faster on the extracted core; ngspice's
 * noise analysis needs the sparse solver
 option klu
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when A devices (the SAR's d_cosim and
+* its bridges) are present; the analog parts keep SPICE's default time-step control here
+set xtrtol=7
 
 * calibration
 save v(bpp) v(bpn) v(done) i(vdd) v(vdd) v(xip.gclk) v(xip.slice) v(xip.code0) v(xip.code1) v(xip.code2) v(xip.code3) v(xip.code4) v(xip.code5)

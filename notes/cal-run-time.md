@@ -28,9 +28,24 @@ Measured again, same command, same results (coarse 1, code 18, 20.132 MHz),
 machine otherwise idle, 2026-12-24: 5 min 35 s once, and 6 min 26 s on a new
 machine of the same kind (`time`, wall clock, with the 7 s extraction), where
 the file times give 4 min 25 s for the calibration transient, 28 s for the
-large-tone transient and 64 s for the two-tone transient. The same bench
-varies by about a minute between idle runs, so one run in seconds cannot
-show it under 6 minutes; it stays open. Not tried: a looser transient
-tolerance (it would move the figures the rows judge), and fewer, wider
-fingers in the drawn input pairs (a layout change that needs the corners,
-DRC and LVS again).
+large-tone transient and 64 s for the two-tone transient.
+
+Second cause: with any XSPICE A device in the circuit (the SAR's d_cosim and
+its bridges), ngspice lowers trtol for the whole circuit from SPICE's default
+of 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in cal.log), so every
+analog node's time step is held about seven times tighter than in the
+analog-only benches. Fix: the cal deck sets `set xtrtol=7`, which keeps the
+default for the analog parts ("Override trtol to 7" in cal.log). Same command
+on the same idle machine: 4 min 22 s, of which the calibration transient is
+2 min 44 s, the large-tone transient 20 s and the two-tone transient 43 s.
+Against the run with trtol 1 just before it: the same coarse setting and code,
+fc 20.132 MHz, Q 10.468, gain -0.474 dB, noise 128.02 nV/rtHz, power
+1.5228 mW and done at 9.3763 us; IM3 -45.16 against -45.17 dBc; BP at the
+coarse trial's edges -2.445 against -2.424 mV and at the first current
+trial's 12.132 against 12.13 mV. The clock path's delay, read where gclk
+crosses half the supply, moved from 1.103 to 1.205 ns: the edge now has about
+three points of 0.18 ns across its swing, and the 140 edges from 1.2 to 8.2 us
+read 1.08 to 1.21 ns, so the lock offset's clock share (-0.662 against
+-0.723 %) is known to about 0.06 % of fc, a tenth of a code step; the rows
+do not read it.
+Not tried: a looser reltol, or fewer, wider fingers in the drawn input pairs.

@@ -224,6 +224,8 @@ the run folders' file times.
 | of which the calibration transient (10.2 us, with parsing and the operating point) | 5 min 9 s |
 | the same command again, idle machine, the first time / on a new machine of the same kind (with the 7 s extraction) | 5 min 35 s / 6 min 26 s |
 | of which, in the 6 min 26 s run, the calibration transient / the large-tone transient / the two-tone transient | 4 min 25 s / 28 s / 64 s |
+| the same command with `set xtrtol=7` in the cal deck, same idle machine (with the 7 s extraction) | 4 min 22 s |
+| of which the calibration transient / the large-tone transient / the two-tone transient | 2 min 44 s / 20 s / 43 s |
 | cal bench on the schematic, tt, run S (other runs on the machine) | 1 min 35 s |
 | core bench (128 .ac on the extracted core), one corner, inside .ci/run | 1 min 40 s to 4 min 35 s |
 | cal bench on the extracted core, tt, inside .ci/run with the eight cores busy | 8 min 20 s |
@@ -231,6 +233,9 @@ the run folders' file times.
 | model bench at tt, with its own transistor calibration, inside .ci/run | 7 min 8 s |
 | .ci/run on a clean clone of 9b398cd with an empty HOME (pytest, both sign-offs with their faults) | 28 min 11 s |
 
-The cal bench meets the 6-minute aim for one run on one thread in one of three
-idle runs (5 min 35 s) and misses it in two (6 min 24 s, 6 min 26 s), so it
-stands open (signoff/pending, cal-run-time; notes/cal-run-time.md).
+With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench met
+the 6-minute aim for one run on one thread in one of three idle runs (5 min
+35 s) and missed it in two (6 min 24 s, 6 min 26 s). With SPICE's default
+trtol of 7 kept for the analog parts (`set xtrtol=7` in the cal deck) the same
+command took 4 min 22 s, with the same found setting and rows
+(notes/cal-run-time.md).
