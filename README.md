@@ -63,8 +63,8 @@ of the lock offset).
 
 ## Results
 
-All figures below come from the run of `.ci/run` on a clean clone of 9b398cd with an empty HOME, made
-on 2026-12-24 (28 min 11 s on this machine's 8 cores): the
+All figures below come from the run of `.ci/run` on a clean clone of 5ebce7b with an empty HOME, made
+on 2026-12-24 (28 min 51 s on this machine's 8 cores): the
 sign-off of signoff/lawtune.toml (SIGNOFF PASS), whose cal, model, cmfb and
 ring benches run on the **extracted** core (drawn by layout/lawtune_core.py,
 extracted by Magic) with the DAC, comparator and bias as schematics, and of
@@ -82,8 +82,8 @@ every row and its curves.
 | calibration time (us) | at most 10 | 9.376 | 9.376 | 9.376 | 9.376 | 9.376 |
 | Q | 8 to 12 | 10.47 | 9.32 | 10.58 | 10.69 | 9.35 |
 | gain at fc (dB) | -3 to 3 | -0.47 | -0.28 | -0.81 | -0.85 | -0.33 |
-| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 128.0 | 119.9 | 111.0 | 128.1 | 138.1 |
-| IM3, 2 x 25 mVpp (dBc) | at most -40 | -45.2 | -53.2 | -41.7 | -43.8 | -58.7 |
+| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 128.0 | 119.9 | 111.3 | 128.1 | 138.1 |
+| IM3, 2 x 25 mVpp (dBc) | at most -40 | -45.2 | -53.3 | -41.7 | -43.8 | -58.8 |
 | power on vdd (mW) | at most 2.7, tt | 1.52 | | | | |
 | CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.5 | 75.3 | 76.9 | 70.8 | 72.4 |
 | free ring-down Q, worst of five settings (ring bench) | at most 30 | 10.96 | 10.41 | 10.96 | 11.79 | 11.16 |
@@ -93,7 +93,7 @@ every row and its curves.
 | model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.50 | | | | |
 
 fc after calibration with mismatch (8 fixed seeds at tt, extracted core) spans
-19.95 to 20.26 MHz. The core row is met at every corner but stands in
+19.95 to 20.27 MHz. The core row is met at every corner but stands in
 signoff/pending, because its bench uses the undrawn DAC, comparator and bias.
 tt and ss_cold sit at the coarse vote's boundary on the extracted core and take
 range H; power at tt is 2.3 mW where a seed takes range L. The schematic's

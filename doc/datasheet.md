@@ -72,8 +72,8 @@ simulated without them.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of 9b398cd with an empty HOME, made
-on 2026-12-24 (28 min 11 s on this machine's 8 cores), which ran
+Every figure below comes from the run of `.ci/run` on a clean clone of 5ebce7b with an empty HOME, made
+on 2026-12-24 (28 min 51 s on this machine's 8 cores), which ran
 `signoff run` on signoff/lawtune.toml (SIGNOFF PASS) and on
 signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands in signoff/pending
 because its bench uses undrawn blocks). The transistor rows ran on the
@@ -89,14 +89,14 @@ values.csv files.
 |---|---|---|---|---|---|---|
 | fc_cal_tt | at least 19.4, at most 20.6 MHz | 20.1319 |  |  |  |  |
 | fc_cal | at least 19.4, at most 20.6 MHz | 20.1319 | 19.9697 | 20.1911 | 20.3671 | 20.0093 |
-| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.9532 to 20.2642 (8 mismatch samples) |  |  |  |  |
-| cal_time | at most 10 us | 9.3763 | 9.3763 | 9.3764 | 9.3762 | 9.3763 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.9532 to 20.2712 (8 mismatch samples) |  |  |  |  |
+| cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
 | fc_uncal | reported MHz | 23.9209 | 18.9882 | 24.7594 | 31.9172 | 23.8268 |
 | q | at least 8, at most 12  | 10.468 | 9.324 | 10.579 | 10.685 | 9.346 |
 | gain | at least -3, at most 3 dB | -0.474 | -0.282 | -0.808 | -0.854 | -0.331 |
-| noise | at most 160 nV/rtHz | 128.02 | 119.88 | 110.98 | 128.13 | 138.12 |
-| noise_stretch | at most 120 (stretch) nV/rtHz | 128.02 | 119.88 | 110.98 | 128.13 | 138.12 |
-| im3 | at most -40 dBc | -45.17 | -53.22 | -41.72 | -43.82 | -58.73 |
+| noise | at most 160 nV/rtHz | 128.02 | 119.88 | 111.34 | 128.13 | 138.12 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 128.02 | 119.88 | 111.34 | 128.13 | 138.12 |
+| im3 | at most -40 dBc | -45.16 | -53.28 | -41.74 | -43.82 | -58.81 |
 | power | at most 2.7 mW | 1.5228 |  |  |  |  |
 | cmfb_pm | at least 45 deg | 73.47 to 79.32 (4 values) | 75.28 to 86.88 (4 values) | 76.92 to 88.15 (4 values) | 70.77 to 74.42 (4 values) | 72.38 to 81.25 (4 values) |
 | loop_ring | at most 30  | 9.208 to 10.96 (5 values) | 7.978 to 10.41 (5 values) | 9.598 to 10.96 (5 values) | 10.13 to 11.79 (5 values) | 8.386 to 11.16 (5 values) |

@@ -48,4 +48,9 @@ three points of 0.18 ns across its swing, and the 140 edges from 1.2 to 8.2 us
 read 1.08 to 1.21 ns, so the lock offset's clock share (-0.662 against
 -0.723 %) is known to about 0.06 % of fc, a tenth of a code step; the rows
 do not read it.
+In the sign-off run of .ci/run on a clean clone of 5ebce7b, against that of
+9b398cd (trtol 1), every corner found the same setting with the same fc, Q and
+gain; noise moved only at ss_cold (110.98 to 111.34 nV/rtHz, the same setting
+and fc), IM3 by up to 0.08 dB, done by up to 0.1 ns and the highest of the
+eight seeds' fc from 20.2642 to 20.2712 MHz; every row stayed met.
 Not tried: a looser reltol, or fewer, wider fingers in the drawn input pairs.

@@ -40,7 +40,7 @@ ff_cold. This stands in signoff/pending.
 ## Against the transistors
 
 All five corners on the extracted core, with the DAC, comparator and bias as
-schematics (the model bench in the run of .ci/run on a clean clone of 9b398cd,
+schematics (the model bench in the run of .ci/run on a clean clone of 5ebce7b,
 2026-12-24):
 
 | corner | model: coarse, code | model fc (MHz) | Q | noise (nV/rtHz) | cal_err_pct, 1000 seeds and +-3 sigma | mean, 3 sigma (%) |
@@ -97,7 +97,7 @@ pair's tail mismatch at four sigma.
 
 1000 seeds of one corner (plus the two forced offsets) take 0.73 to 0.81 s
 on one thread (ss_hot's record from the extracted core in the run above, three
-runs of `run_seeds`, 2026-12-24). The model bench took 0.9 to 2.5 min a corner
-on the extracted core and 7.1 min at tt, where it runs the transistor
+runs of `run_seeds`, 2026-12-24). The model bench took 1.5 to 3.2 min a corner
+on the extracted core and 6.5 min at tt, where it runs the transistor
 calibration too (the run above, five corners at once on eight cores; from its
 run folders' file times).

@@ -3,9 +3,15 @@
 The review cases themselves are in doc/design_review.rst. This file says what
 was run for each and what it showed. Runs, all on 2026-12-24, on the tree of
 this note (S, O, the sweep, the offset runs and the 8-seed runs were run again
-after its last bench change, and the figures here are theirs; the first L7
-run and the runs before the clock path's delay gates were not run again; the
-second L7 run is on the tree of this note):
+after the last change to the circuit and to the benches before the cal deck's
+trtol setting, and the figures here are theirs; the first L7 run and the runs
+before the clock path's delay gates were not run again; the second L7 run and
+X are on the tree of this note). The trtol setting (notes/cal-run-time.md)
+came after S and was not run on the schematic; on the extracted core, between
+the sign-off runs of 9b398cd and 5ebce7b, it moved no found setting at any
+corner, no fc, Q or gain, noise only at ss_cold (110.98 to 111.34 nV/rtHz),
+IM3 by up to 0.08 dB, done by up to 0.1 ns, the highest of the eight seeds' fc from 20.2642 to
+20.2712 MHz, and the clock share of the lock offset by up to 0.07 %:
 
 - S: the schematic at every corner, `signoff sim signoff/lawtune.toml cal cmfb
   ring --schematic --samples 0` (the core without wiring capacitance: its
@@ -13,7 +19,7 @@ second L7 run is on the tree of this note):
 - O: `signoff sim signoff/lawtune.toml optable --schematic --corner C --at
   slice=S --at code=N` at the setting that S found at each corner.
 - X: the extracted core (DAC, comparator and bias as schematics), from the
-  sign-off run of .ci/run on a clean clone of 9b398cd (2026-12-24, 28 min 11 s).
+  sign-off run of .ci/run on a clean clone of 5ebce7b (2026-12-24, 28 min 51 s).
 - Design runs outside the repository's benches are named where they are used.
 - The sweep bench on the extracted core (`signoff sim signoff/lawtune.toml
   sweep --corner ss_hot,ff_cold`): ss_hot range L 8.65 to 18.20 MHz, range H
@@ -197,10 +203,11 @@ only Gm2's CMFB on BP, leaving GmIn's closed on the same node, and read 13.9 to
 | fc (MHz), offset | 20.13, +0.66 % | 19.97, -0.15 % | 20.19, +0.96 % | 20.37, +1.84 % | 20.01, +0.05 % |
 | Q | 10.47 | 9.32 | 10.58 | 10.69 | 9.35 |
 | gain (dB) | -0.47 | -0.28 | -0.81 | -0.85 | -0.33 |
-| noise (nV/rtHz) | 128.0 | 119.9 | 111.0 | 128.1 | 138.1 |
-| IM3 (dBc) | -45.2 | -53.2 | -41.7 | -43.8 | -58.7 |
-| lock offset shares: lag / compression / clock / half / rest (%) | 0.37 / 0.65 / -0.66 / 0.74 / -0.43 | 0.35 / 0.35 / -0.71 / 0.34 / -0.48 | 0.34 / 0.84 / -0.59 / 0.79 / -0.43 | 0.27 / 0.61 / -0.49 / 0.94 / +0.51 | 0.29 / 0.26 / -0.72 / 0.33 / -0.11 |
-| smallest sample, coarse / first current trial (mV) | -2.42 / 12.13 | -6.43 / -22.35 | -1.71 / 9.48 | -0.96 / 7.90 | 0.90 / -23.20 |
+| noise (nV/rtHz) | 128.0 | 119.9 | 111.3 | 128.1 | 138.1 |
+| IM3 (dBc) | -45.2 | -53.3 | -41.7 | -43.8 | -58.8 |
+| lock offset shares: lag / compression / clock / half / rest (%) | 0.37 / 0.65 / -0.72 / 0.74 / -0.37 | 0.35 / 0.35 / -0.78 / 0.34 / -0.41 | 0.34 / 0.84 / -0.66 / 0.79 / -0.36 | 0.27 / 0.61 / -0.52 / 0.94 / +0.54 | 0.29 / 0.26 / -0.76 / 0.33 / -0.07 |
+| clock delay from the tone's crossing (ns) | 1.21 | 1.15 | 1.11 | 0.89 | 1.12 |
+| smallest sample, coarse / first current trial (mV) | -2.45 / 12.13 | -6.42 / -22.33 | -1.71 / 9.47 | -0.96 / 7.91 | 0.86 / -23.19 |
 | core bench: setting nearest 20 MHz by .ac, Q | 0, 36, 9.69 | 1, 38, 9.32 | 0, 31, 9.99 | 0, 12, 10.70 | 0, 38, 9.35 |
 
 The wiring adds about 0.5 pF to each BP and LP node (about 5 % of C1 and C2),
@@ -209,7 +216,7 @@ move to the coarse vote's boundary, where the calibration (which sees the lag
 and compression) takes range H and the core bench's .ac takes range L; both
 ranges hold 20 MHz there. Power at tt is 1.52 mW in range H and 2.31 to
 2.33 mW for the mismatch seeds that take range L. fc with mismatch at tt:
-19.95 to 20.26 MHz (8 seeds). The sign-off notes that some operating points of
+19.95 to 20.27 MHz (8 seeds). The sign-off notes that some operating points of
 the cmfb, ring and core benches converged only by ngspice's transient
 fallback; their figures are as printed.
 
@@ -227,11 +234,11 @@ the run folders' file times.
 | the same command with `set xtrtol=7` in the cal deck, same idle machine (with the 7 s extraction) | 4 min 22 s |
 | of which the calibration transient / the large-tone transient / the two-tone transient | 2 min 44 s / 20 s / 43 s |
 | cal bench on the schematic, tt, run S (other runs on the machine) | 1 min 35 s |
-| core bench (128 .ac on the extracted core), one corner, inside .ci/run | 1 min 40 s to 4 min 35 s |
-| cal bench on the extracted core, tt, inside .ci/run with the eight cores busy | 8 min 20 s |
-| model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run | 56 s to 2 min 29 s |
-| model bench at tt, with its own transistor calibration, inside .ci/run | 7 min 8 s |
-| .ci/run on a clean clone of 9b398cd with an empty HOME (pytest, both sign-offs with their faults) | 28 min 11 s |
+| core bench (128 .ac on the extracted core), one corner, inside .ci/run of 5ebce7b | 3 min 1 s to 7 min 38 s |
+| cal bench on the extracted core, tt, inside .ci/run of 5ebce7b with the eight cores busy | 4 min 54 s |
+| model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run of 5ebce7b | 1 min 28 s to 3 min 10 s |
+| model bench at tt, with its own transistor calibration, inside .ci/run of 5ebce7b | 6 min 27 s |
+| .ci/run on a clean clone of 5ebce7b with an empty HOME (pytest, both sign-offs with their faults) | 28 min 51 s |
 
 With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench met
 the 6-minute aim for one run on one thread in one of three idle runs (5 min
