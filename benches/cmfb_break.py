@@ -34,22 +34,26 @@ SENSE = {
 }
 CODES = (0, 63)
 
-BREAK = """* L7 loop break (cmfb_break.py): DC through 1 GH, the ac test through 1 F
-l7lpp lpp tlpp 1G
-l7lpn lpn tlpn 1G
-c7lpp tlpp tlpt 1
-c7lpn tlpn tlpt 1
-v7lp tlpt 0 dc 0 ac {test_lp}
-l7bpp bpp tbpp 1G
-l7bpn bpn tbpn 1G
-c7bpp tbpp tbpt 1
-c7bpn tbpn tbpt 1
-v7bp tbpt 0 dc 0 ac {test_bp}
-"""
+LOOPS = ("lp", "bp")
 
-CONTROL = """.param test_lp=0
-.param test_bp=0
-.control
+# per loop n: the break (DC through 1 GH, the ac test through 1 F) and its sweep
+BREAK = "* L7 loop break (cmfb_break.py)\n" + "".join(f"""l7{n}p {n}p t{n}p 1G
+l7{n}n {n}n t{n}n 1G
+c7{n}p t{n}p t{n}t 1
+c7{n}n t{n}n t{n}t 1
+v7{n} t{n}t 0 dc 0 ac {{test_{n}}}
+""" for n in LOOPS)
+
+OTHER = {"lp": "bp", "bp": "lp"}
+SWEEPS = "".join(f"""  alterparam test_{OTHER[n]} = 0
+  alterparam test_{n} = 1
+  reset
+  ac dec 40 1e4 2e9
+  let t = -(v({n}p) + v({n}n)) / (v(xcore.t{n}p) + v(xcore.t{n}n))
+  wrdata t_{n}_code$c t
+""" for n in LOOPS)
+
+CONTROL = "".join(f".param test_{n}=0\n" for n in LOOPS) + """.control
 set wr_singlescale
 set wr_vecnames
 alterparam inject_bp = 0
@@ -59,19 +63,7 @@ foreach c 0 63
   let s = $c / 63
   set slice_now = "$&s"
   alterparam slice = $slice_now
-  alterparam test_bp = 1
-  alterparam test_lp = 0
-  reset
-  ac dec 40 1e4 2e9
-  let t = -(v(bpp) + v(bpn)) / (v(xcore.tbpp) + v(xcore.tbpn))
-  wrdata t_bp_code$c t
-  alterparam test_bp = 0
-  alterparam test_lp = 1
-  reset
-  ac dec 40 1e4 2e9
-  let t = -(v(lpp) + v(lpn)) / (v(xcore.tlpp) + v(xcore.tlpn))
-  wrdata t_lp_code$c t
-end
+""" + SWEEPS + """end
 .endc
 """
 
@@ -129,7 +121,7 @@ def main(run_dir, out_dir):
                                 stderr=subprocess.STDOUT, check=False).returncode
     if status != 0:
         raise SystemExit(f"cmfb_break: ngspice failed ({status}), see {out_dir}/break.log")
-    for loop in ("lp", "bp"):
+    for loop in LOOPS:
         for code in CODES:
             freq, vectors = measure.read_wrdata(os.path.join(out_dir, f"t_{loop}_code{code}"), ["t"])
             pm_loop = measure.loop_phase_margin(freq, vectors["t"])
