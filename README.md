@@ -160,6 +160,12 @@ review L7), on a cmfb run folder of the schematic:
     signoff sim signoff/lawtune.toml cmfb --schematic --corner tt --samples 0
     python3 benches/cmfb_break.py build/signoff/lawtune.sim.cmfb/spec/cmfb/tt build/cmfb_break/tt
 
+and each device's share of the output noise at a setting (design review L2),
+on an optable run folder of the schematic:
+
+    signoff sim signoff/lawtune.toml optable --schematic --corner ff_hot --at slice=0 --at code=31
+    python3 benches/noise_rank.py build/signoff/lawtune.sim.optable/spec/optable/ff_hot_code_31.0_slice_0.0 build/noise_rank/ff_hot
+
 The model bench leaves its record in its run folder, and the model runs on it
 alone:
 

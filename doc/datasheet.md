@@ -178,7 +178,8 @@ every corner:
 - Noise is from .noise with the setting held and the comparator's clock
   stopped, as the IP runs after done; no periodic noise analysis was run.
 - Mismatch was simulated at the typical corner with 8 fixed seeds on the
-  transistors; the model covers 1000 seeds at every corner with sigmas from
+  transistors, and once, outside the sign-off, at ss_cold and ff_cold
+  (notes/review.md); the model covers 1000 seeds at every corner with sigmas from
   the kit's matching constants (notes/model.md).
 - Not run: supply rejection, blocking and large out-of-band signals, start-up
   with slow supply ramps, ESD, and the fourth-order cascade.

@@ -19,38 +19,43 @@ unit is still one finger of the same size, so the bits keep their ratios and
 the kit's mismatch model sees the same total area. The cal bench on the
 schematic then took 2 min 18 s on one thread.
 
-Still over: on the drawn core's extraction the whole bench takes 6 min 24 s
-on one thread on an idle machine (2026-12-24, notes/review.md, run times), of
-which the calibration transient is 5 min 9 s; signoff/pending holds it as
-cal-run-time.
+The figures above are from earlier design runs of the bench, on the designs
+of their time, not repeated. The runs below are on the tree of this note,
+2026-12-24, machine otherwise idle, `time` wall clock with the 7 s
+extraction, `signoff sim signoff/lawtune.toml cal --corner tt --samples 0 -j 1`
+on the extracted core.
 
-Measured again, same command, same results (coarse 1, code 18, 20.132 MHz),
-machine otherwise idle, 2026-12-24: 5 min 35 s once, and 6 min 26 s on a new
-machine of the same kind (`time`, wall clock, with the 7 s extraction), where
-the file times give 4 min 25 s for the calibration transient, 28 s for the
-large-tone transient and 64 s for the two-tone transient.
+Still over with the fix: 6 min 26 s, of which the file times give 4 min 25 s
+for the calibration transient, 28 s for the large-tone transient and 64 s for
+the two-tone transient (coarse 1, code 18, 20.132 MHz).
 
 Second cause: with any XSPICE A device in the circuit (the SAR's d_cosim and
 its bridges), ngspice lowers trtol for the whole circuit from SPICE's default
 of 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in cal.log), so every
 analog node's time step is held about seven times tighter than in the
 analog-only benches. Fix: the cal deck sets `set xtrtol=7`, which keeps the
-default for the analog parts ("Override trtol to 7" in cal.log). Same command
-on the same idle machine: 4 min 22 s, of which the calibration transient is
-2 min 44 s, the large-tone transient 20 s and the two-tone transient 43 s.
-Against the run with trtol 1 just before it: the same coarse setting and code,
-fc 20.132 MHz, Q 10.468, gain -0.474 dB, noise 128.02 nV/rtHz, power
-1.5228 mW and done at 9.3763 us; IM3 -45.16 against -45.17 dBc; BP at the
-coarse trial's edges -2.445 against -2.424 mV and at the first current
-trial's 12.132 against 12.13 mV. The clock path's delay, read where gclk
-crosses half the supply, moved from 1.103 to 1.205 ns: the edge now has about
-three points of 0.18 ns across its swing, and the 140 edges from 1.2 to 8.2 us
-read 1.08 to 1.21 ns, so the lock offset's clock share (-0.662 against
--0.723 %) is known to about 0.06 % of fc, a tenth of a code step; the rows
-do not read it.
-In the sign-off run of .ci/run on a clean clone of 5ebce7b, against that of
-9b398cd (trtol 1), every corner found the same setting with the same fc, Q and
-gain; noise moved only at ss_cold (110.98 to 111.34 nV/rtHz, the same setting
-and fc), IM3 by up to 0.08 dB, done by up to 0.1 ns and the highest of the
-eight seeds' fc from 20.2642 to 20.2712 MHz; every row stayed met.
+default for the analog parts ("Override trtol to 7" in cal.log). Same command:
+4 min 22 s, of which the calibration transient is 2 min 44 s, the large-tone
+transient 20 s and the two-tone transient 43 s.
+
+Against the run with trtol 1: the same coarse setting and code, fc
+20.132 MHz, Q 10.468, gain -0.474 dB, noise 128.02 nV/rtHz, power 1.5228 mW
+and done at 9.3763 us; IM3 -45.16 against -45.17 dBc; BP at the coarse
+trial's edges -2.445 against -2.424 mV and at the first current trial's
+12.132 against 12.13 mV. The clock path's delay, read where gclk crosses half
+the supply, moved from 1.103 to 1.205 ns: the edge now has about three points
+of 0.18 ns across its swing, and the 140 edges from 1.2 to 8.2 us read 1.08 to
+1.21 ns, so the lock offset's clock share (-0.662 against -0.723 %) is known
+to about 0.06 % of fc, a tenth of a code step; the rows do not read it.
+
+On the schematic at ss_cold (`signoff sim signoff/lawtune.toml cal --corner
+ss_cold --schematic --samples 0`, with and without the setting, same day) both
+find coarse 1, code 14, but the .ac at the held setting moves: fc 20.046
+against 20.030 MHz, gain -0.69 against -0.65 dB, the calibration mode's fc
+shift 0.0071 against 0.0871 %, noise 113.87 against 113.91 nV/rtHz, IM3
+-41.60 against -41.61 dBc (trtol 1 first). Those .ac runs follow a reset
+after the transient and their operating points converge without a fallback,
+so how the transient's tolerance reaches them has not been traced; the shift
+is 0.08 % of fc, a twentieth of a code step there.
+
 Not tried: a looser reltol, or fewer, wider fingers in the drawn input pairs.

@@ -1,10 +1,12 @@
 # Crossings: the blocks at the corners between the specification's corners
 
-Run outside CI, on the schematic, on 2026-12-24; run again on the tree of
-this note with the same figures. Corners beyond the specification's five
+Run outside CI, on the schematic, on 2026-12-24, on the tree of this note;
+the figures below are from that run. Corners beyond the specification's five
 (`benches/corner.sh BENCH CORNER` for the bias, DAC and comparator decks; for
-the core `signoff sim` of the ring bench through a scratch configuration in
-build/, not committed, that holds the four corners below):
+the core `signoff sim build/crossings/lawtune.toml ring --schematic --corner
+ss_cold,ff_hot,ss_lowrc,ff_highrc -j 1` through a scratch configuration in
+build/, not committed: a copy of signoff/lawtune.toml and its limits with
+ss_lowrc and ff_highrc added beside the five corners, since signoff needs tt):
 
 | name | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -37,7 +39,10 @@ The DAC has no passives, so the RC crossings equal their transistor corners.
 The worst DNL was 0.005 LSB at tt and at these corners while every unit was
 its own instance; with one multi-finger device a bit it is 0.005 LSB at tt but
 0.18 to 0.21 LSB at ss and ff. The cause has not been traced; monotonicity
-holds and the step stays within 0.8 to 1.2 LSB.
+holds. The step spans 0.952 to 1.205 LSB at ss_cold and ss_lowrc and 0.824 to
+1.045 LSB at ff_hot and ff_highrc (0.996 to 1.005 at tt), all at 1.7 V, from
+copies of the DAC deck in build/ that also print the smallest and largest
+step (`vecmin` and `vecmax` of the steps over the LSB).
 
 ## Comparator (benches/comp.sp at 1.7 V, no mismatch)
 
@@ -58,7 +63,7 @@ rises, so a 4 ns decision leaves 21 ns.
 | ss_cold | 10.37 | 9.68 | 11.01 | 10.42 | 10.06 |
 | ff_hot | 10.63 | 8.51 | 11.63 | 10.43 | 9.40 |
 | ss_lowrc | 11.12 | 10.35 | 12.24 | 11.57 | 11.13 |
-| ff_highrc | 9.97 | 8.06 | 10.55 | 9.51 | 8.64 |
+| ff_highrc | 9.96 | 8.06 | 10.55 | 9.51 | 8.64 |
 
 The resonator decays at every setting of every crossing (ring row: at most
 30). Q at the crossings spans 8.1 to 12.2 over the whole tuning range, the

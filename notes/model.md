@@ -64,7 +64,7 @@ gain -0.296 against -0.298 dB, noise 129.05 against 129.06 nV/rtHz. The noise
 agrees by construction, because the node noise comes from .noise of the same
 core. The lock offset's shares differ more than the total: lag 0.43 % in the
 model against 0.23 % in the cal bench, compression 0.34 against 0.35, clock
--0.72 against -0.70, half 0.44 against 0.44.
+-0.72 against -0.76, half 0.44 against 0.44.
 
 ## A design failure on the way
 
@@ -95,9 +95,10 @@ pair's tail mismatch at four sigma.
 
 ## Run time
 
-1000 seeds of one corner (plus the two forced offsets) take 0.73 to 0.81 s
-on one thread (ss_hot's record from the extracted core in the run above, three
-runs of `run_seeds`, 2026-12-24). The model bench took 1.5 to 3.2 min a corner
+1000 seeds of one corner (plus the two forced offsets) take 0.89 to 1.30 s
+on one thread (ss_hot's record from the extracted core in the run of .ci/run
+on a clean clone of 0264b27, three runs of `run_seeds` with one BLAS thread,
+2026-12-24, machine otherwise idle). The model bench took 1.5 to 3.2 min a corner
 on the extracted core and 6.5 min at tt, where it runs the transistor
 calibration too (the run above, five corners at once on eight cores; from its
 run folders' file times).

@@ -2,16 +2,8 @@
 
 The review cases themselves are in doc/design_review.rst. This file says what
 was run for each and what it showed. Runs, all on 2026-12-24, on the tree of
-this note (S, O, the sweep, the offset runs and the 8-seed runs were run again
-after the last change to the circuit and to the benches before the cal deck's
-trtol setting, and the figures here are theirs; the first L7 run and the runs
-before the clock path's delay gates were not run again; the second L7 run and
-X are on the tree of this note). The trtol setting (notes/cal-run-time.md)
-came after S and was not run on the schematic; on the extracted core, between
-the sign-off runs of 9b398cd and 5ebce7b, it moved no found setting at any
-corner, no fc, Q or gain, noise only at ss_cold (110.98 to 111.34 nV/rtHz),
-IM3 by up to 0.08 dB, done by up to 0.1 ns, the highest of the eight seeds' fc from 20.2642 to
-20.2712 MHz, and the clock share of the lock offset by up to 0.07 %:
+this note, the cal deck's trtol setting included (notes/cal-run-time.md); a
+figure from an earlier design is marked as such where it is used:
 
 - S: the schematic at every corner, `signoff sim signoff/lawtune.toml cal cmfb
   ring --schematic --samples 0` (the core without wiring capacitance: its
@@ -32,13 +24,13 @@ IM3 by up to 0.08 dB, done by up to 0.1 ns, the highest of the eight seeds' fc f
 | target | tt | ss_hot | ss_cold | ff_cold | ff_hot | met |
 |---|---|---|---|---|---|---|
 | coarse, code found | 0, 30 | 1, 32 | 1, 14 | 0, 10 | 0, 31 | codes 8 to 56: yes |
-| fc within 1 % (MHz) | 20.04 | 19.95 | 20.05 | **20.34 (+1.68 %)** | 20.12 | no at ff_cold |
+| fc within 1 % (MHz) | 20.04 | 19.95 | 20.03 | **20.34 (+1.68 %)** | 20.12 | no at ff_cold |
 | tails and loads above VDSsat (mV), at least 50 | 220 / 319 | 177 / 261 | 227 / 393 | 362 / 443 | 172 / 246 | yes |
 | integrator gm/G, LP / BP, at least 60 | 104 / 85 | 105 / 86 | 139 / 111 | 131 / 106 | 88 / 73 | yes |
 | Q, 9 to 11 | 9.93 | 9.58 | 10.72 | **11.06** | 9.76 | no at ff_cold (by 0.06) |
-| gain within 1.5 dB | -0.30 | -0.23 | -0.69 | -0.76 | -0.21 | yes |
+| gain within 1.5 dB | -0.30 | -0.23 | -0.65 | -0.76 | -0.21 | yes |
 | noise (nV/rtHz), at most 145 | 129.1 | 125.4 | 113.9 | 134.6 | **145.6** | no at ff_hot (by 0.6) |
-| IM3 (dBc), at most -46 | -54.4 | -51.9 | **-41.6** | **-42.5** | -56.1 | no at ss_cold and ff_cold |
+| IM3 (dBc), at most -46 | -54.4 | -51.9 | **-41.6** | **-42.5** | -56.2 | no at ss_cold and ff_cold |
 | power at tt (mW), at most 2.5 | 2.06 | | | | | yes |
 | CM phase margin (deg), at least 55 | 71.4 | 73.7 | 75.4 | 68.6 | 69.8 | yes |
 
@@ -65,8 +57,8 @@ The misses, written down:
 | ID | Answered by | Result |
 |---|---|---|
 | L1 | cal (coarse beside code), sweep, optable | Every corner locks (run S above; run X below). Sweep on the extracted core at ss_hot and ff_cold as listed at the top. Tails at least 172 mV above VDSsat at the found setting of every corner (O). |
-| L2 | cal at every corner; .noise ranking | Run S: 113.9 to 145.6 nV/rtHz. Ranking at ff_hot in notes/noise-hot.md: loop pairs 64 %, fixed loads 21 %. |
-| L3 | cal at every corner | -41.6 dBc (ss_cold) to -56.1 (ff_hot), run S; the -46 dBc target is missed at ss_cold and ff_cold (above). |
+| L2 | cal at every corner; .noise ranking (benches/noise_rank.py) | Run S: 113.9 to 145.6 nV/rtHz. Ranking at ff_hot in notes/noise-hot.md: loop pairs 64 %, Gm1 and Gm2 fixed loads 21 %. |
+| L3 | cal at every corner | -41.6 dBc (ss_cold) to -56.2 (ff_hot), run S; the -46 dBc target is missed at ss_cold and ff_cold (above). |
 | L4 | cal, ring, cmfb | Q 9.58 to 11.06 at the found settings (S); free ring-down Q 8.1 to 12.4 over five settings of both ranges at every corner; CM phase margin at least 68.6 deg. |
 | L5 | cal shares; design run with the clock 1 ns later | See "Lock offset" below. |
 | L6 | comparator offset runs; cal's smallest samples | See "Comparator offset and the leading trials" below. |
@@ -78,22 +70,23 @@ The cal bench prints each share in % of 20 MHz with its sign. From run S:
 
 | share | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| total fc offset | +0.22 | -0.28 | +0.23 | +1.68 | +0.61 |
+| total fc offset | +0.22 | -0.28 | +0.15 | +1.68 | +0.61 |
 | input path's lag | +0.23 | +0.34 | +0.33 | +0.26 | +0.27 |
 | loop compression at the calibration amplitude | +0.35 | +0.40 | +0.93 | +0.71 | +0.30 |
-| comparator clock delay (late sample) | -0.70 | -0.69 | -0.59 | -0.48 | -0.69 |
+| comparator clock delay (late sample) | -0.76 | -0.76 | -0.65 | -0.51 | -0.73 |
 | half cell | +0.44 | +0.40 | +0.88 | +1.08 | +0.42 |
-| rest: rounding within the step, comparator | -0.10 | -0.72 | -1.32 | +0.11 | +0.32 |
-| clock delay from the tone's crossing (ns) | 1.10 | 1.06 | 1.00 | 0.84 | 1.07 |
+| rest: rounding within the step, comparator | -0.04 | -0.66 | -1.33 | +0.14 | +0.35 |
+| clock delay from the tone's crossing (ns) | 1.20 | 1.15 | 1.11 | 0.89 | 1.13 |
 
 Before the two delay gates went into the clock path every corner locked high
-(+0.50 to +1.26 %, cal on the schematic before the gates); the gates add about
-0.8 ns at tt and move every corner down by about 0.5 %. A design run of the cal
+(+0.50 to +1.26 %, cal on the schematic of that earlier design, not repeated);
+the gates add about 0.8 ns at tt and moved every corner down by about 0.5 %
+(the same earlier runs). A design run of the cal
 bench at tt with the bench's clock 1 ns later (`LAWTUNE_CAL_CLOCK_LATE_NS=1
 signoff sim signoff/lawtune.toml cal --corner tt --schematic --samples 0`,
-2026-12-24, with the gates) moved the clock share from -0.70 % to -1.33 % and
+2026-12-24, with the gates) moved the clock share from -0.76 % to -1.39 % and
 fc from 20.04 MHz (code 30) to 19.85 MHz (code 29): -0.96 %, one code, against
-the expected -0.64 % (the rest is the step).
+the -0.63 % that the clock share moved (the rest is the step).
 
 ### Comparator offset and the leading trials (L6, S2)
 
@@ -106,8 +99,8 @@ current trial (cal, mV):
 
 | run | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S, coarse trial | 1.44 | -7.71 | -2.02 | 1.50 | 3.35 |
-| S, first current trial | 1.60 | -16.67 | 7.97 | 6.52 | -5.53 |
+| S, coarse trial | 1.43 | -7.72 | -2.02 | 1.50 | 3.34 |
+| S, first current trial | 1.56 | -16.72 | 7.96 | 6.52 | -5.62 |
 
 Three times the 3-sigma offset is 7.6 mV; most leading trials have a smaller
 sample somewhere in their eight. Two causes: a corner whose fc lies near 20 MHz
@@ -115,19 +108,20 @@ at a trial's setting samples near zero by definition (tt, ss_cold at the
 coarse vote), and then either answer ends within the overlap of the ranges or
 within a step of the right code; and at ff_cold the first two of the coarse
 trial's eight samples still carry the start-up transient (-1.7 and -1.0 mV at
-ff_cold on the extracted core, the other six +2.8 to +11.5 mV), so the vote
+ff_cold on the extracted core, the other six +2.8 to +11.5 mV: BP at the eight
+sampling instants in run X's tran_cal.dat), so the vote
 holds by six to two. The 8-seed cal runs at ss_cold and ff_cold below are the
 test of both with mismatch.
 
 ### Mismatch at the cold corners (outside CI)
 
-`signoff sim signoff/lawtune.toml cal --corner C --samples 8 -j 3` on the
-extracted core (kit mismatch, the sign-off's fixed seeds 1 to 8), once:
+`signoff sim signoff/lawtune.toml cal --corner ss_cold,ff_cold --samples 8 -j 6`
+on the extracted core (kit mismatch, the sign-off's fixed seeds 1 to 8), once:
 
 | corner | coarse | codes | fc (MHz) | Q | IM3 (dBc) | smallest coarse-trial sample (mV) |
 |---|---|---|---|---|---|---|
-| ss_cold | 1 in all eight | 16 to 18 | 19.97 to 20.23 | 10.12 to 10.91 | -43.3 to -41.4 | -3.26 to -1.00 |
-| ff_cold | 0 in all eight | 12 to 13 | 20.03 to 20.25 | 10.28 to 10.98 | -45.8 to -44.5 | -1.36 to 5.21 |
+| ss_cold | 1 in all eight | 16 to 18 | 19.97 to 20.23 | 10.12 to 10.93 | -43.3 to -41.4 | -3.27 to -1.00 |
+| ff_cold | 0 in all eight | 12 to 13 | 20.03 to 20.25 | 10.28 to 10.98 | -45.8 to -44.5 | -1.36 to 5.20 |
 
 Every seed picks the same range as the nominal run and lands within 1.3 % of
 20 MHz; the nominal runs on the extracted core gave 20.19 MHz (ss_cold, range
@@ -171,10 +165,10 @@ kohm flat from 10 kHz to 0.6 MHz), so that low crossing is not a resonance of
 the closed loop; the margin is read at the crossover, the highest frequency
 where |t| falls through 1.
 
-A first run (not kept: build/l7/, a copy of the core with the gates of Gm2's
-CMFB loads on their own node, fed through 1 GH and driven through 1 F) broke
-only Gm2's CMFB on BP, leaving GmIn's closed on the same node, and read 13.9 to
-23.0 deg above the fit there (LP within 0.8 deg); it measured a different loop.
+An earlier design run, not kept and not repeated, broke only Gm2's CMFB on BP
+(at its load gates), leaving GmIn's closed on the same node; it measured a
+different loop and read well above the fit on BP, which is why both are broken
+together here.
 
 ## P1 to P5
 
@@ -192,8 +186,8 @@ only Gm2's CMFB on BP, leaving GmIn's closed on the same node, and read 13.9 to
 |---|---|---|---|---|---|---|
 | R1 | O: smallest tail / load above VDSsat (mV) | 220 / 319 | 177 / 261 | 227 / 393 | 362 / 443 | 172 / 246 |
 | R2 | O: gm/G on LP / BP | 104 / 85 | 105 / 86 | 139 / 111 | 131 / 106 | 88 / 73 |
-| R3 | cal: fc shift of the calibration mode (%) | 0.0022 | 0.0036 | 0.0071 | 0.0019 | 0.0019 |
-| R4 | cal: fc step at the found code, up / down (%) | 0.95 / 0.96 | 0.88 / 1.09 | 1.87 / 2.00 | 2.23 / 2.19 | 0.69 / 0.90 |
+| R3 | cal: fc shift of the calibration mode (%) | 0.0022 | 0.0036 | 0.0871 | 0.0019 | 0.0019 |
+| R4 | cal: fc step at the found code, up / down (%) | 0.95 / 0.96 | 0.88 / 1.09 | 1.95 / 2.01 | 2.23 / 2.19 | 0.69 / 0.90 |
 
 ## On the extracted core (run X)
 
@@ -222,27 +216,24 @@ fallback; their figures are as printed.
 
 ## Run times
 
-All on 2026-12-24, on this machine's 8 cores; times inside .ci/run are from
-the run folders' file times.
+All on 2026-12-24, on this machine's 8 cores; times inside .ci/run and of run
+S are from the run folders' file times.
 
 | run | time |
 |---|---|
-| cal bench on the extracted core, tt, one thread, machine otherwise idle (`signoff sim signoff/lawtune.toml cal --corner tt --samples 0 -j 1`): the bench alone / with signoff | 6 min 24 s / 6 min 30 s |
-| of which the calibration transient (10.2 us, with parsing and the operating point) | 5 min 9 s |
-| the same command again, idle machine, the first time / on a new machine of the same kind (with the 7 s extraction) | 5 min 35 s / 6 min 26 s |
-| of which, in the 6 min 26 s run, the calibration transient / the large-tone transient / the two-tone transient | 4 min 25 s / 28 s / 64 s |
-| the same command with `set xtrtol=7` in the cal deck, same idle machine (with the 7 s extraction) | 4 min 22 s |
+| cal bench on the extracted core, tt, one thread, machine otherwise idle (`signoff sim signoff/lawtune.toml cal --corner tt --samples 0 -j 1`, with the 7 s extraction), trtol 1 as XSPICE sets it | 6 min 26 s |
+| of which the calibration transient / the large-tone transient / the two-tone transient | 4 min 25 s / 28 s / 64 s |
+| the same command with `set xtrtol=7` in the cal deck, same idle machine | 4 min 22 s |
 | of which the calibration transient / the large-tone transient / the two-tone transient | 2 min 44 s / 20 s / 43 s |
-| cal bench on the schematic, tt, run S (other runs on the machine) | 1 min 35 s |
+| cal bench on the schematic, tt, run S (the eight cores busy) | 1 min 29 s |
 | core bench (128 .ac on the extracted core), one corner, inside .ci/run of 5ebce7b | 3 min 1 s to 7 min 38 s |
 | cal bench on the extracted core, tt, inside .ci/run of 5ebce7b with the eight cores busy | 4 min 54 s |
 | model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run of 5ebce7b | 1 min 28 s to 3 min 10 s |
 | model bench at tt, with its own transistor calibration, inside .ci/run of 5ebce7b | 6 min 27 s |
-| .ci/run on a clean clone of 5ebce7b with an empty HOME (pytest, both sign-offs with their faults) | 28 min 51 s |
+| .ci/run on a clean clone of 5ebce7b / of 0264b27 with an empty HOME (pytest, both sign-offs with their faults) | 28 min 51 s / 29 min 56 s |
 
-With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench met
-the 6-minute aim for one run on one thread in one of three idle runs (5 min
-35 s) and missed it in two (6 min 24 s, 6 min 26 s). With SPICE's default
-trtol of 7 kept for the analog parts (`set xtrtol=7` in the cal deck) the same
-command took 4 min 22 s, with the same found setting and rows
+With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench
+missed the 6-minute aim for one run on one thread (6 min 26 s); with SPICE's
+default trtol of 7 kept for the analog parts (`set xtrtol=7` in the cal deck)
+the same command took 4 min 22 s, with the same found setting and rows
 (notes/cal-run-time.md).
