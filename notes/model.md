@@ -33,7 +33,8 @@ takes the kit's threshold matching constants (models_global.spice, 3.356 mV um
 for nfet_01v8, 5.856 mV um for pfet_01v8) with the gm/ID of each device from
 the block runs: the DAC unit (1 x 4 um, about 1.9 % at tt), the tail mirrors
 of each pair (about 1 % for Gm1 and Gm2, 3 % for GmIn) and the comparator's
-input pair with its latch pair's share (0.83 mV). The comparator's Monte Carlo
+input pair with its latch pair's share (0.83 mV; these from the model bench's
+record.json at tt in the run of .ci/run on a clean clone of 0264b27). The comparator's Monte Carlo
 design runs (notes/review.md) give 0.836 to 0.864 mV at tt, ss_cold and
 ff_cold. This stands in signoff/pending.
 
