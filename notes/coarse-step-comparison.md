@@ -1,13 +1,15 @@
 # Coarse step: capacitor step or slice
 
 Current alone cannot tune across the corners: at lock gm = w0 C, so the lock
-current spans about 3.9 : 1 between ss_hot and ff_cold (notes/tuning-range.md).
+current spans about 3.9 : 1 between ss_hot and ff_cold (the design review's
+figure for the core before the coarse step, not rerun here).
 Three ways of adding one coarse bit were compared at ss_hot and ff_cold on the
 schematic, with short design runs of a probe deck (.op margins, .ac fc and Q,
 .noise at fc over both coarse settings and codes 0 to 63 in steps of 8) and a
 two-tone transient at the setting nearest 20 MHz. The decks and variant
 netlists were kept under build/ only (not committed); the figures below are
-from those runs.
+from those runs, on the core of that time (with its wire-estimate
+capacitors), and were not repeated.
 
 | option | what switches | ss_hot at lock | ff_cold at lock | tt |
 |---|---|---|---|---|
@@ -24,8 +26,12 @@ tail, so with the slice on every loop pair runs at 2/3 of the density and
 gives about 1.22 times the gm; the damping and signal pairs of GmIn carry
 larger slices (0.82 and 1.0 of their pairs) so that Q and gain hold between the
 settings. Its cost is that ff_cold's overdrive is not lifted (IM3 -43.8 dBc
+in the comparison, -42.5 dBc on the current schematic,
 against the -46 dBc design target, -40 dBc specification).
 
 The figures in the last column for option C are from the cal bench on the
-schematic (`signoff sim signoff/lawtune.toml cal --corner C --samples 0
---schematic`), not from the probe deck.
+schematic of that time (`signoff sim signoff/lawtune.toml cal --corner C
+--samples 0 --schematic`), not from the probe deck, and were not repeated. On
+the current schematic (run S of notes/review.md, 2026-12-24) tt locks in range
+L at code 30 with 2.06 mW and 129.06 nV/rtHz, ss_hot in range H at code 32,
+and ff_cold at code 10 of range L with IM3 -42.5 dBc.

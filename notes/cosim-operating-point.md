@@ -1,5 +1,7 @@
 # Analyses at the found code read code 0
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 The first complete calibration run found code 36, but the .ac, .noise and
 two-tone runs after it all showed 12.9 MHz, the response at code 0.
 

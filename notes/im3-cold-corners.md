@@ -1,5 +1,7 @@
 # IM3 at the cold corners misses the design target
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 The design target for IM3 on the schematic is -46 dBc at every corner (two 25
 mVpp tones, code held; the specification's limit is -40 dBc). The cal bench on
 the schematic (`signoff sim signoff/lawtune.toml cal --schematic --samples 0`)
@@ -9,7 +11,8 @@ seeds at each.
 
 Cause: IM3 follows the loop pairs' overdrive at the found setting, and the
 cold corners lock at the lowest: ff_cold at code 10 to 13 of range L, and
-ss_cold at code 14 to 18 of range H, about 130 to 150 mV. ss_cold sits at the
+ss_cold at code 14 to 18 of range H, about 130 to 150 mV of overdrive (read
+off probe runs of the design at the time, not repeated). ss_cold sits at the
 coarse vote's boundary and takes range H, where the wider pairs (slice on)
 run at two thirds of the density. The code held for the vote cannot rise
 above 20: range L at code 56 must stay above range H at the held code

@@ -1,5 +1,7 @@
 # C1 and C2 bottom plates not on vss
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 After the first draw `signoff extract` found 43 nets against the schematic's
 42: the m3 sheet under the C1 and C2 units was a net of its own.
 

@@ -1,5 +1,7 @@
 # m1 over mcon: 0.06 um needed on two adjacent sides
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 The first DRC run failed m1.5 in KLayout (353 places) and met1.5 in Magic
 (1412 places) on every source/drain column and gate stub.
 

@@ -1,5 +1,7 @@
 # m2 tracks narrower than their via landings
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 Magic's met2.2 (170 places) and KLayout's m2.2 failed in the channels,
 mostly in the switch row's lower channel.
 

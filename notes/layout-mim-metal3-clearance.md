@@ -1,5 +1,7 @@
 # m3 within 1.34 um of a MIM
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 Magic's capm.11 (8 places) and KLayout's m3.2 failed at the bottom-plate
 exits of the Cf and Cf-step units.
 

@@ -1,10 +1,15 @@
 # MIM array in two rows: top-plate drops crossing other lanes
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 Folding the 20 MIM units into two rows of ten, to bring the core under
 0.1 mm^2, met two obstacles.
 
 Cause: with 5 units a net, no column can hold one net throughout, and an
-exhaustive search of the 2 x 10 arrangements found none with exact P/N
+exhaustive search of the 2 x 10 arrangements (a short script outside the
+repository, not kept; the count of 1776 was found again on 2026-12-24 by
+another such script: 7104 arrangements with exact centroids, all with three
+two-net columns, four to a set of P and N names) found none with exact P/N
 centroids in both directions that has fewer than three columns holding two
 nets (with two such columns the column sums of the four nets cannot add up:
 an odd total against an even one). The upper unit of such a column has to

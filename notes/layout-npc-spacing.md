@@ -1,5 +1,7 @@
 # Gate bars of one island: NPC closer than 0.27 um
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 KLayout flagged npc.2 (four places) on islands whose fingers have two gate
 nets, such as a CMFB pair.
 

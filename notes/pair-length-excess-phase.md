@@ -1,5 +1,7 @@
 # Loop pairs at L = 3 um raise Q
 
+Figures of the failing design or attempt below come from its runs at the time, not repeated.
+
 Lengthening the loop pairs from 2 to 3 um (for output resistance) raised Q
 by about 1.5 at every corner in design runs of the core (probe deck under
 build/, not kept), with Cf and gin_b unchanged.

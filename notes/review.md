@@ -47,7 +47,7 @@ The misses, written down:
   phase.
 - Noise at ff_hot: 145.6 against 145; the row's limit is 160.
 - IM3 at ss_cold and ff_cold: the corners that lock at the lowest overdrive
-  (about 130 to 150 mV): ff_cold at code 10 of range L, and ss_cold, which sits
+  (about 130 to 150 mV, from probe runs of the design at the time, not repeated): ff_cold at code 10 of range L, and ss_cold, which sits
   at the coarse vote's boundary and takes range H at code 14. The slice does
   not lift the fast corner's overdrive (notes/coarse-step-comparison.md); the
   row's limit is -40 dBc.
