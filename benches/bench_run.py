@@ -1,5 +1,7 @@
-"""What the command benches share: the variables signoff sets, and one ngspice run in the run folder."""
+"""What the command benches and the design runs share: the variables signoff sets, one ngspice run in
+the run folder, and a design run's copy of a sign-off run folder."""
 import os
+import re
 import subprocess
 
 
@@ -22,3 +24,30 @@ def ngspice(bench, folder, name, text):
         raise SystemExit(f"{bench}: ngspice failed ({run.returncode}), see {log_path}")
     with open(log_path) as log:
         return log.read()
+
+
+def design_folder(bench, run_dir, out_dir, edit_cells=None):
+    """Copy cells.spice of a sign-off run folder into OUT_DIR, through EDIT_CELLS if given, with the kit's
+    ngspice settings; return the folder's run.sp."""
+    texts = {}
+    for name in ("cells.spice", "run.sp"):
+        try:
+            with open(os.path.join(run_dir, name)) as handle:
+                texts[name] = handle.read()
+        except OSError as error:
+            raise SystemExit(f"{bench}: {run_dir} has no readable {name}: {error.strerror}")
+    os.makedirs(out_dir, exist_ok=True)
+    with open(os.path.join(out_dir, "cells.spice"), "w") as handle:
+        handle.write(edit_cells(texts["cells.spice"]) if edit_cells else texts["cells.spice"])
+    # the kit's models need ngspice's hs and a compatibility modes, as in the sign-off runs
+    with open(os.path.join(out_dir, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return texts["run.sp"]
+
+
+def replace_control(text, control):
+    """A deck with its one .control ... .endc block replaced by CONTROL."""
+    new, count = re.subn(r"(?ims)^\.control$.*?^\.endc$\n?", lambda _: control, text)
+    if count != 1:
+        raise ValueError(f"run.sp: {count} control blocks, expected 1")
+    return new

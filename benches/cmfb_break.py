@@ -18,13 +18,11 @@ It prints, for LP and BP at the lowest (coarse 0, code 0) and highest
 bench's two-pole fit and their difference. Outside CI: notes/review.md, L7.
 """
 import os
-import re
-import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lawtune_measure as measure
+import bench_run  # noqa: E402
+import lawtune_measure as measure  # noqa: E402
 
 # instance -> (the output node its gate senses, the break node it moves to), by loop
 SENSE = {
@@ -92,35 +90,9 @@ def break_cells(text):
     return "\n".join(lines) + "\n"
 
 
-def break_deck(text):
-    """run.sp with its control block replaced by the broken-loop sweeps."""
-    new, count = re.subn(r"(?ims)^\.control$.*?^\.endc$\n?", lambda _: CONTROL, text)
-    if count != 1:
-        raise ValueError(f"run.sp: {count} control blocks, expected 1")
-    return new
-
-
 def main(run_dir, out_dir):
-    os.makedirs(out_dir, exist_ok=True)
-    for name in ("cells.spice", "run.sp"):
-        if not os.path.isfile(os.path.join(run_dir, name)):
-            raise SystemExit(f"cmfb_break: {run_dir} has no {name}")
-    with open(os.path.join(run_dir, "cells.spice")) as handle:
-        cells = break_cells(handle.read())
-    with open(os.path.join(run_dir, "run.sp")) as handle:
-        deck = break_deck(handle.read())
-    with open(os.path.join(out_dir, "cells.spice"), "w") as handle:
-        handle.write(cells)
-    with open(os.path.join(out_dir, "break.sp"), "w") as handle:
-        handle.write(deck)
-    # the kit's models need ngspice's hs and a compatibility modes, as in the sign-off runs
-    with open(os.path.join(out_dir, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    with open(os.path.join(out_dir, "break.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "break.sp"], cwd=out_dir, stdout=log,
-                                stderr=subprocess.STDOUT, check=False).returncode
-    if status != 0:
-        raise SystemExit(f"cmfb_break: ngspice failed ({status}), see {out_dir}/break.log")
+    deck = bench_run.design_folder("cmfb_break", run_dir, out_dir, edit_cells=break_cells)
+    bench_run.ngspice("cmfb_break", out_dir, "break", bench_run.replace_control(deck, CONTROL))
     for loop in LOOPS:
         for code in CODES:
             freq, vectors = measure.read_wrdata(os.path.join(out_dir, f"t_{loop}_code{code}"), ["t"])

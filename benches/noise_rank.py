@@ -15,8 +15,10 @@ first, and the sum of the shares. Outside CI: notes/noise-hot.md.
 import math
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_run  # noqa: E402
 
 F_NOISE = 20e6
 SOURCE = "rsp icm inp 500"
@@ -36,10 +38,7 @@ def noise_deck(text):
     if len(places) != 1:
         raise ValueError(f"run.sp: {len(places)} lines '{SOURCE}', expected 1")
     lines[places[0]:places[0] + 1] = ["vnz icm nzp dc 0 ac 1", "rsp nzp inp 500"]
-    new, count = re.subn(r"(?ims)^\.control$.*?^\.endc$\n?", lambda _: CONTROL, "\n".join(lines) + "\n")
-    if count != 1:
-        raise ValueError(f"run.sp: {count} control blocks, expected 1")
-    return new
+    return bench_run.replace_control("\n".join(lines) + "\n", CONTROL)
 
 
 def contributions(text):
@@ -95,26 +94,12 @@ def shares(total, devices):
 
 
 def main(run_dir, out_dir):
-    source = os.path.join(run_dir, "run.sp")
-    for name in ("cells.spice", "run.sp"):
-        if not os.path.isfile(os.path.join(run_dir, name)):
-            raise SystemExit(f"noise_rank: {run_dir} has no {name}")
-    os.makedirs(out_dir, exist_ok=True)
-    with open(source) as handle:
-        deck = noise_deck(handle.read())
-    with open(os.path.join(run_dir, "cells.spice")) as handle, \
-            open(os.path.join(out_dir, "cells.spice"), "w") as out:
-        out.write(handle.read())
-    with open(os.path.join(out_dir, "noise.sp"), "w") as handle:
-        handle.write(deck)
-    # the kit's models need ngspice's hs and a compatibility modes, as in the sign-off runs
-    with open(os.path.join(out_dir, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    with open(os.path.join(out_dir, "noise.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=out_dir, stdout=log,
-                                stderr=subprocess.STDOUT, check=False).returncode
-    if status != 0:
-        raise SystemExit(f"noise_rank: ngspice failed ({status}), see {out_dir}/noise.log")
+    deck = bench_run.design_folder("noise_rank", run_dir, out_dir)
+    try:
+        deck = noise_deck(deck)
+    except ValueError as error:
+        raise SystemExit(f"noise_rank: {run_dir}/{error}")
+    bench_run.ngspice("noise_rank", out_dir, "noise", deck)
     try:
         with open(os.path.join(out_dir, "contrib.txt")) as handle:
             total, devices = contributions(handle.read())
