@@ -230,7 +230,7 @@ S are from the run folders' file times.
 | cal bench on the extracted core, tt, inside .ci/run of 5ebce7b with the eight cores busy | 4 min 54 s |
 | model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run of 5ebce7b | 1 min 28 s to 3 min 10 s |
 | model bench at tt, with its own transistor calibration, inside .ci/run of 5ebce7b | 6 min 27 s |
-| .ci/run on a clean clone of 5ebce7b / of 0264b27 with an empty HOME (pytest, both sign-offs with their faults) | 28 min 51 s / 29 min 56 s |
+| .ci/run on a clean clone of 5ebce7b / 0264b27 / 63ec236 with an empty HOME (pytest, both sign-offs with their faults; the same results table each time) | 28 min 51 s / 29 min 56 s / 30 min 25 s |
 
 With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench
 missed the 6-minute aim for one run on one thread (6 min 26 s); with SPICE's
