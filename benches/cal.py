@@ -14,9 +14,13 @@ COSIM = os.path.join(ROOT, "build", "cosim", "lawtune_sar_cosim.so")
 STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 F_TONE = 20e6
-T_RELEASE = 200e-9
-T_CAL_END = 10.2e-6  # done near 9.58 us, then whole tone cycles for the power average
+# supplies good at 100 ns; the datasheet lets rst_n go 2 us later (doc/datasheet.md, start-up)
+T_SUPPLY = 100e-9
+T_RELEASE = round(T_SUPPLY + 2.0e-6, 12)
+T_CAL_END = round(T_RELEASE + 10.0e-6, 12)  # done 9.38 us after the release, then whole tone cycles for the power average
 T_LARGE = 1.2e-6     # the calibration tone at the found setting, for the loop's compression
+T_VOTE = 1.5e-6      # the coarse vote's setting held, nine decay times at Q 10, then its samples
+COARSE_CODE = 20     # rtl/lawtune_sar.sv
 T_TWO_TONE = 3.02e-6  # 1 us (six decay times) to settle, then 2 us: whole cycles of both tones
 T_TWO_TONE_START = 1.0e-6
 LOGIC_THRESHOLD = 0.85
@@ -32,7 +36,7 @@ VOTES = 8
 # design runs only: the bench's clock this much later than the tone's rising zero crossing
 CLOCK_LATE_NS = float(os.environ.get("LAWTUNE_CAL_CLOCK_LATE_NS", "0"))
 
-DECK = """* lawtune calibration at one corner
+HEAD = """* lawtune {title} at one corner
 .include {header}
 .include {netlist}
 .include {cells}
@@ -48,6 +52,7 @@ DECK = """* lawtune calibration at one corner
 .param coarse_held=1
 .param half_held=1
 .param cal_mode=0
+.param comp_on=0
 
 * supplies ramp in 100 ns; the analyses after the calibration start powered
 vdd vdd 0 pwl(0 {{vdd*powered}} 100n {{vdd}})
@@ -73,8 +78,9 @@ vrst rs 0 pwl(0 0 {{t_release}} 0 {{t_release+1n}} {{vddd}})
 rrst rs rst_n 1k
 
 * The logic's co-simulation holds its outputs at 0 in an operating point, so the analyses
-* at a held code force the driven nets through 1 ohm; during the calibration run the
-* forcing sources hang on 1 Tohm.
+* at a held code force the driven nets through 1 ohm: the setting, the start-up boost off, and
+* the comparator's clock gate and enable (comp_on) as in the search; during the calibration run
+* the forcing sources hang on 1 Tohm.
 .param r_force={{1e12-force*(1e12-1)}}
 vfc0 f0 0 {{vddd*(floor(code_held/1)-2*floor(code_held/2))}}
 vfc1 f1 0 {{vddd*(floor(code_held/2)-2*floor(code_held/4))}}
@@ -86,6 +92,8 @@ vfhalf fh 0 {{vddd*half_held}}
 vfslice fs 0 {{vddd*coarse_held}}
 vfcalh fch 0 {{vddd*cal_mode}}
 vfcalhb fcb 0 {{vddd*(1-cal_mode)}}
+vfcompon fco 0 {{vddd*comp_on}}
+vfboost fbo 0 0
 rfc0 f0 xip.code0 {{r_force}}
 rfc1 f1 xip.code1 {{r_force}}
 rfc2 f2 xip.code2 {{r_force}}
@@ -96,6 +104,8 @@ rfhalf fh xip.half {{r_force}}
 rfslice fs xip.slice {{r_force}}
 rfcalh fch xip.calh {{r_force}}
 rfcalhb fcb xip.calhb {{r_force}}
+rfcompon fco xip.cal_en_buf {{r_force}}
+rfboost fbo xip.boost {{r_force}}
 
 xip inp inn bpp bpn clk rst_n ibias done vdd vddd 0 lawtune
 
@@ -104,7 +114,9 @@ cnp bpp 0 0.5p
 cnn bpn 0 0.5p
 cdone done 0 10f
 
-.control
+"""
+
+CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
 * KLU: the same waveforms within 0.1 mV, about 15 % faster on the extracted core; ngspice's
@@ -173,7 +185,7 @@ alterparam half_held = 0
 alterparam half_held = 1
 
 * the calibration tone in calibration mode at the found setting: the loop's phase at 20 MHz
-* at the amplitude the search sees
+* at the amplitude the search sees, with the comparator idle and then clocked as in the search
 alterparam cal_mode = 1
 reset
 save v(bpp) v(bpn) v(d1)
@@ -181,6 +193,26 @@ tran 0.1n {t_large} 0 1n
 let vbp = v(bpp) - v(bpn)
 let vsrc = v(d1)
 wrdata tran_large.dat vbp vsrc
+alterparam comp_on = 1
+reset
+save v(bpp) v(bpn) v(d1)
+tran 0.1n {t_large} 0 1n
+let vbp = v(bpp) - v(bpn)
+let vsrc = v(d1)
+wrdata tran_clocked.dat vbp vsrc
+
+* the coarse vote's setting held and settled, as the search sees it
+alterparam coarse_held = 1
+alterparam code_held = {coarse_code}
+alterparam half_held = 0
+reset
+save v(bpp) v(bpn) v(xip.gclk)
+tran 0.1n {t_vote} 0 1n
+let vbp = v(bpp) - v(bpn)
+wrdata tran_vote.dat vbp v(xip.gclk)
+alterparam comp_on = 0
+alterparam half_held = 1
+alterparam coarse_held = $found_coarse
 alterparam cal_mode = 0
 
 * two tones at the found code
@@ -214,6 +246,26 @@ def found(folder, name):
         raise SystemExit(f"cal: no found {name} in {path}: {error}")
 
 
+def deck_text(text, title, **fields):
+    """The whole IP's deck TEXT (HEAD and a control block) at the corner that signoff sets."""
+    if not os.path.exists(STD_CELLS):
+        raise SystemExit(f"cal: {STD_CELLS} is missing (PDK_ROOT)")
+    if not os.path.exists(COSIM):
+        raise SystemExit(f"cal: {COSIM} is missing (make cosim)")
+    return text.format(title=title, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+                       root=ROOT, cosim=COSIM, cells=STD_CELLS, t_release=T_RELEASE, f_tone=F_TONE,
+                       clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n", **fields)
+
+
+def settled_vote(folder, vddd):
+    """BP at the comparator's last VOTES clock edges of the coarse vote's setting held (tran_vote.dat)."""
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_vote.dat"), ["vbp", "v(xip.gclk)"])
+    edges = measure.rising_edges(t, vectors["v(xip.gclk)"], vddd / 2, T_VOTE - VOTES / F_TONE, T_VOTE)
+    if edges.size != VOTES:
+        raise SystemExit(f"cal: {edges.size} comparator clock edges in the held vote's last {VOTES} cycles")
+    return [measure.value_at(t, vectors["vbp"], edge) for edge in edges]
+
+
 def trial_edges(trial):
     """Tone cycles (rising clock edges) whose samples a trial's votes take; trial 0 is the coarse bit."""
     first = round(T_RELEASE * F_TONE) + SETTLE_FIRST + trial * (VOTES + SETTLE_NEXT)
@@ -222,16 +274,11 @@ def trial_edges(trial):
 
 def main():
     folder = environment("SIGNOFF_DIR")
-    deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       root=ROOT, cosim=COSIM, cells=STD_CELLS, t_release=T_RELEASE, f_tone=F_TONE,
-                       t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD,
-                       t_large=T_LARGE, clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n",
-                       **{name: AC_HELD.format(name=name)
-                          for name in ("ac_uncal", "ac_cal", "ac_calmode", "ac_up", "ac_down", "ac_nohalf")})
-    if not os.path.exists(STD_CELLS):
-        raise SystemExit(f"cal: {STD_CELLS} is missing (PDK_ROOT)")
-    if not os.path.exists(COSIM):
-        raise SystemExit(f"cal: {COSIM} is missing (make cosim)")
+    deck = deck_text(HEAD + CONTROL, "calibration",
+                     t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD,
+                     t_vote=T_VOTE, coarse_code=COARSE_CODE, t_large=T_LARGE,
+                     **{name: AC_HELD.format(name=name)
+                        for name in ("ac_uncal", "ac_cal", "ac_calmode", "ac_up", "ac_down", "ac_nohalf")})
     bench_run.ngspice("cal", folder, "cal", deck)
 
     fc_uncal, _, _ = fc_of(folder, "ac_uncal.dat")
@@ -249,6 +296,7 @@ def main():
                for trial in (0, 1)]
     vddd = float(environment("SIGNOFF_VDDD"))
     clock_delay = measure.edge_delay(t, vectors["v(xip.gclk)"], vddd / 2, 1 / F_TONE, T_RELEASE + 1e-6, T_RELEASE + 8e-6)
+    vote = [measure.value_at(t, vectors["vbp"], edge / F_TONE + clock_delay) for edge in trial_edges(0)]
     cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
     t_done = T_RELEASE + cal_time_us * 1e-6
     cycles = int((T_CAL_END - t_done - 0.3e-6) * F_TONE)
@@ -270,15 +318,24 @@ def main():
     phase_small = measure.phase_at(freq, vectors["vbp"], F_TONE)
     t, vectors = measure.read_wrdata(os.path.join(folder, "tran_large.dat"), ["vbp", "vsrc"])
     phase_large = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_clocked.dat"), ["vbp", "vsrc"])
+    phase_clocked = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
     offset_pct = 100 * (fc / F_TONE - 1)
     shares = {
         "lag": 100 * lag / (2 * q),
         "compression": 100 * (phase_small - phase_large) / (2 * q),
+        "comparator": 100 * (phase_large - phase_clocked) / (2 * q),
         "clock": -100 * 2 * math.pi * F_TONE * clock_delay / (2 * q),
         "half": 100 * (fc - fc_nohalf) / F_TONE,
     }
-    # the rest: where 20 MHz fell within the step, and the comparator's offset
-    shares["rest"] = offset_pct - sum(shares.values())
+    systematic_pct = sum(shares.values())
+    # the rest: where 20 MHz fell within the step (the nominal run draws no offsets)
+    shares["rest"] = offset_pct - systematic_pct
+
+    # the coarse vote as the search took it, and the same setting settled; range H is kept (1)
+    # when BP reads below zero, fc below 20 MHz
+    settled = settled_vote(folder, vddd)
+    settled_bp = sum(settled) / len(settled)
 
     print(f"code = {code}")
     print(f"coarse = {coarse}")
@@ -294,9 +351,14 @@ def main():
     print(f"fc_step_down_pct = {100 * (1 - fc_down / fc):.3f}")
     print(f"coarse_trial_bp_mv = {1e3 * leading[0]:.3f}")
     print(f"first_trial_bp_mv = {1e3 * leading[1]:.3f}")
+    for number, value in enumerate(vote, start=1):
+        print(f"coarse_vote_bp_mv_{number} = {1e3 * value:.3f}")
+    print(f"coarse_vote_settled_bp_mv = {1e3 * settled_bp:.3f}")
+    print(f"coarse_settled = {int(settled_bp < 0)}")
     print(f"fc_offset_pct = {offset_pct:.3f}")
     for name, share in shares.items():
         print(f"offset_{name}_pct = {share:.3f}")
+    print(f"offset_systematic_pct = {systematic_pct:.3f}")
     print(f"clock_delay_ns = {clock_delay * 1e9:.3f}")
     print(f"half_share_of_step = {(fc - fc_nohalf) / (fc_up - fc):.3f}")
     print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.4f}")

@@ -520,26 +520,33 @@ def tone_phase(t, v, reference, f, t_start):
     return float(math.remainder(np.angle(x) - np.angle(r), 2 * math.pi))
 
 
+def rising_edges(t, clock, threshold, t_start, t_end):
+    """Times of the clock's rising edges through threshold in [t_start, t_end], interpolated linearly."""
+    t = _time(t)
+    clock = _real(clock, "clock", t.size)
+    threshold = _scalar(threshold, "threshold")
+    t_start = _scalar(t_start, "t_start")
+    t_end = _scalar(t_end, "t_end")
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise ValueError("window outside the record")
+    k = np.flatnonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))
+    dt = t[k + 1] - t[k]
+    keep = dt > 0
+    k, dt = k[keep], dt[keep]
+    edges = t[k] + (threshold - clock[k]) * dt / (clock[k + 1] - clock[k])
+    return edges[(edges >= t_start) & (edges <= t_end)]
+
+
 def edge_delay(t, clock, threshold, period, t_start, t_end):
     """Mean delay in seconds of the clock's rising edges after the nearest multiple of period.
 
     Edges through threshold in [t_start, t_end], interpolated linearly; each delay is taken
     in (-period/2, period/2]. Needs at least two edges.
     """
-    t = _time(t)
-    clock = _real(clock, "clock", t.size)
-    threshold = _scalar(threshold, "threshold")
     period = _scalar(period, "period")
-    t_start = _scalar(t_start, "t_start")
-    t_end = _scalar(t_end, "t_end")
-    if period <= 0 or not t[0] <= t_start < t_end <= t[-1]:
-        raise ValueError("period not positive or window outside the record")
-    k = np.flatnonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))
-    dt = t[k + 1] - t[k]
-    keep = dt > 0
-    k, dt = k[keep], dt[keep]
-    edges = t[k] + (threshold - clock[k]) * dt / (clock[k + 1] - clock[k])
-    edges = edges[(edges >= t_start) & (edges <= t_end)]
+    if period <= 0:
+        raise ValueError("period not positive")
+    edges = rising_edges(t, clock, threshold, t_start, t_end)
     if edges.size < 2:
         raise ValueError("fewer than two rising edges in the window")
     delay = edges - period * np.round(edges / period)
@@ -561,3 +568,33 @@ def found_setting(fc, target, coarse_code):
     coarse = int(fc[1, coarse_code] < target)
     code = min(range(64), key=lambda c: abs(fc[coarse, c] - target))
     return coarse, code
+
+
+def _last_cycle(t, v, period, t_end):
+    """v resampled on a uniform grid over the whole period that ends at t_end."""
+    t = _time(t)
+    v = _real(v, "v", t.size)
+    period = _scalar(period, "period")
+    t_end = _scalar(t_end, "t_end")
+    if period <= 0:
+        raise ValueError("period: not positive")
+    t, v = _unique_time(t, v)
+    if not t[0] <= t_end - period or t_end > t[-1] or t.size < 4:
+        raise ValueError("the period before t_end: outside the record")
+    steps = np.diff(t[(t >= t_end - period) & (t <= t_end)])
+    if steps.size < 8:
+        raise ValueError("fewer than 8 time steps in the period")
+    count = 400
+    return _resample(t, v, t_end - period, period / count, count)
+
+
+def cycle_mean(t, v, period, t_end):
+    """Mean of v over the one period that ends at t_end."""
+    _, values = _last_cycle(t, v, period, t_end)
+    return float(np.mean(values))
+
+
+def cycle_amplitude(t, v, period, t_end):
+    """Peak amplitude of the fundamental (frequency 1 / period) of v over the period that ends at t_end."""
+    grid, values = _last_cycle(t, v, period, t_end)
+    return _amplitude(grid, values, 1 / _scalar(period, "period"))

@@ -7,9 +7,9 @@
 
 * analog blocks
 xbias ibias ibdac vcm vdd vss lawtune_bias
-xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd vss lawtune_dac
+xdac code0 code1 code2 code3 code4 code5 half boost ibdac itail_in itail1 itail2 vdd vss lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd vss lawtune_core
-xcomp gclk bpp bpn dec decb vdd vss lawtune_comp
+xcomp gclk cal_en_buf bpp bpn dec decb vdd vss lawtune_comp
 
 * clock buffer, delay and gate
 * The two delay gates (about 0.9 ns at tt) make the comparator sample later than the tone's
@@ -43,6 +43,9 @@ xdcal cal_en_l vss vss vddd vddd cal_en_buf sky130_fd_sc_hd__buf_2
 xdcalh cal_en_buf vss vss vddd vddd calh sky130_fd_sc_hd__buf_2
 xdcalhb cal_en_buf vss vss vddd vddd calhb sky130_fd_sc_hd__inv_2
 xddone done_l vss vss vddd vddd done sky130_fd_sc_hd__buf_2
+
+* start-up boost of GmIn's reference while rst_n is low (ip/lawtune_dac.spice)
+xdboost rst_n vss vss vddd vddd boost sky130_fd_sc_hd__inv_2
 
 * wire estimates
 cwclk gclk vss 15f

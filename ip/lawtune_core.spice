@@ -85,7 +85,7 @@ XMBSN bpn bpn sibs vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 
 XSSB  sibs slice sib vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSS1, scaled
 XHSB  sibs slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state holder
 * signal pair in two halves: gin_a = gin_b for unity gain
-XMG1P bpn inp sia1 vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ half of gin_a, same density as XMBP
+XMG1P bpn inp sia1 vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ half of gin_a: 1.25 uA/um (0.63 with the slice on), not XMBP's 4.4, so gm/ID near 20
 XMG1N bpp inn sia1 vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ matched
 XMG1SP bpn inp sia1s vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ slice: as large as XMG1P, holds the gain in range H
 XMG1SN bpp inn sia1s vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ matched

@@ -8,8 +8,9 @@
 //
 // COARSE_CODE = 20: range L at code 56 still lies above range H at code 20 at ss_hot and
 // ff_cold (6.5 and 15.7 %, extracted core, sweep bench), so whichever range the vote picks holds
-// 20 MHz; the slow and hot corner's range H is 17 % below 20 MHz there. Corners near the
-// boundary (tt and ss_cold on the extracted core) may take either range.
+// 20 MHz; the slow and hot corner's range H is 17 % below 20 MHz there. The vote reads a settled
+// core: the IP's start-up is done before rst_n is released (the start-up bench), and the cal
+// bench prints the vote's eight samples beside the same setting held and settled.
 module lawtune_sar #(
     parameter int SETTLE_FIRST = 36,
     parameter int SETTLE_NEXT  = 16,

@@ -456,6 +456,69 @@ def test_edge_delay_fails():
         measure.edge_delay(t, clock[:-1], 0.9, 50e-9, 0.1e-6, 0.9e-6)
 
 
+def test_rising_edges_known():
+    # rising edges at 10 ns + k 50 ns; the falling ones are not taken
+    t = np.linspace(0, 1e-6, 20001)
+    clock = 1.8 * (np.mod(t - 10e-9, 50e-9) < 25e-9)
+    edges = measure.rising_edges(t, clock, 0.9, 0.2e-6, 0.4e-6)
+    assert np.allclose(edges, 10e-9 + 50e-9 * np.arange(4, 8), atol=0.06e-9)
+    # an inverted clock rises where this one falls
+    edges = measure.rising_edges(t, 1.8 - clock, 0.9, 0.2e-6, 0.4e-6)
+    assert np.allclose(edges, 35e-9 + 50e-9 * np.arange(4, 8), atol=0.06e-9)
+
+
+def test_rising_edges_fails():
+    t = np.linspace(0, 1e-6, 2001)
+    clock = 1.8 * (np.mod(t, 50e-9) < 25e-9)
+    assert measure.rising_edges(t, np.zeros_like(t), 0.9, 0.1e-6, 0.9e-6).size == 0
+    with pytest.raises(ValueError):
+        measure.rising_edges(t, clock, 0.9, 0.5e-6, 1.5e-6)
+    with pytest.raises(ValueError):
+        measure.rising_edges(t, clock[:-1], 0.9, 0.1e-6, 0.9e-6)
+    with pytest.raises(ValueError):
+        measure.rising_edges(t[::-1], clock, 0.9, 0.1e-6, 0.9e-6)
+
+
+# one cycle of a tone
+
+@pytest.mark.parametrize("mean, amplitude", [(0.0123, 0.04), (-0.5, 0.002)])
+def test_cycle_mean_and_amplitude_known(mean, amplitude):
+    t = np.linspace(0, 1e-6, 10001)
+    v = mean + amplitude * np.sin(2 * math.pi * F0 * t + 0.7)
+    assert measure.cycle_mean(t, v, 1 / F0, 0.5e-6) == pytest.approx(mean, abs=1e-6)
+    assert measure.cycle_amplitude(t, v, 1 / F0, 0.5e-6) == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_cycle_reads_the_cycle_before_t_end():
+    # the tone doubles at 0.5 us: the cycle that ends there has the first amplitude, the next the second
+    t = np.linspace(0, 1e-6, 10001)
+    v = np.where(t < 0.5e-6, 0.01, 0.02) * np.sin(2 * math.pi * F0 * t)
+    assert measure.cycle_amplitude(t, v, 1 / F0, 0.5e-6) == pytest.approx(0.01, rel=1e-2)
+    assert measure.cycle_amplitude(t, v, 1 / F0, 0.55e-6) == pytest.approx(0.02, rel=1e-2)
+    steps = np.where(t < 0.5e-6, -0.1, 0.3)
+    assert measure.cycle_mean(t, steps, 1 / F0, 0.5e-6) == pytest.approx(-0.1, abs=1e-3)
+    assert measure.cycle_mean(t, steps, 1 / F0, 0.55e-6) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_cycle_fails():
+    t = np.linspace(0, 1e-6, 10001)
+    v = np.sin(2 * math.pi * F0 * t)
+    with pytest.raises(ValueError):
+        measure.cycle_mean(t, v, 1 / F0, 0.02e-6)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitude(t, v, 1 / F0, 1.2e-6)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitude(t, v, -1 / F0, 0.5e-6)
+    with pytest.raises(ValueError):
+        measure.cycle_mean(t, v[:-3], 1 / F0, 0.5e-6)
+    with pytest.raises(ValueError):
+        measure.cycle_mean(np.linspace(0, 1e-6, 6), np.zeros(6), 1 / F0, 0.5e-6)
+    bad = v.copy()
+    bad[5000] = np.nan
+    with pytest.raises(ValueError):
+        measure.cycle_amplitude(t, bad, 1 / F0, 0.5e-6)
+
+
 # the setting the calibration's rule picks
 
 def ranges(scale_low, scale_high):
