@@ -33,10 +33,20 @@ rslice ks slice 100
 
 * the IP's analog blocks
 xbias ibias ibdac vcm vdd 0 lawtune_bias
-xdac code0 code1 code2 code3 code4 code5 half ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
+* start-up boost off, as after the reset
+xdac code0 code1 code2 code3 code4 code5 half 0 ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd 0 lawtune_core
 
-* next stage: the comparator with its clock gated off, and 0.5 pF a side
-xcomp 0 bpp bpn dec decb vdd 0 lawtune_comp
+* next stage: the comparator, and 0.5 pF a side
+* Idle (clock low, en low) unless a deck sets comp_on: then clocked and enabled as in the search,
+* its clock crossing half of vddd comp_clock_delay after each rising zero crossing of a
+* 20 MHz tone that starts at t = 0, from 50 ns on.
+.param comp_on=0
+.param comp_clock_delay=1.2e-9
+vcompclk comp_clk_source 0 pulse(0 {vddd*comp_on} {50e-9+comp_clock_delay-0.1e-9} 0.2n 0.2n 24.8n 50n)
+rcompclk comp_clk_source comp_clk 100
+vcompen comp_en_source 0 {vddd*comp_on}
+rcompen comp_en_source comp_en 100
+xcomp comp_clk comp_en bpp bpn dec decb vdd 0 lawtune_comp
 cnp bpp 0 0.5p
 cnn bpn 0 0.5p

@@ -30,6 +30,7 @@ VOTES = 8
 GRID_CODES = list(range(0, 64, 8)) + [63]
 SEEDS = 1000
 T_LARGE = 1.2e-6
+CYCLES_LARGE = 10      # the last tone cycles of each large-signal run
 BOLTZMANN = 1.380649e-23
 
 # BP's loss beside gin_b: Gm2's loads against LP's Gm1 loads (XMF2 against XMF1, 294.84 / 393.12 um).
@@ -41,6 +42,9 @@ BP_LOSS_OVER_LP = 0.75
 COMP_PAIR_AREA = 24 * 2
 COMP_LATCH_AREA = 2 * 1
 COMP_LATCH_SHARE = 0.14
+
+# the loop pairs and their slices in ip/lawtune_core.spice: (pair, slice), each as its two devices
+LOOP_PAIRS = {"gm1": (("XM1P", "XM1N"), ("XM1SP", "XM1SN")), "gm2": (("XM2P", "XM2N"), ("XM2SP", "XM2SN"))}
 
 # current mirrors between the DAC and each pair's tail: (diode area, output area) in um^2
 DAC_MIRROR = (224 * 2, {"gm1": 320 * 2, "gm2": 240 * 2, "gin": 32 * 2})
@@ -118,19 +122,28 @@ CORE_CONTROL = """foreach s 0 1
   end
 end"""
 
-# BP's phase at the calibration tone, small and large signal, at one setting in calibration mode
+# BP's phase at the calibration tone at one setting in calibration mode: small signal, then the
+# tone with the comparator idle and with it clocked and enabled as during the search
 LARGE_CONTROL = """alterparam half = 0
 alterparam cal_mode = 1
 reset
 ac lin 5 18e6 22e6
 wrdata small.dat v(bpp,bpn)
 alterparam a_tone = {a_cal}
+alterparam comp_clock_delay = {clock_delay}
 reset
-save v(bpp) v(bpn) v(dp)
+save v(bpp) v(bpn) v(dp) v(comp_clk) v(comp_en)
 tran 0.1n {t_large} 0 1n
 let vbp = v(bpp) - v(bpn)
 let vsrc = v(dp)
-wrdata large.dat vbp vsrc"""
+wrdata large_idle.dat vbp vsrc v(comp_clk) v(comp_en)
+alterparam comp_on = 1
+reset
+save v(bpp) v(bpn) v(dp) v(comp_clk) v(comp_en)
+tran 0.1n {t_large} 0 1n
+let vbp = v(bpp) - v(bpn)
+let vsrc = v(dp)
+wrdata large_running.dat vbp vsrc v(comp_clk) v(comp_en)"""
 
 DAC_DECK = """* lawtune model bench: the DAC's current at every code, into copies of the core's reference diodes
 .include {header}
@@ -159,7 +172,7 @@ vhalf hs 0 {{vddd*half}}
 rhalf hs half 100
 
 xbias ibias ibdac vcm vdd 0 lawtune_bias
-xdac code0 code1 code2 code3 code4 code5 half ibdac dac_in dac1 dac2 vdd 0 lawtune_dac
+xdac code0 code1 code2 code3 code4 code5 half 0 ibdac dac_in dac1 dac2 vdd 0 lawtune_dac
 vmi dac_in itail_in 0
 vm1 dac1 itail1 0
 vm2 dac2 itail2 0
@@ -220,7 +233,7 @@ vinp ip 0 pulse(1.2025 1.1975 45n 0.2n 0.2n 49.8n 100n)
 vinn in 0 pulse(1.1975 1.2025 45n 0.2n 0.2n 49.8n 100n)
 rinp ip bpp 500
 rinn in bpn 500
-xcomp gclk bpp bpn dec decb vdd 0 lawtune_comp
+xcomp gclk cal_en_buf bpp bpn dec decb vdd 0 lawtune_comp
 cnp bpp 0 0.5p
 cnn bpn 0 0.5p
 xload dec 0 0 vddd vddd dec_buffered sky130_fd_sc_hd__buf_1
@@ -294,6 +307,31 @@ def gm_over_id(rows, column, voltage, sign):
     return math.log(high[column] / low[column]) / (sign * (high[voltage] - low[voltage]))
 
 
+def device_size(text, name):
+    """W and L (um) of device NAME in a netlist text."""
+    match = re.search(rf"(?im)^{name}\s[^\n]*?\bW=([0-9.eE+-]+)\s+L=([0-9.eE+-]+)", text)
+    if not match:
+        raise SystemExit(f"model bench: no W and L of {name} in ip/lawtune_core.spice")
+    return float(match[1]), float(match[2])
+
+
+def pair_offset_record(text, a_n):
+    """Each loop pair's input offset sigma (V) and its slice's, from the kit's threshold matching and the
+    devices' areas, and the slice's share of the pair's gm when it is on (same L, same density: its share
+    of the width)."""
+    record = {}
+    for name, (pair, slice_pair) in LOOP_PAIRS.items():
+        sizes = {device: device_size(text, device) for device in pair + slice_pair}
+        if len({length for _, length in sizes.values()}) != 1:
+            raise SystemExit(f"model bench: {name}'s pair and slice differ in L; the slice's gm share needs one L")
+        sigma = {group: a_n * math.sqrt(sum(1 / (width * length) for width, length in map(sizes.get, devices)))
+                 for group, devices in (("pair", pair), ("slice", slice_pair))}
+        widths = {group: sum(sizes[device][0] for device in devices) for group, devices in (("pair", pair), ("slice", slice_pair))}
+        record[name] = {"pair_sigma_v": sigma["pair"], "slice_sigma_v": sigma["slice"],
+                        "slice_share": widths["slice"] / (widths["pair"] + widths["slice"])}
+    return record
+
+
 def mismatch_record(rows, unit_gmid, matching):
     a_n, a_p = matching["nfet_01v8"], matching["pfet_01v8"]
     gmid_sum = gm_over_id(rows, 0, 6, -1)  # PMOS diode: its gate falls as the current rises
@@ -308,6 +346,8 @@ def mismatch_record(rows, unit_gmid, matching):
     pair = a_n * math.sqrt(2 / COMP_PAIR_AREA)
     latch = COMP_LATCH_SHARE * a_n * math.sqrt(2 / COMP_LATCH_AREA)
     record["offset_sigma_v"] = math.hypot(pair, latch)
+    with open(os.path.join(ROOT, "ip", "lawtune_core.spice")) as handle:
+        record["pair_offsets"] = pair_offset_record(handle.read(), a_n)
     return record
 
 
@@ -378,6 +418,32 @@ def core_setting(folder, coarse, code, units, kelvin):
             "n_loop": n_loop, "n_in": n_in}
 
 
+# the large-signal runs
+
+def large_record(folder, vddd, clock_delay):
+    """BP's phase against the source at the tone over the last cycles of each large-signal run, idle and
+    running; each run's comparator clock and enable are checked to be what its name says."""
+    period = 1 / F_TONE
+    t_start = T_LARGE - CYCLES_LARGE * period
+    phases = {}
+    for state in ("idle", "running"):
+        path = os.path.join(folder, f"large_{state}.dat")
+        t, vectors = measure.read_wrdata(path, ["vbp", "vsrc", "v(comp_clk)", "v(comp_en)"])
+        window = t >= t_start
+        clock, enable = vectors["v(comp_clk)"][window], vectors["v(comp_en)"][window]
+        if state == "idle" and (max(clock) > 0.1 * vddd or max(enable) > 0.1 * vddd):
+            raise SystemExit(f"model bench: {path}: the comparator is not idle")
+        if state == "running":
+            if min(enable) < 0.9 * vddd:
+                raise SystemExit(f"model bench: {path}: the comparator is not enabled")
+            delay = measure.edge_delay(t, vectors["v(comp_clk)"], vddd / 2, period, t_start, T_LARGE)
+            if abs(delay - clock_delay) > 0.05e-9:
+                raise SystemExit(f"model bench: {path}: the comparator's clock rises {1e9 * delay:.3f} ns after the "
+                                 f"tone's zero crossing, not {1e9 * clock_delay:.3f} ns")
+        phases[state] = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, t_start)
+    return phases
+
+
 # clock path
 
 def clock_path():
@@ -410,7 +476,8 @@ def sampling_record(folder, vddd):
 
 
 # the lock offset's shares in the model, each in % of 20 MHz with its sign, as the cal bench takes them:
-# near fc the bandpass phase at 20 MHz is 2 Q (fc - 20 MHz) / fc
+# near fc the bandpass phase at 20 MHz is 2 Q (fc - 20 MHz) / fc, so a phase added to the sample during
+# the search (the comparator's clocked input, the clock's delay) moves the lock by minus itself over 2 Q
 
 def lock_offset_shares(record, found, fit):
     search = model.setting_values(record, found.coarse, found.code, 1)
@@ -422,6 +489,7 @@ def lock_offset_shares(record, found, fit):
     fc_half_off, _ = model.peak(model.core_at(model.setting_values(record, found.coarse, found.code, 0)))
     shares = {"lag": 100 * lag / (2 * fit.q),
               "compression": 100 * compression / (2 * fit.q),
+              "comp_input": -100 * record.comp_input_rad / (2 * fit.q),
               "clock": -100 * 2 * math.pi * F_TONE * record.delay_s / (2 * fit.q),
               "half": 100 * (fit.fc - fc_half_off) / F_TONE}
     shares["rest"] = 100 * (fit.fc / F_TONE - 1) - sum(shares.values())
@@ -472,21 +540,25 @@ def main():
               "settings": settings, "dac": dac, "mismatch": mismatch_record(rows, unit_gmid, kit_matching()),
               "sampling": sampling_record(folder, vddd),
               "compression": {"coarse": 1, "code": COARSE_CODE, "a_cal_v": A_CAL, "phase_small_rad": 0.0,
-                              "phase_large_rad": 0.0}}
+                              "phase_large_rad": 0.0},
+              "comp_input": {"coarse": 1, "code": COARSE_CODE, "phase_idle_rad": 0.0, "phase_running_rad": 0.0}}
 
-    # the loop's compression at the calibration tone, at the setting the model finds without it
+    # the loop's compression at the calibration tone and the comparator's clocked input, at the setting
+    # the model finds without them
     nominal = model.calibrate(model.load_record(record))
+    clock_delay = record["sampling"]["delay_s"]
     large = ANALOG_DECK.format(
-        title="BP's phase at the calibration tone, small and large signal", header=header, netlist=netlist,
-        fixture=FIXTURE, code=nominal.code, coarse=nominal.coarse, a_in=1, options="",
-        control=LARGE_CONTROL.format(a_cal=A_CAL, t_large=T_LARGE))
+        title="BP's phase at the calibration tone, small and large signal, comparator idle and running",
+        header=header, netlist=netlist, fixture=FIXTURE, code=nominal.code, coarse=nominal.coarse, a_in=1,
+        options="", control=LARGE_CONTROL.format(a_cal=A_CAL, t_large=T_LARGE, clock_delay=f"{clock_delay:.6e}"))
     ngspice(folder, "large", large)
     freq, vectors = measure.read_wrdata(os.path.join(folder, "small.dat"), ["v(bpp,bpn)"])
     phase_small = measure.phase_at(freq, vectors["v(bpp,bpn)"], F_TONE)
-    t, vectors = measure.read_wrdata(os.path.join(folder, "large.dat"), ["vbp", "vsrc"])
-    phase_large = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    phases = large_record(folder, vddd, clock_delay)
     record["compression"] = {"coarse": nominal.coarse, "code": nominal.code, "a_cal_v": A_CAL,
-                             "phase_small_rad": phase_small, "phase_large_rad": phase_large}
+                             "phase_small_rad": phase_small, "phase_large_rad": phases["idle"]}
+    record["comp_input"] = {"coarse": nominal.coarse, "code": nominal.code,
+                            "phase_idle_rad": phases["idle"], "phase_running_rad": phases["running"]}
     with open(os.path.join(folder, "record.json"), "w") as handle:
         json.dump(record, handle, indent=1)
 
@@ -499,6 +571,9 @@ def main():
     noise = float(model.input_noise(core, fit.fc, loaded.temp_c, loaded.r_source_ohm, values["n_loop"], values["n_in"]))
     seeds = model.run_seeds(loaded, seeds=SEEDS)
     shares = lock_offset_shares(loaded, found, fit)
+    search = model.setting_values(loaded, found.coarse, found.code, 0)
+    bp_gains = model.bp_offset_gains(search)
+    pair_sigmas = {pair: model.input_offset_sigma(loaded, pair, found.coarse) for pair in model.LOOP_PAIRS}
     np.savetxt(os.path.join(folder, "seeds.dat"), seeds.errors_pct, fmt="%.5f")
     print(f"coarse = {found.coarse}")
     print(f"code = {found.code}")
@@ -509,7 +584,12 @@ def main():
     print(f"k_df = {loaded.k_df:.4f}")
     print(f"sampling_delay_ns = {1e9 * record['sampling']['delay_s']:.3f}")
     print(f"comparator_delay_ns = {1e9 * record['sampling']['comparator_delay_s']:.3f}")
+    print(f"comp_input_deg = {math.degrees(loaded.comp_input_rad):.3f}")
     print(f"offset_sigma_mv = {1e3 * record['mismatch']['offset_sigma_v']:.3f}")
+    for (pair, sigma), gain in zip(pair_sigmas.items(), bp_gains):
+        print(f"{pair}_offset_sigma_mv = {1e3 * sigma:.3f}")
+        print(f"{pair}_offset_to_bp = {gain:.4f}")
+    print(f"offset_total_sigma_mv = {1e3 * model.offset_sigma(loaded, search, found.coarse):.3f}")
     print(f"dac_unit_sigma_pct = {100 * record['mismatch']['dac_unit_sigma']:.3f}")
     for name, share in shares.items():
         print(f"offset_{name}_pct = {share:.3f}")

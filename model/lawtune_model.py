@@ -35,6 +35,7 @@ PARAMETERS = CONDUCTANCES + CAPACITANCES + POLES + NOISE_FACTORS
 
 # which of the currents u, u (1 + d1), u (1 + d2), u (1 + d_in) each parameter is read at
 CURRENT_ROW = {"gm1": 1, "gm2": 2, "gin_a": 3, "gin_a_cal": 3, "gin_b": 3}
+LOOP_PAIRS = ("gm1", "gm2")
 
 
 class RecordError(ValueError):
@@ -74,6 +75,11 @@ class Mismatch(NamedTuple):
     gm1: float
     gm2: float
     gin: float
+    # threshold differences (V) of each loop pair and of its slice
+    gm1_pair_v: float = 0.0
+    gm1_slice_v: float = 0.0
+    gm2_pair_v: float = 0.0
+    gm2_slice_v: float = 0.0
 
 
 NO_MISMATCH = Mismatch(0.0, (0.0,) * CODE_BITS, 0.0, 0.0, 0.0, 0.0)
@@ -379,6 +385,17 @@ class Record:
         mismatch = _field(data, "mismatch", "mismatch")
         self.sigma = {key: _number(mismatch, key, f"mismatch.{key}", minimum=0)
                       for key in ("dac_unit_sigma", "gm1_sigma", "gm2_sigma", "gin_sigma", "offset_sigma_v")}
+        pairs = _field(mismatch, "pair_offsets", "mismatch.pair_offsets")
+        self.pair_offsets = {}
+        for pair in LOOP_PAIRS:
+            own = _field(pairs, pair, f"mismatch.pair_offsets.{pair}")
+            name = f"mismatch.pair_offsets.{pair}"
+            self.pair_offsets[pair] = {
+                "pair_sigma_v": _number(own, "pair_sigma_v", f"{name}.pair_sigma_v", minimum=0),
+                "slice_sigma_v": _number(own, "slice_sigma_v", f"{name}.slice_sigma_v", minimum=0),
+                "slice_share": _number(own, "slice_share", f"{name}.slice_share", minimum=0)}
+            if not self.pair_offsets[pair]["slice_share"] < 1:
+                raise RecordError(f"{name}.slice_share: must be below 1")
 
         sampling = _field(data, "sampling", "sampling")
         self.delay_s = _number(sampling, "delay_s", "sampling.delay_s")
@@ -393,6 +410,14 @@ class Record:
         self.a_cal_v = _number(compression, "a_cal_v", "compression.a_cal_v", positive=True)
         self.phase_small_rad = _number(compression, "phase_small_rad", "compression.phase_small_rad")
         self.phase_large_rad = _number(compression, "phase_large_rad", "compression.phase_large_rad")
+
+        # BP's phase at the tone with the comparator clocked and enabled, against idle
+        comp_input = _field(data, "comp_input", "comp_input")
+        self.comp_input_coarse = _integer(comp_input, "coarse", "comp_input.coarse", 0, 1)
+        self.comp_input_code = _integer(comp_input, "code", "comp_input.code", 0, 2 ** CODE_BITS - 1)
+        phase_idle = _number(comp_input, "phase_idle_rad", "comp_input.phase_idle_rad")
+        phase_running = _number(comp_input, "phase_running_rad", "comp_input.phase_running_rad")
+        self.comp_input_rad = math.remainder(phase_running - phase_idle, 2 * math.pi)
 
     @property
     def k_df(self):
@@ -429,20 +454,26 @@ def dac_units(record, code, half, mismatch=NO_MISMATCH):
 
 
 def draw_mismatch(record, rng):
-    """One seed's DAC cell and tail mirror errors, in the order fixed, bits 0 to 5, half, gm1, gm2, gin.
+    """One seed's DAC cell and tail mirror errors, in the order fixed, bits 0 to 5, half, gm1, gm2, gin,
+    then the loop pairs' threshold differences: Gm1's pair and slice, Gm2's pair and slice.
 
     gm1_sigma, gm2_sigma and gin_sigma are taken as relative errors of the pair's tail current, not
     of its gm: the current a pair's parameters are read at moves by d ~ N(0, sigma).
     """
-    z = rng.standard_normal(CODE_BITS + 5)
+    z = rng.standard_normal(CODE_BITS + 9)
     unit = record.sigma["dac_unit_sigma"]
     bits = tuple(float(z[1 + k]) * unit / math.sqrt(2 ** k) for k in range(CODE_BITS))
+    offsets = record.pair_offsets
     return Mismatch(fixed=float(z[0]) * unit / math.sqrt(FIXED_CELLS),
                     bits=bits,
                     half=float(z[CODE_BITS + 1]) * unit / math.sqrt(HALF_CELLS),
                     gm1=float(z[CODE_BITS + 2]) * record.sigma["gm1_sigma"],
                     gm2=float(z[CODE_BITS + 3]) * record.sigma["gm2_sigma"],
-                    gin=float(z[CODE_BITS + 4]) * record.sigma["gin_sigma"])
+                    gin=float(z[CODE_BITS + 4]) * record.sigma["gin_sigma"],
+                    gm1_pair_v=float(z[CODE_BITS + 5]) * offsets["gm1"]["pair_sigma_v"],
+                    gm1_slice_v=float(z[CODE_BITS + 6]) * offsets["gm1"]["slice_sigma_v"],
+                    gm2_pair_v=float(z[CODE_BITS + 7]) * offsets["gm2"]["pair_sigma_v"],
+                    gm2_slice_v=float(z[CODE_BITS + 8]) * offsets["gm2"]["slice_sigma_v"])
 
 
 def setting_values(record, coarse, code, half, mismatch=NO_MISMATCH):
@@ -466,6 +497,44 @@ def core_at(values, cal_mode=False, k_df=1.0):
                 pole_hz=values["pole_hz"], pole_in_hz=values["pole_in_hz"])
 
 
+# offsets at the comparator
+
+def input_offset(record, pair, coarse, mismatch):
+    """A loop pair's input offset (V): its own threshold difference, and with the slice on (coarse 1)
+    the gm-weighted mean of the pair's and the slice's, both at one current density."""
+    share = record.pair_offsets[pair]["slice_share"] * coarse
+    return (1 - share) * getattr(mismatch, f"{pair}_pair_v") + share * getattr(mismatch, f"{pair}_slice_v")
+
+
+def input_offset_sigma(record, pair, coarse):
+    offsets = record.pair_offsets[pair]
+    share = offsets["slice_share"] * coarse
+    return math.hypot((1 - share) * offsets["pair_sigma_v"], share * offsets["slice_sigma_v"])
+
+
+def bp_offset_gains(values):
+    """BP's DC per volt of input offset of Gm1 and of Gm2, from the node equations at s = 0:
+    (G1 + gin_b) V1 + gm2 (V2 + vos2) = 0 and -gm1 (V1 + vos1) + G2 V2 = 0 give
+    V1 = -(gm1 gm2 vos1 + gm2 G2 vos2) / a0, a0 = (G1 + gin_b) G2 + gm1 gm2.
+    The loop holds Gm1's input at zero, so its offset reaches BP whole; Gm2's is divided by gm1 / G2."""
+    a0 = (values["G1"] + values["gin_b"]) * values["G2"] + values["gm1"] * values["gm2"]
+    return values["gm1"] * values["gm2"] / a0, values["gm2"] * values["G2"] / a0
+
+
+def bp_offset(record, values, coarse, mismatch):
+    """BP's DC (V) at the comparator from the loop pairs' input offsets."""
+    gain1, gain2 = bp_offset_gains(values)
+    return -(gain1 * input_offset(record, "gm1", coarse, mismatch) + gain2 * input_offset(record, "gm2", coarse, mismatch))
+
+
+def offset_sigma(record, values, coarse):
+    """Sigma (V) of the offset at the comparator: its own and the loop pairs' through BP's DC,
+    independent draws, so their root sum of squares."""
+    gain1, gain2 = bp_offset_gains(values)
+    return math.sqrt(record.sigma["offset_sigma_v"] ** 2 + (gain1 * input_offset_sigma(record, "gm1", coarse)) ** 2
+                     + (gain2 * input_offset_sigma(record, "gm2", coarse)) ** 2)
+
+
 # calibration
 
 def describing_ratio(record):
@@ -486,17 +555,21 @@ def describing_ratio(record):
 
 
 def comparator_input(record, core):
-    """BP at the sampling instant: a_cal |H| sin(arg H + w0 tau), tau = delay_s.
+    """BP at the sampling instant: a_cal |H| sin(arg H + phi_comp + w0 tau), tau = delay_s.
 
-    The StrongARM samples at its clock's rising edge; its decision delay does not move that instant,
-    and the record's check holds it inside the half period before the SAR takes dec."""
+    phi_comp is BP's phase change at the tone when the comparator is clocked and enabled, as
+    during the search, against idle. The StrongARM samples at its clock's rising edge; its decision
+    delay does not move that instant, and the record's check holds it inside the half period before
+    the SAR takes dec."""
     tau = record.delay_s
     w0 = 2 * math.pi * record.f_tone_hz
-    return record.a_cal_v * float(np.imag(response(core, record.f_tone_hz) * np.exp(1j * w0 * tau)))
+    phase = record.comp_input_rad + w0 * tau
+    return record.a_cal_v * float(np.imag(response(core, record.f_tone_hz) * np.exp(1j * phase)))
 
 
 def keeps_bit(record, core, offset_v):
-    """The SAR's vote on a trial: a strict majority of dec = 0 keeps the bit."""
+    """The SAR's vote on a trial: a strict majority of dec = 0 keeps the bit; offset_v is the whole
+    offset at the comparator's input."""
     dec = comparator_input(record, core) + offset_v > 0
 
     # noiseless: every vote agrees
@@ -504,14 +577,15 @@ def keeps_bit(record, core, offset_v):
     return zeros > record.votes // 2
 
 
-def calibrate(record, offset_v=0.0, rng=None):
-    """The SAR's search, then fc at the found setting; rng draws the DAC and pair mismatch."""
-    mismatch = NO_MISMATCH if rng is None else draw_mismatch(record, rng)
+def calibrate(record, offset_v=0.0, mismatch=NO_MISMATCH):
+    """The SAR's search, then fc at the found setting; offset_v is the comparator's offset, mismatch
+    holds the DAC's and the pairs' errors and the loop pairs' input offsets."""
     k_df = record.k_df
 
     def below(coarse, code):
         values = setting_values(record, coarse, code, 0, mismatch)
-        return keeps_bit(record, core_at(values, True, k_df), offset_v)
+        offset = offset_v + bp_offset(record, values, coarse, mismatch)
+        return keeps_bit(record, core_at(values, True, k_df), offset)
 
     # coarse bit at the held code
     coarse = 1 if below(1, record.coarse_code) else 0
@@ -540,14 +614,17 @@ def summarize(errors_pct, plus3, minus3):
 
 
 def run_seeds(record, seeds=1000):
-    """Calibration over seeds 1 to N (comparator offset, DAC and pair mismatch), and at +-3 sigma offset alone."""
-    sigma = record.sigma["offset_sigma_v"]
+    """Calibration over seeds 1 to N (comparator offset, DAC and pair mismatch, loop pairs' offsets), and
+    at +-3 sigma of the whole offset at the comparator alone, sigma at the nominal setting."""
+    nominal = calibrate(record)
+    sigma = offset_sigma(record, setting_values(record, nominal.coarse, nominal.code, 0), nominal.coarse)
+    comparator_sigma = record.sigma["offset_sigma_v"]
     errors = []
     for seed in range(1, seeds + 1):
         rng = np.random.default_rng(seed)
-        offset = sigma * float(rng.standard_normal())
+        offset = comparator_sigma * float(rng.standard_normal())
         try:
-            errors.append(calibrate(record, offset, rng).error_pct)
+            errors.append(calibrate(record, offset, draw_mismatch(record, rng)).error_pct)
         except GridError as error:
             raise GridError(f"seed {seed}: {error}") from None
     return summarize(errors, calibrate(record, 3 * sigma), calibrate(record, -3 * sigma))
@@ -570,6 +647,7 @@ def main(argv=None):
         core = core_at(values)
         fit = bandpass(core)
         noise = float(input_noise(core, fit.fc, record.temp_c, record.r_source_ohm, values["n_loop"], values["n_in"]))
+        sigma = offset_sigma(record, setting_values(record, nominal.coarse, nominal.code, 0), nominal.coarse)
         run = run_seeds(record, args.seeds)
     except ValueError as error:
         raise SystemExit(f"lawtune_model: {error}") from None
@@ -581,6 +659,8 @@ def main(argv=None):
     print(f"gain_db = {fit.gain_db:.3f}")
     print(f"noise_nv = {noise * 1e9:.2f}")
     print(f"k_df = {record.k_df:.4f}")
+    print(f"comp_input_deg = {math.degrees(record.comp_input_rad):.3f}")
+    print(f"offset_total_sigma_mv = {1e3 * sigma:.3f}")
     print(f"cal_err_pct = {run.cal_err_pct:.3f}")
     print(f"cal_err_mean_pct = {run.mean_pct:.3f}")
     print(f"cal_err_3sigma_pct = {run.three_sigma_pct:.3f}")

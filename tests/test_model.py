@@ -41,9 +41,12 @@ def linear_record(u_target=50.3):
             "settings": settings,
             "dac": {"code_units": [13.0 + code for code in range(64)], "half_units": 0.5},
             "mismatch": {"dac_unit_sigma": 0.0, "gm1_sigma": 0.0, "gm2_sigma": 0.0, "gin_sigma": 0.0,
-                         "offset_sigma_v": 0.0},
+                         "offset_sigma_v": 0.0,
+                         "pair_offsets": {pair: {"pair_sigma_v": 0.0, "slice_sigma_v": 0.0, "slice_share": 1 / 3}
+                                          for pair in ("gm1", "gm2")}},
             "sampling": {"delay_s": 0.0, "comparator_delay_s": 0.0},
-            "compression": {"coarse": 0, "code": 37, "a_cal_v": 0.1, "phase_small_rad": 0.2, "phase_large_rad": 0.2}}
+            "compression": {"coarse": 0, "code": 37, "a_cal_v": 0.1, "phase_small_rad": 0.2, "phase_large_rad": 0.2},
+            "comp_input": {"coarse": 0, "code": 37, "phase_idle_rad": 0.2, "phase_running_rad": 0.2}}
 
 
 def record_of(data):
@@ -165,6 +168,8 @@ def test_dac_units_measured_code_and_cell_errors():
 def test_mismatch_draws_scale_with_cells():
     data = linear_record()
     data["mismatch"].update(dac_unit_sigma=0.04, gm1_sigma=0.01, gm2_sigma=0.02, gin_sigma=0.03)
+    data["mismatch"]["pair_offsets"] = {"gm1": {"pair_sigma_v": 5e-4, "slice_sigma_v": 7e-4, "slice_share": 1 / 3},
+                                        "gm2": {"pair_sigma_v": 6e-4, "slice_sigma_v": 9e-4, "slice_share": 1 / 3}}
     record = record_of(data)
     rng = np.random.default_rng(7)
     draws = [model.draw_mismatch(record, rng) for _ in range(8000)]
@@ -176,9 +181,14 @@ def test_mismatch_draws_scale_with_cells():
         "gm1": np.std([d.gm1 for d in draws]),
         "gm2": np.std([d.gm2 for d in draws]),
         "gin": np.std([d.gin for d in draws]),
+        "gm1_pair_v": np.std([d.gm1_pair_v for d in draws]),
+        "gm1_slice_v": np.std([d.gm1_slice_v for d in draws]),
+        "gm2_pair_v": np.std([d.gm2_pair_v for d in draws]),
+        "gm2_slice_v": np.std([d.gm2_slice_v for d in draws]),
     }
     expected = {"fixed": 0.04 / math.sqrt(13), "bit0": 0.04, "bit5": 0.04 / math.sqrt(32),
-                "half": 0.04 / math.sqrt(2), "gm1": 0.01, "gm2": 0.02, "gin": 0.03}
+                "half": 0.04 / math.sqrt(2), "gm1": 0.01, "gm2": 0.02, "gin": 0.03,
+                "gm1_pair_v": 5e-4, "gm1_slice_v": 7e-4, "gm2_pair_v": 6e-4, "gm2_slice_v": 9e-4}
     for name, sigma in expected.items():
         assert measured[name] == pytest.approx(sigma, rel=0.05), name
 
@@ -316,6 +326,103 @@ def test_decision_after_the_falling_edge_fails():
         record_of(data)
 
 
+def test_clocked_comparator_lag_locks_high():
+    # BP's sampled phase at codes 36, 37, 38 (half off): -0.482, -0.119, +0.270 rad. A clocked comparator that
+    # makes BP lag 0.3 rad more during the search keeps code 38; one that makes it lead 0.3 rad keeps 36.
+    data = linear_record(50.3)
+    data["comp_input"].update(phase_idle_rad=0.2, phase_running_rad=-0.1)
+    assert model.calibrate(record_of(data)).code == 38
+    data["comp_input"].update(phase_idle_rad=-0.1, phase_running_rad=0.2)
+    assert model.calibrate(record_of(data)).code == 36
+
+
+def test_clocked_comparator_cancels_the_clock_delay():
+    # 1.2 ns of sampling delay alone keeps code 36 (w0 tau = 0.151 rad); a comparator lag of the same phase
+    # puts the lock back at 37, the phases wrapped across pi
+    data = linear_record(50.3)
+    data["sampling"] = {"delay_s": 1.2e-9, "comparator_delay_s": 0.0}
+    lead = 2 * math.pi * F0 * 1.2e-9
+    data["comp_input"].update(phase_idle_rad=-3.1, phase_running_rad=-3.1 - lead + 2 * math.pi)
+    record = record_of(data)
+    assert record.comp_input_rad == pytest.approx(-lead, abs=1e-12)
+    assert model.calibrate(record).code == 37
+
+
+# offsets at the comparator
+
+def hand_values(**changes):
+    values = {"gm1": 1e-3, "gm2": 0.8e-3, "G1": 5e-6, "gin_b": 95e-6, "G2": 20e-6}
+    values.update(changes)
+    return values
+
+
+def test_bp_offset_gains_hand_case():
+    # a0 = (G1 + gin_b) G2 + gm1 gm2 = 1e-4 2e-5 + 8e-7 = 8.02e-7: Gm1's offset reaches BP as 8e-7 / 8.02e-7,
+    # Gm2's as gm2 G2 / a0 = 1.6e-8 / 8.02e-7
+    gain1, gain2 = model.bp_offset_gains(hand_values())
+    assert gain1 == pytest.approx(8e-7 / 8.02e-7, rel=1e-12)
+    assert gain2 == pytest.approx(1.6e-8 / 8.02e-7, rel=1e-12)
+
+
+def test_bp_offset_solves_the_node_equations():
+    # Y(0) [V1, V2] = [-gm2 vos2, gm1 vos1], Y from the model's own node matrix at DC
+    values = hand_values()
+    core = model.Core(gm1=values["gm1"], gm2=values["gm2"], gin_a=1e-4, gin_b=values["gin_b"], G1=values["G1"],
+                      G2=values["G2"], C1=1e-12, C2=1e-12, Cf=0.1e-12, pole_hz=1e9)
+    y11, y12, y21, y22 = (complex(y) for y in model.node_matrix(core, 0.0))
+    vos1, vos2 = 1.3e-3, -2.1e-3
+    v1, _ = np.linalg.solve([[y11, y12], [y21, y22]], [-values["gm2"] * vos2, values["gm1"] * vos1])
+    record = record_of(linear_record())
+    mismatch = model.NO_MISMATCH._replace(gm1_pair_v=vos1, gm2_pair_v=vos2)
+    assert model.bp_offset(record, values, 0, mismatch) == pytest.approx(v1.real, rel=1e-12)
+    assert v1.real < 0
+
+
+def test_input_offset_with_the_slice():
+    # range L: the pair alone; range H: two thirds of the pair's and one third of the slice's
+    data = linear_record()
+    data["mismatch"]["pair_offsets"]["gm1"].update(pair_sigma_v=0.4e-3, slice_sigma_v=0.8e-3)
+    record = record_of(data)
+    mismatch = model.NO_MISMATCH._replace(gm1_pair_v=3e-3, gm1_slice_v=-3e-3)
+    assert model.input_offset(record, "gm1", 0, mismatch) == pytest.approx(3e-3, rel=1e-12)
+    assert model.input_offset(record, "gm1", 1, mismatch) == pytest.approx(1e-3, rel=1e-12)
+    assert model.input_offset_sigma(record, "gm1", 0) == pytest.approx(0.4e-3, rel=1e-12)
+    assert model.input_offset_sigma(record, "gm1", 1) == pytest.approx(math.hypot(0.8e-3 / 3, 0.8e-3 / 3), rel=1e-12)
+
+
+@pytest.mark.parametrize("comparator, gm1", [(0.3e-3, 0.4e-3), (0.4e-3, 0.3e-3)])
+def test_offset_sigma_root_sum_of_squares(comparator, gm1):
+    # G2 = 0: Gm1's offset reaches BP whole, Gm2's not at all; 0.3 and 0.4 mV make 0.5 mV in either order
+    data = linear_record()
+    data["mismatch"]["offset_sigma_v"] = comparator
+    data["mismatch"]["pair_offsets"]["gm1"]["pair_sigma_v"] = gm1
+    data["mismatch"]["pair_offsets"]["gm2"]["pair_sigma_v"] = 10e-3
+    record = record_of(data)
+    values = model.setting_values(record, 0, 37, 0)
+    assert model.offset_sigma(record, values, 0) == pytest.approx(0.5e-3, rel=1e-12)
+
+
+def test_offset_sigma_with_gm2():
+    # hand values: 0.3 mV, Gm1's 0.4 mV times 0.997506, Gm2's 1 mV times 0.019950
+    data = linear_record()
+    data["mismatch"]["offset_sigma_v"] = 0.3e-3
+    data["mismatch"]["pair_offsets"]["gm1"]["pair_sigma_v"] = 0.4e-3
+    data["mismatch"]["pair_offsets"]["gm2"]["pair_sigma_v"] = 1e-3
+    expected = math.sqrt(0.3e-3 ** 2 + (0.4e-3 * 8e-7 / 8.02e-7) ** 2 + (1e-3 * 1.6e-8 / 8.02e-7) ** 2)
+    assert model.offset_sigma(record_of(data), hand_values(), 0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_pair_offset_adds_to_the_comparator_offset():
+    # +10 mV at the comparator keeps code 36; Gm1's offset enters BP with the opposite sign (the loop holds
+    # Gm1's input at zero), so -10 mV of it does the same, and +10 mV of it cancels the comparator's
+    record = record_of(linear_record(50.3))
+    gm1_minus = model.NO_MISMATCH._replace(gm1_pair_v=-0.010)
+    gm1_plus = model.NO_MISMATCH._replace(gm1_pair_v=0.010)
+    assert model.calibrate(record, 0.010).code == 36
+    assert model.calibrate(record, 0.0, gm1_minus).code == 36
+    assert model.calibrate(record, 0.010, gm1_plus).code == 37
+
+
 def test_describing_ratio_hand_case():
     # compression setting: coarse 0, code 37, half off, u = 50, rho = 50 / 50.3. Both loop gms times k scale
     # fc and Q by k, so arg H(k) = -atan(Q (1/rho - k^2 rho)).
@@ -383,6 +490,15 @@ def test_run_seeds_forced_offsets():
     assert run.cal_err_pct >= run.worst_pct
 
 
+def test_run_seeds_forced_offsets_with_the_pairs():
+    # comparator 3 mV and Gm1's pair 4 mV (G2 = 0: reaches BP whole) make 5 mV: +-15 mV lock at 36 and 63
+    data = linear_record(50.3)
+    data["mismatch"]["offset_sigma_v"] = 0.003
+    data["mismatch"]["pair_offsets"]["gm1"]["pair_sigma_v"] = 0.004
+    run = model.run_seeds(record_of(data), seeds=20)
+    assert (run.plus3.code, run.minus3.code) == (36, 63)
+
+
 def test_run_seeds_draw_the_offset_first():
     # seed n: offset = 5 mV default_rng(n).standard_normal(), drawn before the mismatch (zero here). Code 37's
     # BP is -0.025 sin(2 atan(Q (1/rho - rho))) = -5.9 mV: seeds above it lock at 36, the rest at 37 (none
@@ -445,6 +561,14 @@ DELETE = object()
     (("sar", "coarse_code"), 64, r"sar\.coarse_code"),
     (("settings", 7, "pole_hz"), -1e9, r"settings\[7\]\.pole_hz: .*positive"),
     (("settings", 8, "pole_in_hz"), float("nan"), r"settings\[8\]\.pole_in_hz: not finite"),
+    (("mismatch", "pair_offsets"), DELETE, r"mismatch\.pair_offsets: missing"),
+    (("mismatch", "pair_offsets", "gm2"), DELETE, r"mismatch\.pair_offsets\.gm2: missing"),
+    (("mismatch", "pair_offsets", "gm1", "slice_sigma_v"), DELETE, r"pair_offsets\.gm1\.slice_sigma_v: missing"),
+    (("mismatch", "pair_offsets", "gm1", "pair_sigma_v"), -1e-4, r"pair_offsets\.gm1\.pair_sigma_v: .*below 0"),
+    (("mismatch", "pair_offsets", "gm2", "slice_share"), 1.0, r"pair_offsets\.gm2\.slice_share: must be below 1"),
+    (("comp_input",), DELETE, r"comp_input: missing"),
+    (("comp_input", "phase_running_rad"), DELETE, r"comp_input\.phase_running_rad: missing"),
+    (("comp_input", "phase_idle_rad"), "0.2", r"comp_input\.phase_idle_rad: not a number"),
 ])
 def test_record_field_errors(path, value, field):
     data = linear_record()
@@ -500,8 +624,8 @@ def test_cli_figures(tmp_path):
     run = run_cli(str(path), "--seeds", "4")
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
-    names = ["coarse", "code", "fc_mhz", "q", "gain_db", "noise_nv", "k_df", "cal_err_pct", "cal_err_mean_pct",
-             "cal_err_3sigma_pct", "offset_plus3_err_pct", "offset_minus3_err_pct"]
+    names = ["coarse", "code", "fc_mhz", "q", "gain_db", "noise_nv", "k_df", "comp_input_deg", "offset_total_sigma_mv",
+             "cal_err_pct", "cal_err_mean_pct", "cal_err_3sigma_pct", "offset_plus3_err_pct", "offset_minus3_err_pct"]
     assert all(name in figures for name in names)
     assert (figures["coarse"], figures["code"]) == ("0", "37")
     assert float(figures["fc_mhz"]) == pytest.approx(20 * 50.5 / 50.3, abs=1e-4)

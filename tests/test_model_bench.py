@@ -196,3 +196,103 @@ def test_lock_offset_shares_of_an_ideal_loop():
     assert shares["half"] == pytest.approx(100 * 0.5 / 50.3, rel=1e-3)
     total = 100 * (49.5 / 50.3 - 1)
     assert sum(shares.values()) == pytest.approx(total, rel=1e-6)
+
+
+def test_lock_offset_shares_of_the_clocked_comparator():
+    # a lag of 0.3 rad while the comparator runs: the search keeps code 38 (see test_model) and the share is
+    # +0.3 / (2 Q), the lock high
+    from test_model import linear_record
+
+    data = linear_record(50.3)
+    data["comp_input"].update(phase_idle_rad=0.2, phase_running_rad=-0.1)
+    record = lawtune_model.Record(data, "linear")
+    found = lawtune_model.calibrate(record)
+    assert (found.coarse, found.code) == (0, 38)
+    fit = lawtune_model.bandpass(lawtune_model.core_at(lawtune_model.setting_values(record, 0, 38, 1)))
+    shares = bench.lock_offset_shares(record, found, fit)
+    assert shares["comp_input"] == pytest.approx(100 * 0.3 / (2 * fit.q), rel=1e-9)
+    assert fit.q == pytest.approx(10.0, rel=1e-3)
+    assert sum(shares.values()) == pytest.approx(100 * (51.5 / 50.3 - 1), rel=1e-6)
+
+
+# the loop pairs' offsets
+
+CORE_LINES = """XM1P  lpn bpp s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ pair
+XM1N  lpp bpn s1 vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15
+XM1SP lpn bpp s1s vss sky130_fd_pr__nfet_01v8 W=22.5 L=2 nf=4 ad=3.2625 as=4.8937 pd=23.66 ps=35.49
+XM1SN lpp bpn s1s vss sky130_fd_pr__nfet_01v8 W=22.5 L=2 nf=4 ad=3.2625 as=4.8937 pd=23.66 ps=35.49
+XM2P  bpp lpp s2 vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9
+XM2N  bpn lpn s2 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9
+XM2SP bpp lpp s2s vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
+XM2SN bpn lpn s2s vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
+"""
+
+
+def test_pair_offset_record_areas():
+    # 3.356 mV um: Gm1's pair sqrt(1/90 + 1/60), its slice sqrt(2/45), slice share 45/120; Gm2 the same pair
+    # with its devices swapped, slice 20 of 95
+    found = bench.pair_offset_record(CORE_LINES, 3.356e-3)
+    assert found["gm1"]["pair_sigma_v"] == pytest.approx(3.356e-3 * math.sqrt(1 / 90 + 1 / 60), rel=1e-12)
+    assert found["gm2"]["pair_sigma_v"] == pytest.approx(found["gm1"]["pair_sigma_v"], rel=1e-12)
+    assert found["gm1"]["slice_sigma_v"] == pytest.approx(3.356e-3 * math.sqrt(2 / 45), rel=1e-12)
+    assert found["gm1"]["slice_share"] == pytest.approx(45 / 120, rel=1e-12)
+    assert found["gm2"]["slice_share"] == pytest.approx(20 / 95, rel=1e-12)
+
+
+def test_pair_offset_record_of_the_core():
+    # Gm1's pair is 45 um x 2 um a side: 3.356 mV um sqrt(2 / 90 um^2) = 0.500 mV
+    text = open(os.path.join(HERE, "..", "ip", "lawtune_core.spice")).read()
+    found = bench.pair_offset_record(text, 3.356e-3)
+    assert found["gm1"]["pair_sigma_v"] == pytest.approx(0.5003e-3, rel=1e-3)
+    assert found["gm1"]["slice_share"] == pytest.approx(1 / 3, rel=1e-9)
+
+
+def test_pair_offset_record_refuses_a_missing_device_or_two_lengths():
+    with pytest.raises(SystemExit, match="XM2SN"):
+        bench.pair_offset_record(CORE_LINES.replace("XM2SN", "XM2SX"), 3.356e-3)
+    with pytest.raises(SystemExit, match="differ in L"):
+        bench.pair_offset_record(CORE_LINES.replace("W=22.5 L=2", "W=22.5 L=3", 1), 3.356e-3)
+
+
+# the large-signal runs, comparator idle and running
+
+def large_run(folder, state, phase, clock_delay=1.0e-9, clocked=None, enabled=None):
+    t = np.arange(0, bench.T_LARGE + 0.05e-9, 0.1e-9)
+    clocked = state == "running" if clocked is None else clocked
+    enabled = state == "running" if enabled is None else enabled
+    cycle = np.mod(t - clock_delay + 0.1e-9, 50e-9)
+    clock = 1.8 * np.clip(cycle / 0.2e-9, 0, 1) * (cycle < 25e-9) if clocked else np.zeros_like(t)
+    with open(os.path.join(folder, f"large_{state}.dat"), "w") as handle:
+        handle.write("time vbp vsrc v(comp_clk) v(comp_en)\n")
+        for row in zip(t, 0.04 * np.sin(2 * math.pi * 20e6 * t + phase), 0.1 * np.sin(2 * math.pi * 20e6 * t),
+                       clock, np.full_like(t, 1.8 * enabled)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("idle, running", [(-0.28, -0.40), (-0.40, -0.28)])
+def test_large_record_phases(tmp_path, idle, running):
+    large_run(str(tmp_path), "idle", idle)
+    large_run(str(tmp_path), "running", running)
+    phases = bench.large_record(str(tmp_path), 1.8, 1.0e-9)
+    assert phases["idle"] == pytest.approx(idle, abs=1e-4)
+    assert phases["running"] == pytest.approx(running, abs=1e-4)
+
+
+@pytest.mark.parametrize("state, change, message", [
+    ("idle", {"clocked": True}, "not idle"),
+    ("idle", {"enabled": True}, "not idle"),
+    ("running", {"enabled": False}, "not enabled"),
+    ("running", {"clocked": False}, "rising edges"),
+    ("running", {"clock_delay": 1.5e-9}, "1.500 ns after"),
+])
+def test_large_record_checks_the_comparator(tmp_path, state, change, message):
+    for name in ("idle", "running"):
+        large_run(str(tmp_path), name, -0.3, **(change if name == state else {}))
+    with pytest.raises((SystemExit, ValueError), match=message):
+        bench.large_record(str(tmp_path), 1.8, 1.0e-9)
+
+
+def test_large_record_missing_run(tmp_path):
+    large_run(str(tmp_path), "idle", -0.3)
+    with pytest.raises(ValueError, match="large_running.dat"):
+        bench.large_record(str(tmp_path), 1.8, 1.0e-9)

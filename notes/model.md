@@ -12,6 +12,26 @@ comparator's sampling instant, with the half cell off and GmIn's signal pair
 halved; the found setting's fc is then taken in normal mode with the half cell
 on.
 
+The vote reads BP at arg H + phi_comp + w0 tau, plus the offset at the
+comparator. phi_comp is BP's phase change at the tone while the comparator is
+clocked and enabled, as it is through the whole search, against the comparator
+idle; tau is the clock path's delay. A lag during the search locks high: the
+lock offset's share of the comparator's clocked input is -phi_comp / 2Q, as the
+clock delay's is -w0 tau / 2Q. The offset at the comparator is its own plus the
+loop pairs' input offsets as they reach BP's DC. The node equations at s = 0,
+(G1 + gin_b) V1 + gm2 (V2 + vos2) = 0 and -gm1 (V1 + vos1) + G2 V2 = 0, give
+
+    V1 = -(gm1 gm2 vos1 + gm2 G2 vos2) / a0,  a0 = (G1 + gin_b) G2 + gm1 gm2.
+
+The loop holds Gm1's input at zero, so Gm1's offset reaches BP whole (0.999 at
+ff_cold), and Gm2's is divided by gm1 / G2 (0.008). In range H each pair's
+offset is the gm-weighted mean of the pair's and its slice's (the slice is a
+third of the width at the same density). GmIn's pairs reach BP divided by about
+gm1 gm2 / (G2 gin) and are left out. Each seed draws the comparator's offset
+first, then the DAC and tail errors, then the four threshold differences; the
+forced offsets are +-3 sigma of the whole offset, the three sigmas summed as
+squares at the nominal setting.
+
 ## Where its numbers come from
 
 The model bench (benches/model.py) simulates the blocks at the corner and
@@ -25,7 +45,8 @@ writes record.json in its run folder:
 | n_loop, n_in | .noise at BP and at LP, less the source resistance, solved for the two node currents |
 | DAC units, the half cell | operating points of the DAC and bias at every code and with the half cell on, into copies of the core's three reference diodes |
 | sampling delay | the clock path of ip/lawtune.spice (buffer, two delay gates, clock gate) into the comparator |
-| compression (k_df) | BP's phase at 20 MHz in calibration mode at the tone's amplitude against its .ac phase, at the setting that the model finds without it |
+| compression (k_df) | BP's phase at 20 MHz in calibration mode at the tone's amplitude, comparator idle, against its .ac phase, at the setting that the model finds without it and without phi_comp |
+| phi_comp, the comparator's clocked input | BP's phase at 20 MHz in the same run with the comparator clocked and enabled against idle: the fixture's comp_on drives its clock from vddd through 100 ohm with 0.2 ns edges, crossing half of vddd the sampling delay after the tone's rising zero crossing, and en high; the bench checks both runs' clock, enable and edge time |
 
 The sigmas are not drawn from block runs. signoff turns the kit's mismatch
 models on only for a row's samples, and the model rows have none, so the bench
@@ -36,7 +57,20 @@ of each pair (about 1 % for Gm1 and Gm2, 3 % for GmIn) and the comparator's
 input pair with its latch pair's share (0.83 mV; these from the model bench's
 record.json at tt in the run of .ci/run on a clean clone of 0264b27). The comparator's Monte Carlo
 design runs (notes/review.md) give 0.836 to 0.864 mV at tt, ss_cold and
-ff_cold. This stands in signoff/pending.
+ff_cold. This stands in signoff/pending. The comparator's figure is typed into
+benches/model.py (input pair 24 x 2 um, latch share 0.14) and still describes
+that comparator, not the one with a preamplifier now in ip/lawtune_comp.spice.
+
+The loop pairs' threshold differences come from the same constant and the
+areas that the bench reads from ip/lawtune_core.spice: Gm1's pair, 45 x 2 um
+a side, 0.500 mV, its slice 0.708 mV (0.408 mV for the pair in range H); Gm2's
+pair, 33.6 x 2 um, 0.579 mV, its slice 0.819 mV. The whole offset at the
+comparator is then 0.969 mV in range L. Only the input pairs are drawn. The
+threshold mismatch of LP's loads also refers to Gm1's input: by hand from the
+sizes and the gm/ID in the core's comments at tt, about 0.17 mV from the fixed
+loads (393 x 6 um, about gm1 of gm) and 0.14 mV from the CMFB's loads (101 x
+3 um, about 0.3 gm1), 0.2 mV together, which would lift Gm1's 0.50 mV to about
+0.54 mV. The model does not carry them yet.
 
 ## Against the transistors
 
@@ -66,6 +100,44 @@ agrees by construction, because the node noise comes from .noise of the same
 core. The lock offset's shares differ more than the total: lag 0.43 % in the
 model against 0.23 % in the cal bench, compression 0.34 against 0.35, clock
 -0.72 against -0.76, half 0.44 against 0.44.
+
+## The comparator's clocked input and the pairs' offsets (2026-12-24)
+
+These runs were made with `signoff sim signoff/lawtune.toml model --corner C
+--samples 0` on the extracted core, with the DAC, comparator and bias as
+schematics. ip/lawtune_comp.spice was being redesigned with a preamplifier at
+the time, uncommitted; all four runs used the same draft of it, which has since
+changed again, so the comparator's figures below are of that draft.
+
+| corner | model: coarse, code | model fc (MHz) | phi_comp (deg) | comp_input share (%) | offset sigma: comparator, Gm1, Gm2, whole (mV) | cal_err_pct | mean, 3 sigma (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0, 37 | 19.997 | +0.049 | -0.004 | 0.831, 0.500, 0.579, 0.969 | 0.86 | 0.10, 0.77 |
+| ss_hot | 1, 40 | 20.107 | +0.438 | -0.041 | 0.831, 0.408, 0.473, 0.925 | 0.94 | 0.32, 0.78 |
+| ss_cold | 0, 32 | 20.117 | -0.031 | +0.003 | 0.831, 0.500, 0.579, 0.969 | 1.23 | 0.45, 1.12 |
+| ff_cold | 0, 13 | 20.142 | -0.348 | +0.028 | 0.831, 0.500, 0.579, 0.969 | 1.95 | 0.74, 1.45 |
+
+Gm2's figure is its pair's; it reaches BP times 0.008 to 0.010, so the whole
+offset is the comparator's and Gm1's. At ff_cold the pairs' offsets raise
+cal_err_pct from 1.78 to 1.95 % and the comparator's share moves it by 0.05 %
+(the model over the same record with each left out). ff_hot was not run.
+
+The comparator of HEAD (StrongARM inputs 24 x 2 um on BP) gives phi_comp =
+-12.65 deg at ff_cold on the schematic, at (L, 10): the lock 0.99 % high at Q
+11.1 (the same deck with that comparator swapped in, outside signoff). The lag
+while clocked lowers fc during the search, so the search ends where fc with
+the comparator idle is higher: the share is positive.
+
+At tt the transistor calibration inside the bench failed after its simulation
+(benches/cal.py was replaced while it ran; the run started from the earlier
+file). Its files give (L, 38), 20.159 MHz (read with cal.py's fc_of from
+ac_cal.dat); the model found (L, 37), 19.997 MHz: 0.80 % apart, one code, in
+the same range. This comparison is not a bench figure.
+
+The time step of the large-signal runs (1 ns at most, as in the cal bench's
+search) makes BP's simulated phase at the tone lag about 1.4 deg more than with
+0.05 ns at ff_cold on the schematic (-15.90 against -14.50 deg, idle), which
+enters k_df; phi_comp moves less, -0.37 against -0.45 deg, because both runs
+share the step.
 
 ## A design failure on the way
 
@@ -102,4 +174,6 @@ on a clean clone of 0264b27, three runs of `run_seeds` with one BLAS thread,
 2026-12-24, machine otherwise idle). The model bench took 1.5 to 3.2 min a corner
 on the extracted core and 6.5 min at tt, where it runs the transistor
 calibration too (the run above, five corners at once on eight cores; from its
-run folders' file times).
+run folders' file times). With the second large-signal run, the runs of
+2026-12-24 took 2.5 to 4.3 min a corner and 8.3 min at tt, on a machine shared
+with other runs.
