@@ -1,4 +1,4 @@
-* lawtune_comp bench: offset, delay, power, kickback, input capacitance
+* lawtune_comp bench: offset, delay, power, kickback, input capacitance, preamplifier lag
 .param vsup=1.8
 .temp 27
 .param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
@@ -9,6 +9,7 @@
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../ip/lawtune_comp.spice
 
@@ -20,19 +21,24 @@ vvddd vddd 0 {vsup}
 vclk clk_source 0 pulse(0 {vsup} 25n 0.2n 0.2n 24.8n 50n)
 rclk clk_source clk 200
 
-* inputs around 1.2 V: ramp -6..+6 mV over 12 us, then +-1 mV and +-0.5 mV steps
-vinp source_p 0 dc 1.2 ac 1 pwl(0 1.197 0.1u 1.197 12.1u 1.203 12.205u 1.203 12.2055u 1.2005
-+ 12.255u 1.2005 12.2555u 1.1995 12.305u 1.1995 12.3055u 1.2005 12.355u 1.2005 12.3555u 1.1995
-+ 12.405u 1.1995 12.4055u 1.20025 12.455u 1.20025 12.4555u 1.19975 12.505u 1.19975 12.5055u 1.20025
-+ 12.555u 1.20025 12.5555u 1.19975)
-vinn source_n 0 dc 1.2 pwl(0 1.203 0.1u 1.203 12.1u 1.197 12.205u 1.197 12.2055u 1.1995
-+ 12.255u 1.1995 12.2555u 1.2005 12.305u 1.2005 12.3055u 1.1995 12.355u 1.1995 12.3555u 1.2005
-+ 12.405u 1.2005 12.4055u 1.19975 12.455u 1.19975 12.4555u 1.20025 12.505u 1.20025 12.5055u 1.19975
-+ 12.555u 1.19975 12.5555u 1.20025)
+* inputs around vcm = 2/3 vdd: ramp -6..+6 mV over 12 us, then +-1 mV and +-0.5 mV steps
+vcm cm 0 {2*vsup/3}
+vinp source_p cm dc 0 ac 1 pwl(0 -3m 0.1u -3m 12.1u 3m 12.205u 3m 12.2055u 0.5m
++ 12.255u 0.5m 12.2555u -0.5m 12.305u -0.5m 12.3055u 0.5m 12.355u 0.5m 12.3555u -0.5m
++ 12.405u -0.5m 12.4055u 0.25m 12.455u 0.25m 12.4555u -0.25m 12.505u -0.25m 12.5055u 0.25m
++ 12.555u 0.25m 12.5555u -0.25m)
+vinn source_n cm dc 0 pwl(0 3m 0.1u 3m 12.1u -3m 12.205u -3m 12.2055u -0.5m
++ 12.255u -0.5m 12.2555u 0.5m 12.305u 0.5m 12.3055u -0.5m 12.355u -0.5m 12.3555u 0.5m
++ 12.405u 0.5m 12.4055u -0.25m 12.455u -0.25m 12.4555u 0.25m 12.505u 0.25m 12.5055u -0.25m
++ 12.555u -0.25m 12.5555u 0.25m)
 rinp source_p inp 1k
 rinn source_n inn 1k
 
-xcomp clk inp inn dec decb vdd 0 lawtune_comp
+* enable from a kit buffer, as in calibration
+ven en_source 0 {vsup}
+xenbuf en_source 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
+xcomp clk en inp inn dec decb vdd 0 lawtune_comp
 
 * SAR inputs on vddd
 xload_dec dec 0 0 vddd vddd dec_buffered sky130_fd_sc_hd__buf_1
@@ -40,7 +46,7 @@ xload_decb decb 0 0 vddd vddd decb_buffered sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save clk dec decb inp inn source_p source_n vdd vvdd#branch
+save clk dec decb inp inn source_p source_n vdd vvdd#branch xcomp.pre_p xcomp.pre_n
 echo corner = tt
 tran 0.02n 12.6u 0 0.2n
 let vsup = vecmax(v(vdd))
@@ -89,17 +95,31 @@ let kickback_diff_mv = 1e3*max(kick_diff_max, -kick_diff_min)
 echo kickback_mv = $&kickback_mv
 echo kickback_diff_mv = $&kickback_diff_mv
 
-* idle: clock held low
+* idle: clock held low and en low
 alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
+alter ven = 0
 tran 0.1n 1u
 meas tran supply_idle avg vvdd#branch from=0.5u to=1u
 let idle_na = -1e9*supply_idle
 echo idle_na = $&idle_na
 
-* input capacitance in reset (clk low) and after a decision (clk high)
+* input capacitance with en low, in reset (clk low) and after a decision (clk high)
+ac lin 1 20meg 20meg
+let cin_off_ff = 1e15*imag((1 - v(inp))/1k/v(inp))/(2*pi*20e6)
+echo cin_off_ff = $&cin_off_ff
+alter ven = $supply
 ac lin 1 20meg 20meg
 let cin_reset_ff = 1e15*imag((1 - v(inp))/1k/v(inp))/(2*pi*20e6)
 echo cin_reset_ff = $&cin_reset_ff
+
+* preamplifier lag at 20 MHz: it samples the input this much early
+let pre_gain = (v(xcomp.pre_p) - v(xcomp.pre_n))/(v(inp) - v(inn))
+let pre_gain_mag = mag(pre_gain)
+let pre_lag_deg = -180/pi*ph(pre_gain)
+let pre_lag_ns = 1e9*pre_lag_deg/360/20e6
+echo pre_gain = $&pre_gain_mag
+echo pre_lag_deg = $&pre_lag_deg
+echo pre_lag_ns = $&pre_lag_ns
 alter @vclk[pulse] = [ $supply $supply 25n 0.2n 0.2n 24.8n 50n ]
 ac lin 1 20meg 20meg
 let cin_decided_ff = 1e15*imag((1 - v(inp))/1k/v(inp))/(2*pi*20e6)
