@@ -229,7 +229,62 @@ wrdata tran_two_tone.dat vbp
 """
 
 
+# The comparator alone: where in time it samples, against its clock's crossing of half of vddd. BP
+# is the tone at the lock's amplitude, its rising zero crossing walking from APERTURE_START after
+# the clock's edge to as long before it, by APERTURE_STEP a cycle; the decisions change where the
+# crossing passes the sampling instant.
+APERTURE_START = 4e-9
+APERTURE_STEP = 0.05e-9
+APERTURE_CYCLES = 160
+APERTURE_DECK = """* lawtune comparator alone: its sampling instant against its clock
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+
+* clock and enable through 100 ohm, 0.2 ns edges; the clock crosses half of vddd at 50 ns + k 50 ns
+vclk cks 0 pulse(0 {{vddd}} 49.9n 0.2n 0.2n 24.8n 50n)
+rclk cks clk 100
+ven ens 0 {{vddd}}
+ren ens en 100
+
+* BP at vcm, its rising zero crossing APERTURE_START after the first clock edge, then earlier
+vcm cm 0 {{2*vdd/3}}
+vp sp cm sin(0 {half_amplitude} {f_walk} {t_crossing})
+vn sn cm sin(0 {minus_half_amplitude} {f_walk} {t_crossing})
+rp sp inp 100
+rn sn inn 100
+cp inp 0 0.5p
+cn inn 0 0.5p
+xcomp clk en inp inn dec decb vdd 0 lawtune_comp
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.02n {t_end} 0 0.1n
+wrdata aperture.dat v(dec)
+.endc
+.end
+"""
+
 environment = functools.partial(bench_run.environment, "cal")
+
+
+def aperture(bench, folder, amplitude, vddd):
+    """The comparator's sampling instant after its clock's edge, in seconds, for BP's tone of AMPLITUDE
+    (peak, differential); negative where the preamplifier's lag makes it sample BP early."""
+    period = 1 / F_TONE
+    deck = APERTURE_DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+                                half_amplitude=f"{amplitude / 2:.6e}", minus_half_amplitude=f"{-amplitude / 2:.6e}",
+                                f_walk=f"{1 / (period - APERTURE_STEP):.9e}", t_crossing=f"{period + APERTURE_START:.6e}",
+                                t_end=f"{(APERTURE_CYCLES + 1.5) * period:.6e}")
+    bench_run.ngspice(bench, folder, "aperture", deck)
+    t, vectors = measure.read_wrdata(os.path.join(folder, "aperture.dat"), ["v(dec)"])
+    # the first two decisions are left to the latch's power-up
+    first = 2
+    cycle = first + measure.flip_cycle(t, vectors["v(dec)"], vddd / 2, (first + 1.5) * period,
+                                       period, APERTURE_CYCLES - first)
+    return APERTURE_START - APERTURE_STEP * (cycle - 0.5)
 
 
 def fc_of(folder, name):
@@ -318,13 +373,16 @@ def main():
     phase_small = measure.phase_at(freq, vectors["vbp"], F_TONE)
     t, vectors = measure.read_wrdata(os.path.join(folder, "tran_large.dat"), ["vbp", "vsrc"])
     phase_large = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    # the comparator: its load on BP while clocked, and where it samples against its clock's edge
     t, vectors = measure.read_wrdata(os.path.join(folder, "tran_clocked.dat"), ["vbp", "vsrc"])
     phase_clocked = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    amplitude = measure.cycle_amplitude(t, vectors["vbp"], 1 / F_TONE, T_LARGE)
+    sampling = aperture("cal", folder, amplitude, vddd)
     offset_pct = 100 * (fc / F_TONE - 1)
     shares = {
         "lag": 100 * lag / (2 * q),
         "compression": 100 * (phase_small - phase_large) / (2 * q),
-        "comparator": 100 * (phase_large - phase_clocked) / (2 * q),
+        "comparator": 100 * (phase_large - phase_clocked - 2 * math.pi * F_TONE * sampling) / (2 * q),
         "clock": -100 * 2 * math.pi * F_TONE * clock_delay / (2 * q),
         "half": 100 * (fc - fc_nohalf) / F_TONE,
     }
@@ -359,6 +417,8 @@ def main():
     for name, share in shares.items():
         print(f"offset_{name}_pct = {share:.3f}")
     print(f"offset_systematic_pct = {systematic_pct:.3f}")
+    print(f"comparator_load_pct = {100 * (phase_large - phase_clocked) / (2 * q):.3f}")
+    print(f"comparator_sampling_ns = {1e9 * sampling:.3f}")
     print(f"clock_delay_ns = {clock_delay * 1e9:.3f}")
     print(f"half_share_of_step = {(fc - fc_nohalf) / (fc_up - fc):.3f}")
     print(f"fc_calmode_shift_pct = {100 * (fc_calmode / fc - 1):.4f}")

@@ -598,3 +598,21 @@ def cycle_amplitude(t, v, period, t_end):
     """Peak amplitude of the fundamental (frequency 1 / period) of v over the period that ends at t_end."""
     grid, values = _last_cycle(t, v, period, t_end)
     return _amplitude(grid, values, 1 / _scalar(period, "period"))
+
+
+def flip_cycle(t, dec, threshold, t_first, period, count):
+    """The one cycle k in 1 .. count-1 whose decision (dec above threshold at t_first + k period)
+    is high where cycle k-1's was low; every decision before it low and every one after it high."""
+    t = _time(t)
+    dec = _real(dec, "dec", t.size)
+    threshold = _scalar(threshold, "threshold")
+    period = _scalar(period, "period")
+    count = int(count)
+    if period <= 0 or count < 2:
+        raise ValueError("period not positive or fewer than two cycles")
+    decisions = [value_at(t, dec, t_first + k * period) > threshold for k in range(count)]
+    flips = [k for k in range(1, count) if decisions[k] != decisions[k - 1]]
+    if len(flips) != 1 or decisions[0]:
+        raise ValueError(f"decisions change {len(flips)} times, starting {'high' if decisions[0] else 'low'}: "
+                         "expected one change from low to high")
+    return flips[0]

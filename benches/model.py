@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_run  # noqa: E402
+import cal  # noqa: E402
 import lawtune_measure as measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -37,9 +38,13 @@ BOLTZMANN = 1.380649e-23
 # Only the ports are reachable on the extracted core, so G1 and gin_b are split by this ratio.
 BP_LOSS_OVER_LP = 0.75
 
-# The comparator's offset: its input pair and its latch pair XM4/XM5, whose offset reaches the input
-# scaled by about 0.14 (the latch's gain ratio, ip/lawtune_comp.spice)
-COMP_PAIR_AREA = 24 * 2
+# The comparator's offset (ip/lawtune_comp.spice): the preamplifier's pair XP1/XP2, then the
+# StrongARM's pair XM1/XM2 and its latch pair XM4/XM5 (0.14 of its shift at the StrongARM's input),
+# both divided by the preamplifier's gain of 4.5 (benches/comp.sp at tt); the load resistors' share
+# is left out (the 30-seed run of benches/comp_offset_mc.sh gives 0.94 mV at tt against 0.87 here)
+COMP_PAIR_AREA = 12 * 4
+COMP_PREAMP_GAIN = 4.5
+COMP_STRONGARM_AREA = 4 * 1
 COMP_LATCH_AREA = 2 * 1
 COMP_LATCH_SHARE = 0.14
 
@@ -344,8 +349,9 @@ def mismatch_record(rows, unit_gmid, matching):
         record[f"{name}_sigma"] = math.hypot(dac_part, tail_part)
     record["dac_unit_sigma"] = unit_gmid * a_n / math.sqrt(DAC_UNIT_AREA)
     pair = a_n * math.sqrt(2 / COMP_PAIR_AREA)
-    latch = COMP_LATCH_SHARE * a_n * math.sqrt(2 / COMP_LATCH_AREA)
-    record["offset_sigma_v"] = math.hypot(pair, latch)
+    strongarm = a_n * math.sqrt(2 / COMP_STRONGARM_AREA) / COMP_PREAMP_GAIN
+    latch = COMP_LATCH_SHARE * a_n * math.sqrt(2 / COMP_LATCH_AREA) / COMP_PREAMP_GAIN
+    record["offset_sigma_v"] = math.sqrt(pair ** 2 + strongarm ** 2 + latch ** 2)
     with open(os.path.join(ROOT, "ip", "lawtune_core.spice")) as handle:
         record["pair_offsets"] = pair_offset_record(handle.read(), a_n)
     return record
@@ -422,7 +428,8 @@ def core_setting(folder, coarse, code, units, kelvin):
 
 def large_record(folder, vddd, clock_delay):
     """BP's phase against the source at the tone over the last cycles of each large-signal run, idle and
-    running; each run's comparator clock and enable are checked to be what its name says."""
+    running, and BP's amplitude while running; each run's comparator clock and enable are checked to be
+    what its name says."""
     period = 1 / F_TONE
     t_start = T_LARGE - CYCLES_LARGE * period
     phases = {}
@@ -441,6 +448,7 @@ def large_record(folder, vddd, clock_delay):
                 raise SystemExit(f"model bench: {path}: the comparator's clock rises {1e9 * delay:.3f} ns after the "
                                  f"tone's zero crossing, not {1e9 * clock_delay:.3f} ns")
         phases[state] = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, t_start)
+    phases["amplitude"] = measure.cycle_amplitude(t, vectors["vbp"], period, T_LARGE)
     return phases
 
 
@@ -448,9 +456,11 @@ def large_record(folder, vddd, clock_delay):
 
 def clock_path():
     lines = [line for line in open(os.path.join(ROOT, "ip", "lawtune.spice"))
-             if re.match(r"(xclkbuf|xdly\d|xgate|cwclk|cwdec)\s", line)]
-    if len(lines) != 6:
-        raise SystemExit("model bench: ip/lawtune.spice's clock path is not the expected six lines")
+             if re.match(r"(xclkbuf|xdly\d+|xgate|cwclk|cwdec)\s", line)]
+    names = [line.split()[0] for line in lines]
+    if len(names) != len(set(names)) or not {"xclkbuf", "xdly1", "xgate", "cwclk", "cwdec"} <= set(names):
+        raise SystemExit("model bench: ip/lawtune.spice's clock path has a line twice, or lacks its buffer, "
+                         "first delay gate, gate or wires")
     return "".join(re.sub(r"\bvss\b", "0", line) for line in lines)
 
 
@@ -557,8 +567,12 @@ def main():
     phases = large_record(folder, vddd, clock_delay)
     record["compression"] = {"coarse": nominal.coarse, "code": nominal.code, "a_cal_v": A_CAL,
                              "phase_small_rad": phase_small, "phase_large_rad": phases["idle"]}
-    record["comp_input"] = {"coarse": nominal.coarse, "code": nominal.code,
-                            "phase_idle_rad": phases["idle"], "phase_running_rad": phases["running"]}
+    # the comparator samples BP at its clock's edge plus its sampling time (cal.aperture), so the phase
+    # it sees while running is BP's plus w0 times that time
+    sampling = cal.aperture("model bench", folder, phases["amplitude"], vddd)
+    record["comp_input"] = {"coarse": nominal.coarse, "code": nominal.code, "phase_idle_rad": phases["idle"],
+                            "phase_running_rad": phases["running"] + 2 * math.pi * F_TONE * sampling,
+                            "phase_running_bp_rad": phases["running"], "sampling_s": sampling}
     with open(os.path.join(folder, "record.json"), "w") as handle:
         json.dump(record, handle, indent=1)
 

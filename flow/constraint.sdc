@@ -4,9 +4,10 @@ current_design lawtune_sar
 create_clock -name clk -period 50.0 [get_ports clk]
 set_clock_uncertainty 0.5 [get_clocks clk]
 
-# dec: the comparator decides after the rising edge, 4.1 ns at the worst crossing (1.7 V,
-# 0.5 mV overdrive, benches/comp.sp), at least 1 ns at the fastest; a 6 ns budget at the input
-set_input_delay -max 6.0 -clock clk [get_ports dec]
+# dec: the comparator's clock passes the IP's clock path (eight delay gates, about 4 ns at tt)
+# and the comparator decides within 2.4 ns at 0.5 mV (benches/comp.sp), at least 1 ns in all at
+# the fastest; a 12 ns budget at the input, and the SAR takes dec on the falling edge
+set_input_delay -max 12.0 -clock clk [get_ports dec]
 set_input_delay -min 1.0 -clock clk [get_ports dec]
 set_input_transition 0.5 [get_ports dec]
 

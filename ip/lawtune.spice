@@ -12,13 +12,20 @@ xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd vs
 xcomp gclk cal_en_buf bpp bpn dec decb vdd vss lawtune_comp
 
 * clock buffer, delay and gate
-* The two delay gates (about 0.9 ns at tt) make the comparator sample later than the tone's
-* crossing: a late sample locks low, which offsets the input path's lag and the loop's
-* compression at the calibration amplitude (the cal bench prints each share).
+* The eight delay gates (about 4 ns at tt) make the comparator sample later than the tone's
+* crossing: a late sample locks low, which offsets the comparator preamplifier's lag (about
+* 2.4 ns), the input path's lag, the loop's compression at the calibration amplitude and the
+* half cell (the cal bench prints each share).
 xclkbuf clk vss vss vddd vddd clkb sky130_fd_sc_hd__clkbuf_4
 xdly1 clkb vss vss vddd vddd clkd1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2 clkd1 vss vss vddd vddd clkd2 sky130_fd_sc_hd__dlygate4sd3_1
-xgate clkd2 cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
+xdly3 clkd2 vss vss vddd vddd clkd3 sky130_fd_sc_hd__dlygate4sd3_1
+xdly4 clkd3 vss vss vddd vddd clkd4 sky130_fd_sc_hd__dlygate4sd3_1
+xdly5 clkd4 vss vss vddd vddd clkd5 sky130_fd_sc_hd__dlygate4sd3_1
+xdly6 clkd5 vss vss vddd vddd clkd6 sky130_fd_sc_hd__dlygate4sd3_1
+xdly7 clkd6 vss vss vddd vddd clkd7 sky130_fd_sc_hd__dlygate4sd3_1
+xdly8 clkd7 vss vss vddd vddd clkd8 sky130_fd_sc_hd__dlygate4sd3_1
+xgate clkd8 cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
 
 * logic boundary
 * Bridges switch at 0.85 V with 10 ps: the kit cells around them give the real edges and delays.

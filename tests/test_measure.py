@@ -519,6 +519,34 @@ def test_cycle_fails():
         measure.cycle_amplitude(t, bad, 1 / F0, 0.5e-6)
 
 
+# the comparator's decisions against a walking input
+
+def decisions(pattern, period=50e-9):
+    t = np.arange(0, len(pattern) * period + 1e-9, 0.5e-9)
+    level = np.array(pattern, dtype=float)[np.minimum((t // period).astype(int), len(pattern) - 1)]
+    return t, 1.8 * level
+
+
+@pytest.mark.parametrize("flip", [1, 7, 19])
+def test_flip_cycle_known(flip):
+    t, dec = decisions([0] * flip + [1] * (20 - flip))
+    assert measure.flip_cycle(t, dec, 0.9, 25e-9, 50e-9, 20) == flip
+
+
+def test_flip_cycle_fails():
+    with pytest.raises(ValueError, match="0 times"):
+        measure.flip_cycle(*decisions([0] * 20), 0.9, 25e-9, 50e-9, 20)
+    with pytest.raises(ValueError, match="starting high"):
+        measure.flip_cycle(*decisions([1] * 5 + [0] * 15), 0.9, 25e-9, 50e-9, 20)
+    with pytest.raises(ValueError, match="3 times"):
+        measure.flip_cycle(*decisions([0] * 5 + [1] * 5 + [0] * 5 + [1] * 5), 0.9, 25e-9, 50e-9, 20)
+    t, dec = decisions([0] * 5 + [1] * 15)
+    with pytest.raises(ValueError):
+        measure.flip_cycle(t, dec, 0.9, 25e-9, 50e-9, 40)
+    with pytest.raises(ValueError):
+        measure.flip_cycle(t, dec[:-1], 0.9, 25e-9, 50e-9, 20)
+
+
 # the setting the calibration's rule picks
 
 def ranges(scale_low, scale_high):

@@ -256,7 +256,7 @@ def test_pair_offset_record_refuses_a_missing_device_or_two_lengths():
 
 # the large-signal runs, comparator idle and running
 
-def large_run(folder, state, phase, clock_delay=1.0e-9, clocked=None, enabled=None):
+def large_run(folder, state, phase, clock_delay=1.0e-9, clocked=None, enabled=None, amplitude=0.04):
     t = np.arange(0, bench.T_LARGE + 0.05e-9, 0.1e-9)
     clocked = state == "running" if clocked is None else clocked
     enabled = state == "running" if enabled is None else enabled
@@ -264,18 +264,19 @@ def large_run(folder, state, phase, clock_delay=1.0e-9, clocked=None, enabled=No
     clock = 1.8 * np.clip(cycle / 0.2e-9, 0, 1) * (cycle < 25e-9) if clocked else np.zeros_like(t)
     with open(os.path.join(folder, f"large_{state}.dat"), "w") as handle:
         handle.write("time vbp vsrc v(comp_clk) v(comp_en)\n")
-        for row in zip(t, 0.04 * np.sin(2 * math.pi * 20e6 * t + phase), 0.1 * np.sin(2 * math.pi * 20e6 * t),
+        for row in zip(t, amplitude * np.sin(2 * math.pi * 20e6 * t + phase), 0.1 * np.sin(2 * math.pi * 20e6 * t),
                        clock, np.full_like(t, 1.8 * enabled)):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-@pytest.mark.parametrize("idle, running", [(-0.28, -0.40), (-0.40, -0.28)])
-def test_large_record_phases(tmp_path, idle, running):
+@pytest.mark.parametrize("idle, running, amplitude", [(-0.28, -0.40, 0.028), (-0.40, -0.28, 0.056)])
+def test_large_record_phases(tmp_path, idle, running, amplitude):
     large_run(str(tmp_path), "idle", idle)
-    large_run(str(tmp_path), "running", running)
+    large_run(str(tmp_path), "running", running, amplitude=amplitude)
     phases = bench.large_record(str(tmp_path), 1.8, 1.0e-9)
     assert phases["idle"] == pytest.approx(idle, abs=1e-4)
     assert phases["running"] == pytest.approx(running, abs=1e-4)
+    assert phases["amplitude"] == pytest.approx(amplitude, rel=1e-3)
 
 
 @pytest.mark.parametrize("state, change, message", [
