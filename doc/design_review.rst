@@ -147,7 +147,7 @@ that shows it.
    * - L5
      - Every corner locked 0.6 to 1.7 % high.
      - moderate
-     - Each share measured with its sign; two delay gates in the IP's clock
+     - Each share measured with its sign; delay gates in the IP's clock
        path cancel the constant lag.
      - ``cal`` prints the shares; a design run with the clock 1 ns later
    * - L6
@@ -206,3 +206,85 @@ Review of the revised plan (coarse step)
      - serious
      - Shares budgeted with their signs; delay gates cancel the lag.
      - as L5
+
+Review of the corners, core layout and model landing
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - E1
+     - The coarse vote read the core while it was still starting: at tt its
+       eight samples at (H, 20) read -5.5 to +1.9 mV where the settled
+       setting reads +15.6 mV, so tt, ss_cold and 5 of 8 tt seeds kept
+       range H where range L is right.
+     - serious
+     - The core settles before the release (E2); the datasheet lets rst_n go
+       2 us after the supplies and ibias are good, and the cal and model
+       benches release it so.
+     - ``startup`` rows at every corner; ``cal`` prints BP at the vote's
+       eight samples and at the same setting held and settled
+       (``coarse_settled``); ``fc_cal_mismatch`` seeds at tt
+   * - E2
+     - At power-up BP sat at ground and LP at vdd, and the core left that
+       state on a few percent of surplus current (LP at the rail until
+       2.0 us at ss_cold).
+     - serious
+     - While rst_n is low the DAC gives GmIn four times its reference
+       current, so its 13 pF load-gate node slews in about 0.3 us and BP
+       leaves ground on GmIn's full current. A hold of Gm2's bias through the
+       DAC was tried first and crashed BP at the release
+       (``notes/startup-gm2-hold.md``).
+     - ``startup`` bench (``startup_cm``, ``startup_amp``) and its planted
+       fault ``tests/faults/startup_boost_polarity.patch``
+   * - E3
+     - The comparator's clocked input on BP moved the lock by about 0.8 % at
+       tt, filed nowhere and missing from the model.
+     - serious
+     - A continuous-time preamplifier switched by en, with a gate-load trim,
+       in front of a smaller StrongARM; eight delay gates re-centre the
+       comparator's sampling time (``notes/comp-preamp.md``,
+       ``notes/lock-offset-comparator-sampling.md``).
+     - ``cal`` prints ``offset_comparator_pct`` (load and sampling time) and
+       ``offset_systematic_pct`` at every corner; the model carries the same
+       share
+   * - E4
+     - IM3 at the cold corners is set by the loop pairs' low overdrive.
+     - serious
+     - Not answered yet: it follows the bias that holds gm / C (E9).
+     - open
+   * - E5
+     - core_q's bench holds undrawn blocks.
+     - serious
+     - Not answered yet.
+     - ``signoff/pending`` (lawtune_core:spec:core_q)
+   * - E6
+     - Diffusion ends differ between the halves of matched pairs.
+     - not stated
+     - Not answered yet.
+     - open
+   * - E7
+     - The model's offset is the comparator's alone; pair offsets enter as
+       tail current only.
+     - not stated
+     - Gm1's and Gm2's input offsets, through BP's node equations at DC, join
+       the comparator's in the model's draws.
+     - ``tests/test_model.py`` (offset sum); ``model`` prints each sigma and
+       the whole
+   * - E8
+     - Operating points of the cmfb, ring and core benches converge only by
+       ngspice's transient fallback.
+     - not stated
+     - Not answered yet.
+     - open
+   * - E9
+     - fc drifts by +15.8 and -9.9 % over temperature after calibration.
+     - serious
+     - Not answered yet: a bias that holds gm / C.
+     - open

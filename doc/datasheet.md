@@ -43,7 +43,7 @@ bias and the SAR are not drawn.
 | inp, inn | input | common mode 1.2 V | differential input; during calibration the 20 MHz reference tone, 200 mVpp differential, through 500 ohm a side |
 | bpp, bpn | output | common mode 2/3 of vdd | bandpass output; drives 0.5 pF a side (the next stage) |
 | clk | input | 0 to vddd | 20 MHz calibration clock; its rising edge at the tone's rising zero crossing |
-| rst_n | input | 0 to vddd | active low; release it after both supplies are good, and calibration starts |
+| rst_n | input | 0 to vddd | active low; release it at least 2 us after vdd, vddd and ibias are good, and calibration starts; a pulse on rst_n calibrates again |
 | done | output | 0 to vddd | high when the calibration has finished; the setting is then held |
 | ibias | input | about 0.7 V | 10 uA reference current into the pin |
 | vdd | supply | 1.7 to 1.9 V | analog supply |
@@ -52,14 +52,28 @@ bias and the SAR are not drawn.
 
 ## Operation
 
-Hold rst_n low while vdd and vddd come up, and apply the reference tone and
-the clock. The benches ramp both supplies in 100 ns and release rst_n at
-200 ns. The SAR runs on the clock's falling edge. It first votes the coarse
+Hold rst_n low while vdd, vddd and ibias come up, and apply the reference
+tone and the clock. Release rst_n at least 2 us after the supplies and ibias
+are good. The benches ramp both supplies in 100 ns, with ibias on from the
+start, and release rst_n at 2.1 us. The SAR runs on the clock's falling edge. It first votes the coarse
 bit with the code held at 20, then the six code bits, MSB first, each on a
 majority of eight comparator decisions, and raises done 188 clock cycles after
 the release (9.376 us at 20 MHz). During the search GmIn's signal gain is
 halved and the DAC's half cell is off; at done the half cell turns on, the
 comparator's clock stops and the setting is held until the next reset.
+
+### Start-up
+
+While rst_n is low the DAC gives GmIn four times its reference current, so
+that GmIn's loads and common-mode feedback lift BP off ground within about
+0.4 us and every bias node of the core settles before the release. A rail
+state (BP at ground, LP at vdd) that the core alone would leave only slowly is
+thus passed through on GmIn's full current, not on a few percent of surplus.
+At the release the boost turns off and the search loads the coarse vote's
+setting; that step settles within the first 36 clock cycles, before the
+vote's first sample. The start-up bench reads BP's and LP's common mode and
+BP's tone at that sample at every corner (rows startup_cm and startup_amp
+below).
 
 The calibration compares BP with the tone's phase: the comparator samples BP
 about 1 ns after the clock's rising edge, so the clock must rise at the
