@@ -93,7 +93,7 @@ vfslice fs 0 {{vddd*coarse_held}}
 vfcalh fch 0 {{vddd*cal_mode}}
 vfcalhb fcb 0 {{vddd*(1-cal_mode)}}
 vfcompon fco 0 {{vddd*comp_on}}
-vfboost fbo 0 0
+vfboost fbo 0 {{vddd}}
 rfc0 f0 xip.code0 {{r_force}}
 rfc1 f1 xip.code1 {{r_force}}
 rfc2 f2 xip.code2 {{r_force}}
@@ -105,7 +105,7 @@ rfslice fs xip.slice {{r_force}}
 rfcalh fch xip.calh {{r_force}}
 rfcalhb fcb xip.calhb {{r_force}}
 rfcompon fco xip.cal_en_buf {{r_force}}
-rfboost fbo xip.boost {{r_force}}
+rfboost fbo xip.boost_n {{r_force}}
 
 xip inp inn bpp bpn clk rst_n ibias done vdd vddd 0 lawtune
 
@@ -188,18 +188,18 @@ alterparam half_held = 1
 * at the amplitude the search sees, with the comparator idle and then clocked as in the search
 alterparam cal_mode = 1
 reset
-save v(bpp) v(bpn) v(d1)
+save v(bpp) v(bpn) v(d1) v(xip.gclk) v(xip.cal_en_buf)
 tran 0.1n {t_large} 0 1n
 let vbp = v(bpp) - v(bpn)
 let vsrc = v(d1)
-wrdata tran_large.dat vbp vsrc
+wrdata tran_large.dat vbp vsrc v(xip.gclk) v(xip.cal_en_buf)
 alterparam comp_on = 1
 reset
-save v(bpp) v(bpn) v(d1)
+save v(bpp) v(bpn) v(d1) v(xip.gclk) v(xip.cal_en_buf)
 tran 0.1n {t_large} 0 1n
 let vbp = v(bpp) - v(bpn)
 let vsrc = v(d1)
-wrdata tran_clocked.dat vbp vsrc
+wrdata tran_clocked.dat vbp vsrc v(xip.gclk) v(xip.cal_en_buf)
 
 * the coarse vote's setting held and settled, as the search sees it
 alterparam coarse_held = 1
@@ -279,12 +279,41 @@ def aperture(bench, folder, amplitude, vddd):
                                 f_walk=f"{1 / (period - APERTURE_STEP):.9e}", t_crossing=f"{period + APERTURE_START:.6e}",
                                 t_end=f"{(APERTURE_CYCLES + 1.5) * period:.6e}")
     bench_run.ngspice(bench, folder, "aperture", deck)
+    return aperture_time(folder, vddd)
+
+
+def aperture_time(folder, vddd):
+    """The sampling instant from the decisions in FOLDER/aperture.dat: the crossing lies APERTURE_START
+    after the clock's edge at cycle 0 and APERTURE_STEP earlier each cycle, and the decisions turn high
+    between the last cycle that sampled before it and the first that sampled after it."""
+    period = 1 / F_TONE
     t, vectors = measure.read_wrdata(os.path.join(folder, "aperture.dat"), ["v(dec)"])
-    # the first two decisions are left to the latch's power-up
+    # the first two decisions are left to the latch's power-up; each is read 25 ns after its edge
     first = 2
     cycle = first + measure.flip_cycle(t, vectors["v(dec)"], vddd / 2, (first + 1.5) * period,
                                        period, APERTURE_CYCLES - first)
     return APERTURE_START - APERTURE_STEP * (cycle - 0.5)
+
+
+def comparator_share_pct(phase_idle, phase_clocked, sampling, q):
+    """The comparator's share of the lock offset in % of 20 MHz: the phase the search reads is BP's while
+    the comparator is clocked plus w0 times where it samples after its clock's edge; a lag against BP's
+    phase with the comparator idle makes the search read fc low, so the lock ends high."""
+    return 100 * (phase_idle - phase_clocked - 2 * math.pi * F_TONE * sampling) / (2 * q)
+
+
+def check_comparator(folder, name, clocked, vddd):
+    """Stop unless the comparator ran as NAME says over the last ten cycles of NAME.dat: clocked (ten
+    rising edges, enable high) or idle (clock and enable low)."""
+    t, vectors = measure.read_wrdata(os.path.join(folder, f"{name}.dat"), ["v(xip.gclk)", "v(xip.cal_en_buf)"])
+    start = T_LARGE - 10 / F_TONE
+    window = t >= start
+    edges = measure.rising_edges(t, vectors["v(xip.gclk)"], vddd / 2, start, T_LARGE).size
+    enable = vectors["v(xip.cal_en_buf)"][window]
+    if clocked and (edges != 10 or min(enable) < 0.9 * vddd):
+        raise SystemExit(f"cal: {name}: the comparator is not clocked and enabled ({edges} edges in ten cycles)")
+    if not clocked and (max(vectors["v(xip.gclk)"][window]) > 0.1 * vddd or max(enable) > 0.1 * vddd):
+        raise SystemExit(f"cal: {name}: the comparator is not idle")
 
 
 def fc_of(folder, name):
@@ -312,13 +341,14 @@ def deck_text(text, title, **fields):
                        clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n", **fields)
 
 
-def settled_vote(folder, vddd):
-    """BP at the comparator's last VOTES clock edges of the coarse vote's setting held (tran_vote.dat)."""
+def settled_vote(folder, vddd, sampling):
+    """BP where the comparator samples, SAMPLING after each of its last VOTES clock edges of the coarse
+    vote's setting held (tran_vote.dat)."""
     t, vectors = measure.read_wrdata(os.path.join(folder, "tran_vote.dat"), ["vbp", "v(xip.gclk)"])
     edges = measure.rising_edges(t, vectors["v(xip.gclk)"], vddd / 2, T_VOTE - VOTES / F_TONE, T_VOTE)
     if edges.size != VOTES:
         raise SystemExit(f"cal: {edges.size} comparator clock edges in the held vote's last {VOTES} cycles")
-    return [measure.value_at(t, vectors["vbp"], edge) for edge in edges]
+    return [measure.value_at(t, vectors["vbp"], edge + sampling) for edge in edges]
 
 
 def trial_edges(trial):
@@ -345,13 +375,24 @@ def main():
     code = found(folder, "code")
     coarse = found(folder, "coarse")
 
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)", "vbp", "v(xip.gclk)"])
-    # smallest |BP| at the rising edges whose samples the coarse and the first current trial take
-    leading = [min((measure.value_at(t, vectors["vbp"], edge / F_TONE) for edge in trial_edges(trial)), key=abs)
-               for trial in (0, 1)]
+    # the comparator: idle and clocked in the large-tone runs, and where it samples against its clock's
+    # edge, on the comparator alone (in a mismatch sample that second netlist draws its own mismatch)
     vddd = float(environment("SIGNOFF_VDDD"))
+    check_comparator(folder, "tran_large", False, vddd)
+    check_comparator(folder, "tran_clocked", True, vddd)
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_clocked.dat"), ["vbp", "vsrc"])
+    phase_clocked = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
+    amplitude = measure.cycle_amplitude(t, vectors["vbp"], 1 / F_TONE, T_LARGE)
+    sampling = aperture("cal", folder, amplitude, vddd)
+
+    # BP where the comparator sampled it: smallest |BP| of the coarse and the first current trial, and
+    # the coarse vote's eight samples
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)", "vbp", "v(xip.gclk)"])
     clock_delay = measure.edge_delay(t, vectors["v(xip.gclk)"], vddd / 2, 1 / F_TONE, T_RELEASE + 1e-6, T_RELEASE + 8e-6)
-    vote = [measure.value_at(t, vectors["vbp"], edge / F_TONE + clock_delay) for edge in trial_edges(0)]
+    instant = clock_delay + sampling
+    leading = [min((measure.value_at(t, vectors["vbp"], edge / F_TONE + instant) for edge in trial_edges(trial)),
+                   key=abs) for trial in (0, 1)]
+    vote = [measure.value_at(t, vectors["vbp"], edge / F_TONE + instant) for edge in trial_edges(0)]
     cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
     t_done = T_RELEASE + cal_time_us * 1e-6
     cycles = int((T_CAL_END - t_done - 0.3e-6) * F_TONE)
@@ -373,16 +414,11 @@ def main():
     phase_small = measure.phase_at(freq, vectors["vbp"], F_TONE)
     t, vectors = measure.read_wrdata(os.path.join(folder, "tran_large.dat"), ["vbp", "vsrc"])
     phase_large = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
-    # the comparator: its load on BP while clocked, and where it samples against its clock's edge
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_clocked.dat"), ["vbp", "vsrc"])
-    phase_clocked = measure.tone_phase(t, vectors["vbp"], vectors["vsrc"], F_TONE, T_LARGE - 10 / F_TONE)
-    amplitude = measure.cycle_amplitude(t, vectors["vbp"], 1 / F_TONE, T_LARGE)
-    sampling = aperture("cal", folder, amplitude, vddd)
     offset_pct = 100 * (fc / F_TONE - 1)
     shares = {
         "lag": 100 * lag / (2 * q),
         "compression": 100 * (phase_small - phase_large) / (2 * q),
-        "comparator": 100 * (phase_large - phase_clocked - 2 * math.pi * F_TONE * sampling) / (2 * q),
+        "comparator": comparator_share_pct(phase_large, phase_clocked, sampling, q),
         "clock": -100 * 2 * math.pi * F_TONE * clock_delay / (2 * q),
         "half": 100 * (fc - fc_nohalf) / F_TONE,
     }
@@ -392,7 +428,7 @@ def main():
 
     # the coarse vote as the search took it, and the same setting settled; range H is kept (1)
     # when BP reads below zero, fc below 20 MHz
-    settled = settled_vote(folder, vddd)
+    settled = settled_vote(folder, vddd, sampling)
     settled_bp = sum(settled) / len(settled)
 
     print(f"code = {code}")

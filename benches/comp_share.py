@@ -24,10 +24,10 @@ CYCLES = 10
 LOGIC_THRESHOLD = 0.85
 
 # the deck's net for every port name the blocks may have; an unknown port stops the bench. The DAC's
-# start-up hold or boost acts only while the logic is in reset, so it is off here.
-NETS = {"vss": "0", "hold": "0", "boost": "0"}
+# start-up boost acts only while the logic is in reset, so it is off (boost_n high) here.
+NETS = {"vss": "0", "boost_n": "vdd"}
 KNOWN_PORTS = {"ibias", "ibdac", "vcm", "vdd", "vss", "code0", "code1", "code2", "code3", "code4", "code5", "half",
-               "hold", "boost", "itail_in", "itail1", "itail2", "inp", "inn", "bpp", "bpn", "lpp", "lpn", "calh", "calhb",
+               "boost_n", "itail_in", "itail1", "itail2", "inp", "inn", "bpp", "bpn", "lpp", "lpn", "calh", "calhb",
                "slice", "clk", "en", "dec", "decb"}
 
 DECK = """* comparator share of the lock offset
@@ -161,13 +161,14 @@ def header_of(run_sp):
 
 def share_pct(phase_running, phase_idle, q):
     """Comparator's share of the lock offset in % of fc: near fc, BP's phase at the tone is 2 Q (fc - f) / fc,
-    so an extra lag of d rad with the comparator running moves the lock by d / (2 Q)."""
+    so an extra lag of d rad with the comparator running makes the search read fc low and moves the lock up
+    by d / (2 Q)."""
     for name, value in (("phase_running", phase_running), ("phase_idle", phase_idle), ("q", q)):
         if not math.isfinite(value):
             raise ValueError(f"{name}: not finite")
     if q <= 0:
         raise ValueError("q: not positive")
-    return 100 * math.remainder(phase_running - phase_idle, 2 * math.pi) / (2 * q)
+    return 100 * math.remainder(phase_idle - phase_running, 2 * math.pi) / (2 * q)
 
 
 def average_current(t, current, t_start, t_end):

@@ -30,7 +30,7 @@ rhalf half_source half 100
 
 * DAC into copies of the core's tail diodes (XMD1, XMD2, XMDI), fed 15 uA as the bias block gives
 ibdac vdd ibdac 15u
-xdac code0 code1 code2 code3 code4 code5 half 0 ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
+xdac code0 code1 code2 code3 code4 code5 half vdd ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
 vsense1 itail1 load1 0
 vsense2 itail2 load2 0
 vsense_in itail_in load_in 0
@@ -40,12 +40,12 @@ xload_in load_in load_in 0 0 sky130_fd_pr__nfet_01v8 W=5.4 L=1 nf=3 ad=1.044 as=
 
 * compliance copies: outputs held at 0.6 V and at 1.0 V
 ibdac_low vdd ibdac_low 15u
-xdac_low code0 code1 code2 code3 code4 code5 half 0 ibdac_low in_low itail1_low two_low vdd 0 lawtune_dac
+xdac_low code0 code1 code2 code3 code4 code5 half vdd ibdac_low in_low itail1_low two_low vdd 0 lawtune_dac
 vlow1 itail1_low 0 0.6
 vlow2 two_low 0 0.6
 vlow_in in_low 0 0.6
 ibdac_high vdd ibdac_high 15u
-xdac_high code0 code1 code2 code3 code4 code5 half 0 ibdac_high in_high itail1_high two_high vdd 0 lawtune_dac
+xdac_high code0 code1 code2 code3 code4 code5 half vdd ibdac_high in_high itail1_high two_high vdd 0 lawtune_dac
 vhigh1 itail1_high 0 1.0
 vhigh2 two_high 0 1.0
 vhigh_in in_high 0 1.0

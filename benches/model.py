@@ -177,7 +177,7 @@ vhalf hs 0 {{vddd*half}}
 rhalf hs half 100
 
 xbias ibias ibdac vcm vdd 0 lawtune_bias
-xdac code0 code1 code2 code3 code4 code5 half 0 ibdac dac_in dac1 dac2 vdd 0 lawtune_dac
+xdac code0 code1 code2 code3 code4 code5 half vdd ibdac dac_in dac1 dac2 vdd 0 lawtune_dac
 vmi dac_in itail_in 0
 vm1 dac1 itail1 0
 vm2 dac2 itail2 0

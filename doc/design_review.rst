@@ -237,7 +237,7 @@ Review of the corners, core layout and model landing
        2.0 us at ss_cold).
      - serious
      - While rst_n is low the DAC gives GmIn four times its reference
-       current, so its 13 pF load-gate node slews in about 0.3 us and BP
+       current, so its 13 pF load-gate node slews four times faster and BP
        leaves ground on GmIn's full current. A hold of Gm2's bias through the
        DAC was tried first and crashed BP at the release
        (``notes/startup-gm2-hold.md``).

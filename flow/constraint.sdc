@@ -4,9 +4,10 @@ current_design lawtune_sar
 create_clock -name clk -period 50.0 [get_ports clk]
 set_clock_uncertainty 0.5 [get_clocks clk]
 
-# dec: the comparator's clock passes the IP's clock path (eight delay gates, about 4 ns at tt)
-# and the comparator decides within 2.4 ns at 0.5 mV (benches/comp.sp), at least 1 ns in all at
-# the fastest; a 12 ns budget at the input, and the SAR takes dec on the falling edge
+# dec: the comparator's clock passes the IP's clock path (eight delay gates, 2.4 to 3.4 ns over
+# the corners in the cal bench) and the comparator decides in 2.35 ns at tt and 1.83 ns at
+# ss_cold at 0.5 mV (benches/comp.sp), at least 1 ns in all at the fastest; a 12 ns budget at
+# the input, and the SAR takes dec on the falling edge
 set_input_delay -max 12.0 -clock clk [get_ports dec]
 set_input_delay -min 1.0 -clock clk [get_ports dec]
 set_input_transition 0.5 [get_ports dec]

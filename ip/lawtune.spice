@@ -7,15 +7,16 @@
 
 * analog blocks
 xbias ibias ibdac vcm vdd vss lawtune_bias
-xdac code0 code1 code2 code3 code4 code5 half boost ibdac itail_in itail1 itail2 vdd vss lawtune_dac
+xdac code0 code1 code2 code3 code4 code5 half boost_n ibdac itail_in itail1 itail2 vdd vss lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd vss lawtune_core
 xcomp gclk cal_en_buf bpp bpn dec decb vdd vss lawtune_comp
 
 * clock buffer, delay and gate
-* The eight delay gates (about 4 ns at tt) make the comparator sample later than the tone's
-* crossing: a late sample locks low, which offsets the comparator preamplifier's lag (about
-* 2.4 ns), the input path's lag, the loop's compression at the calibration amplitude and the
-* half cell (the cal bench prints each share).
+* The eight delay gates (the comparator's clock about 3.3 ns after the tone's crossing at tt)
+* make it sample later: a late sample locks low, which offsets the comparator's own early sample
+* (about 1.7 ns before its clock's edge, its preamplifier's lag), the input path's lag, the
+* loop's compression at the calibration amplitude and the half cell (the cal bench prints each
+* share).
 xclkbuf clk vss vss vddd vddd clkb sky130_fd_sc_hd__clkbuf_4
 xdly1 clkb vss vss vddd vddd clkd1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2 clkd1 vss vss vddd vddd clkd2 sky130_fd_sc_hd__dlygate4sd3_1
@@ -52,7 +53,7 @@ xdcalhb cal_en_buf vss vss vddd vddd calhb sky130_fd_sc_hd__inv_2
 xddone done_l vss vss vddd vddd done sky130_fd_sc_hd__buf_2
 
 * start-up boost of GmIn's reference while rst_n is low (ip/lawtune_dac.spice)
-xdboost rst_n vss vss vddd vddd boost sky130_fd_sc_hd__inv_2
+xdboost rst_n vss vss vddd vddd boost_n sky130_fd_sc_hd__buf_2
 
 * wire estimates
 cwclk gclk vss 15f

@@ -1,7 +1,7 @@
 * lawtune_dac: 6-bit binary current DAC with half cell and the tail mirror
 * Every current source is a multiple of one 1 um x 4 um unit, drawn as one finger each, so a
 * bit of 2^k units is one device of 2^k fingers; the switches scale with them.
-.subckt lawtune_dac code0 code1 code2 code3 code4 code5 half boost ibdac itail_in itail1 itail2 vdd vss
+.subckt lawtune_dac code0 code1 code2 code3 code4 code5 half boost_n ibdac itail_in itail1 itail2 vdd vss
 
 * input diode: 15 uA over 20 units sets I_lsb at 0.75 uA
 XMI ibdac ibdac vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
@@ -48,8 +48,8 @@ XMO1 itail1 sum vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=2 nf=40 ad=46.4 as=48.72
 XMO2 itail2 sum vdd vdd sky130_fd_pr__pfet_01v8 W=240 L=2 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.28
 XMOI itail_in sum vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* start-up boost while the logic is in reset: GmIn's reference four times, so that GmIn's 13 pF
-* load-gate node (XMPBI at 4.5 uA) slews in about 0.3 us instead of 1.5 us and BP leaves vss
-XMOB boost_src sum vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 6 units beside XMOI's 2: itail_in x4
-XSB boost_src boost itail_in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs 1 V at itail_in 0.8 V: drop < 10 mV at 15 uA
+* start-up boost while the logic is in reset (boost_n low): GmIn's reference four times, so that
+* GmIn's 13 pF load-gate node (XMPBI at 4.5 uA) slews four times faster and BP leaves vss
+XSB boost_src boost_n vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ on the source side: Vsg is the whole vddd, drop about 5 mV at 15 uA
+XMOB itail_in sum boost_src vdd sky130_fd_pr__pfet_01v8 W=96 L=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 6 units beside XMOI's 2: itail_in x4
 .ends lawtune_dac

@@ -11,15 +11,16 @@ import comp_share  # noqa: E402
 
 
 def test_share_known_answer_and_sign():
-    # 2 deg more lag with the comparator running at Q 10: -2 deg / 20 = -0.1745 %
-    assert comp_share.share_pct(math.radians(10.0), math.radians(12.0), 10.0) == pytest.approx(-0.17453, abs=1e-5)
-    assert comp_share.share_pct(math.radians(12.0), math.radians(10.0), 10.0) == pytest.approx(0.17453, abs=1e-5)
+    # 2 deg more lag with the comparator running at Q 10: the search sees fc low and locks high,
+    # +2 deg / 20 = +0.1745 %
+    assert comp_share.share_pct(math.radians(-12.0), math.radians(-10.0), 10.0) == pytest.approx(0.17453, abs=1e-5)
+    assert comp_share.share_pct(math.radians(-10.0), math.radians(-12.0), 10.0) == pytest.approx(-0.17453, abs=1e-5)
     # halving Q doubles the share
     assert comp_share.share_pct(0.0, 0.02, 5.0) == pytest.approx(2 * comp_share.share_pct(0.0, 0.02, 10.0))
 
 
 def test_share_wraps_across_pi():
-    assert comp_share.share_pct(math.pi - 0.01, -math.pi + 0.01, 10.0) == pytest.approx(-100 * 0.02 / 20)
+    assert comp_share.share_pct(math.pi - 0.01, -math.pi + 0.01, 10.0) == pytest.approx(100 * 0.02 / 20)
 
 
 @pytest.mark.parametrize("args", [(math.nan, 0.0, 10.0), (0.0, 0.0, 0.0), (0.0, 0.0, -3.0), (0.0, math.inf, 10.0)])
@@ -35,7 +36,7 @@ r1 vdd vcm 1k
 .subckt lawtune_comp clk inp inn dec decb vdd vss
 m1 old
 .ends lawtune_comp
-.subckt lawtune_dac code0 code1 code2 code3 code4 code5 half hold ibdac itail_in itail1 itail2 vdd vss
+.subckt lawtune_dac code0 code1 code2 code3 code4 code5 half boost_n ibdac itail_in itail1 itail2 vdd vss
 .ends lawtune_dac
 """
 COMP = "* new\n.subckt lawtune_comp clk en inp inn dec decb vdd vss\nm1 new\n.ends lawtune_comp\n"
@@ -55,11 +56,11 @@ def test_replace_comp_missing_fails():
         comp_share.replace_comp(CELLS, "* no subcircuit\n")
 
 
-def test_instance_maps_ground_and_hold_and_names_the_comparator_inputs():
+def test_instance_maps_ground_and_the_boost_and_names_the_comparator_inputs():
     line = comp_share.instance(comp_share.replace_comp(CELLS, COMP), "lawtune_comp",
                                {"inp": "bpp", "inn": "bpn", "vdd": "vdd_comp"})
     assert line == "xcomp clk en bpp bpn dec decb vdd_comp 0 lawtune_comp"
-    assert comp_share.instance(CELLS, "lawtune_dac").split()[7:9] == ["half", "0"]
+    assert comp_share.instance(CELLS, "lawtune_dac").split()[7:9] == ["half", "vdd"]
 
 
 def test_unknown_port_fails():

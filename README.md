@@ -25,10 +25,11 @@ signoff/pending.
              | - gin_b BP    |  C1            C2      every input pair has a slice
              +--------------+   |                     switched in by coarse (range H)
                                 +--> bpp/bpn (next stage, 0.5 pF)
-                                +--> StrongARM + SR latch --> dec
+                                +--> preamplifier (en) + StrongARM + SR latch --> dec
  clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
-                        +--> two delay gates --> clock gate (cal_en) --> comparator clock
+                        +--> eight delay gates --> clock gate (cal_en) --> comparator clock
  ibias (10 uA) --> bias --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails of GmIn, Gm1, Gm2
+ rst_n --> buffer --> boost_n: GmIn's reference x4 while in reset (start-up)
 ```
 
 The drawn core (layout/lawtune_core.png, drawn by layout/lawtune_core.py,
@@ -41,8 +42,8 @@ loads and CMFBs, then the NMOS pairs with their slices, then the tails).
 | block | file | function |
 |---|---|---|
 | lawtune_core | ip/lawtune_core.spice | GmIn (two pairs into one load, the second half of the signal pair switched to the input midpoint during calibration), Gm1, Gm2, three continuous-time CMFBs, C1, C2, Cf; a slice beside every input pair that the coarse bit switches into the pair's tail |
-| lawtune_dac | ip/lawtune_dac.spice | 6-bit binary current DAC of 1 um x 4 um units (13 fixed), half-LSB cell, one PMOS mirror to the three tail references |
-| lawtune_comp | ip/lawtune_comp.spice | StrongARM latch with a NAND SR latch |
+| lawtune_dac | ip/lawtune_dac.spice | 6-bit binary current DAC of 1 um x 4 um units (13 fixed), half-LSB cell, one PMOS mirror to the three tail references; while boost_n is low (rst_n low) GmIn's reference is four times its value, the start-up path |
+| lawtune_comp | ip/lawtune_comp.spice | continuous-time preamplifier switched by en (cal_en), with a gate-load trim that keeps BP's load the same with en low, in front of a StrongARM latch with a NAND SR latch |
 | lawtune_bias | ip/lawtune_bias.spice | 15 uA from the bench's 10 uA to the DAC, CM reference (2/3 of vdd) |
 | lawtune | ip/lawtune.spice | the whole IP: the blocks above, kit sky130_fd_sc_hd clock buffer, delay gates, clock gate and drivers, the SAR through d_cosim |
 | lawtune_sar | rtl/lawtune_sar.sv | the coarse bit voted first at code 20, then the six code bits MSB first, 8-sample majority per bit, dec taken on the falling clock edge, 188 cycles to done |
@@ -56,10 +57,17 @@ then searches the code in the chosen range, keeping each trial bit on the same
 vote. During the search the DAC's half-LSB cell is off and GmIn's signal gain
 is halved, which keeps the loop out of compression without moving any DC
 current; after done the half cell turns on, so the code rounds to the nearest
-step, and the comparator's clock stops. Two kit delay gates make the
-comparator sample about 1 ns after the tone's crossing, which offsets most of the
-input path's lag and the loop's compression (the cal bench prints each share
-of the lock offset).
+step, and the comparator's clock stops. The comparator samples BP about
+1.7 ns before its clock's edge (its preamplifier's lag), so eight kit delay
+gates bring its clock about 3.3 ns after the tone's crossing at tt; that
+offsets the comparator's early sample, the input path's lag, the loop's
+compression and the half cell (the cal bench prints each share of the lock
+offset).
+
+At power-up the DAC runs GmIn at four times its current while rst_n is low,
+so that every bias node of the core settles within about 1.7 us; rst_n may be
+released 2 us after the supplies and ibias are good (doc/datasheet.md), and
+the start-up bench reads the core at the coarse vote's first sample.
 
 ## Results
 
@@ -149,6 +157,7 @@ the checks use, runs `make test` and prints signoff/pending. Other benches
 run one at a time at any corner, for example
 
     signoff sim signoff/lawtune.toml sweep --corner ss_hot
+    signoff sim signoff/lawtune.toml startup --corner ss_cold
     signoff sim signoff/lawtune.toml optable --corner ss_hot --at slice=1 --at code=32
     signoff sim signoff/lawtune.toml logic flow
     signoff sim signoff/lawtune.toml model --corner ff_cold

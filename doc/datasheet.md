@@ -23,10 +23,11 @@ every input pair for the slow and hot end of the range.
              | - gin_b BP    |  C1            C2      every input pair has a slice
              +--------------+   |                     switched in by coarse (range H)
                                 +--> bpp/bpn (next stage, 0.5 pF)
-                                +--> StrongARM + SR latch --> dec
+                                +--> preamplifier (en) + StrongARM + SR latch --> dec
  clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
-                        +--> two delay gates --> clock gate (cal_en) --> comparator clock
+                        +--> eight delay gates --> clock gate (cal_en) --> comparator clock
  ibias (10 uA) --> bias --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails of GmIn, Gm1, Gm2
+ rst_n --> buffer --> boost_n: GmIn's reference x4 while in reset (start-up)
 ```
 
 ![the drawn core](../layout/lawtune_core.png)
@@ -65,8 +66,9 @@ comparator's clock stops and the setting is held until the next reset.
 ### Start-up
 
 While rst_n is low the DAC gives GmIn four times its reference current, so
-that GmIn's loads and common-mode feedback lift BP off ground within about
-0.4 us and every bias node of the core settles before the release. A rail
+that GmIn's load-gate node slews four times faster and every bias node of the
+core settles before the release (BP's and LP's common modes within 30 mV of
+vcm by 1.65 us at tt and at ss_cold, design runs in notes/review.md). A rail
 state (BP at ground, LP at vdd) that the core alone would leave only slowly is
 thus passed through on GmIn's full current, not on a few percent of surplus.
 At the release the boost turns off and the search loads the coarse vote's
@@ -75,11 +77,14 @@ vote's first sample. The start-up bench reads BP's and LP's common mode and
 BP's tone at that sample at every corner (rows startup_cm and startup_amp
 below).
 
-The calibration compares BP with the tone's phase: the comparator samples BP
-about 1 ns after the clock's rising edge, so the clock must rise at the
-tone's rising zero crossing. A clock that rises late locks low, by about
-0.64 % a nanosecond at Q 10 (a design run of the cal bench at tt on the
-schematic with the clock 1 ns late moved fc by -0.96 %, one code; notes/review.md). After done the setting no longer
+The calibration compares BP with the tone's phase: the comparator's clock
+reaches it about 3.3 ns after the clk pin's rising edge at tt (eight delay
+gates), and the comparator samples BP about 1.7 ns before that edge (its
+preamplifier's lag of about 2.4 ns less its latch's own 0.55 ns), so the clock must rise at the tone's rising zero
+crossing. A clock that rises late locks low, by about 0.64 % a nanosecond at
+Q 10 (a design run of the cal bench at tt on the schematic of an earlier
+design, with the clock 1 ns late, moved fc by -0.96 %, one code;
+notes/review.md). After done the setting no longer
 depends on the tone or the clock, because the comparator's clock is gated off
 and the SAR holds; the benches keep both running, so that case was not
 simulated without them.

@@ -2,8 +2,8 @@
 
 The comparator's clocked input used to sit straight on BP, and its gate
 capacitance switched between reset and evaluation at 20 MHz. During the
-search that moved the calibrated centre frequency by about -0.8 % at tt, an
-error once the clock stops. The StrongARM now sits behind a continuous-time
+search that lowered BP's centre frequency by about 0.8 % at tt, so the
+calibration locked about 0.8 % high once the clock stopped. The StrongARM now sits behind a continuous-time
 preamplifier, so BP sees an unclocked load, and a gate-load trim keeps that
 load the same when the preamplifier is switched off after calibration.
 
@@ -36,19 +36,23 @@ buffered NAND SR latch.
 
 ## Figures (schematic, 2026-12-24)
 
-Share of the lock offset: BP's phase at 20 MHz against the tone with the
-comparator clocked at the tone's rising crossing and en high, minus its
-phase with clk and en low, over 2 Q, at a held setting in calibration mode.
+Share of the lock offset: BP's phase at 20 MHz against the tone with clk and
+en low, minus its phase with the comparator clocked at the tone's rising
+crossing and en high, over 2 Q, at a held setting in calibration mode (a lag
+while clocked locks high). The signs below were corrected after the run; the
+magnitudes are as measured. This is BP's load alone: where the comparator
+samples (1.4 to 2.1 ns before its clock's edge) is counted by the cal bench,
+notes/lock-offset-comparator-sampling.md.
 
 | corner | setting | fc idle (MHz) | Q | share (% of fc) | comparator power running / idle (uW) |
 |---|---|---|---|---|---|
-| tt | H, 16 | 20.19 | 10.86 | -0.002 | 31.3 / 0.0024 |
-| ss_cold | H, 15 | 20.06 | 10.79 | -0.023 | 22.3 / 0.0004 |
-| ff_cold | L, 11 | 20.34 | 11.16 | -0.045 | 42.1 / 0.0005 |
+| tt | H, 16 | 20.19 | 10.86 | +0.002 | 31.3 / 0.0024 |
+| ss_cold | H, 15 | 20.06 | 10.79 | +0.023 | 22.3 / 0.0004 |
+| ff_cold | L, 11 | 20.34 | 11.16 | +0.045 | 42.1 / 0.0005 |
 
 The settings were picked within 11 deg of lock. Away from lock the phase
 moves less per percent of fc (by cos^2 of the phase), so a share read there
-is too small: the same design at ss_cold (H, 17), 34 deg off, read -0.017 %.
+is too small: the same design at ss_cold (H, 17), 34 deg off, read +0.017 %.
 
 benches/comp.sp (standalone, en from a kit buffer, inputs at 2/3 vdd through
 1 kohm):

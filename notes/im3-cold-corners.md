@@ -12,8 +12,9 @@ seeds at each.
 Cause: IM3 follows the loop pairs' overdrive at the found setting, and the
 cold corners lock at the lowest: ff_cold at code 10 to 13 of range L, and
 ss_cold at code 14 to 18 of range H, about 130 to 150 mV of overdrive (read
-off probe runs of the design at the time, not repeated). ss_cold sits at the
-coarse vote's boundary and takes range H, where the wider pairs (slice on)
+off probe runs of the design at the time, not repeated). ss_cold took range H
+then, on a coarse vote read before the core had settled (with the start-up
+fixed it takes range L, notes/review.md, E1), where the wider pairs (slice on)
 run at two thirds of the density. The code held for the vote cannot rise
 above 20: range L at code 56 must stay above range H at the held code
 (notes/tuning-range.md). A design run with every pair 0.8 times as wide

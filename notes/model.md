@@ -44,9 +44,9 @@ writes record.json in its run folder:
 | gin_a, its pole, gin_a in calibration mode | the source's drive through 500 ohm a side, referred to a current at BP |
 | n_loop, n_in | .noise at BP and at LP, less the source resistance, solved for the two node currents |
 | DAC units, the half cell | operating points of the DAC and bias at every code and with the half cell on, into copies of the core's three reference diodes |
-| sampling delay | the clock path of ip/lawtune.spice (buffer, two delay gates, clock gate) into the comparator |
+| sampling delay | the clock path of ip/lawtune.spice (buffer, eight delay gates, clock gate) into the comparator |
 | compression (k_df) | BP's phase at 20 MHz in calibration mode at the tone's amplitude, comparator idle, against its .ac phase, at the setting that the model finds without it and without phi_comp |
-| phi_comp, the comparator's clocked input | BP's phase at 20 MHz in the same run with the comparator clocked and enabled against idle: the fixture's comp_on drives its clock from vddd through 100 ohm with 0.2 ns edges, crossing half of vddd the sampling delay after the tone's rising zero crossing, and en high; the bench checks both runs' clock, enable and edge time |
+| phi_comp, the comparator's clocked input | BP's phase at 20 MHz in the same run with the comparator clocked and enabled against idle, plus w0 times where the comparator samples after its clock's edge (cal.aperture, the comparator alone): the fixture's comp_on drives its clock from vddd through 100 ohm with 0.2 ns edges, crossing half of vddd the sampling delay after the tone's rising zero crossing, and en high; the bench checks both runs' clock, enable and edge time |
 
 The sigmas are not drawn from block runs. signoff turns the kit's mismatch
 models on only for a row's samples, and the model rows have none, so the bench
@@ -54,18 +54,17 @@ takes the kit's threshold matching constants (models_global.spice, 3.356 mV um
 for nfet_01v8, 5.856 mV um for pfet_01v8) with the gm/ID of each device from
 the block runs: the DAC unit (1 x 4 um, about 1.9 % at tt), the tail mirrors
 of each pair (about 1 % for Gm1 and Gm2, 3 % for GmIn) and the comparator's
-input pair with its latch pair's share (0.83 mV; these from the model bench's
-record.json at tt in the run of .ci/run on a clean clone of 0264b27). The comparator's Monte Carlo
-design runs (notes/review.md) give 0.836 to 0.864 mV at tt, ss_cold and
-ff_cold. This stands in signoff/pending. The comparator's figure is typed into
-benches/model.py (input pair 24 x 2 um, latch share 0.14) and still describes
-that comparator, not the one with a preamplifier now in ip/lawtune_comp.spice.
+offset: its preamplifier's pair (12 x 4 um), and its StrongARM's pair
+(4 x 1 um) and latch pair's share (0.14) over the preamplifier's gain of 4.5,
+0.87 mV in all (benches/model.py; the load resistors' share is left out). The
+comparator's Monte Carlo design runs give 0.94, 0.86 and 0.88 mV at tt,
+ss_cold and ff_cold (notes/comp-preamp.md). This stands in signoff/pending.
 
 The loop pairs' threshold differences come from the same constant and the
 areas that the bench reads from ip/lawtune_core.spice: Gm1's pair, 45 x 2 um
 a side, 0.500 mV, its slice 0.708 mV (0.408 mV for the pair in range H); Gm2's
 pair, 33.6 x 2 um, 0.579 mV, its slice 0.819 mV. The whole offset at the
-comparator is then 0.969 mV in range L. Only the input pairs are drawn. The
+comparator is then 1.00 mV in range L with the comparator's 0.87 mV (0.969 mV with the 0.83 mV of the earlier comparator). Only the input pairs are drawn. The
 threshold mismatch of LP's loads also refers to Gm1's input: by hand from the
 sizes and the gm/ID in the core's comments at tt, about 0.17 mV from the fixed
 loads (393 x 6 um, about gm1 of gm) and 0.14 mV from the CMFB's loads (101 x
@@ -87,10 +86,10 @@ schematics (the model bench in the run of .ci/run on a clean clone of 5ebce7b,
 | ff_hot | 0, 38 | 20.010 | 9.35 | 138.1 | 0.61 | 0.04, 0.68 |
 
 At tt the transistor calibration in the same run found coarse 1 and code 18,
-20.132 MHz: fc_agree_pct is 0.50. The settings differ because tt sits at the
-coarse vote's boundary on the extracted core (README), where range L at code
-36 and range H at code 18 are both near 20 MHz; the model's vote at code 20 of
-range H reads fc above 20 MHz and the transistors' below. The design review's
+20.132 MHz: fc_agree_pct is 0.50. The settings differed because the
+transistors' coarse vote read a core that was still starting (design review
+E1); the model's vote at code 20 of range H read fc above 20 MHz, as the
+settled core does. With the start-up fixed both take range L at tt (below). The design review's
 test that both find the same code is therefore not met at tt on the extracted
 core. On the schematic (`signoff sim signoff/lawtune.toml model --corner tt
 --schematic`, 2026-12-24, the tree of this note) both found coarse 0 and code
@@ -119,9 +118,9 @@ changed again, so the comparator's figures below are of that draft.
 Gm2's figure is its pair's; it reaches BP times 0.008 to 0.010, so the whole
 offset is the comparator's and Gm1's. At ff_cold the pairs' offsets raise
 cal_err_pct from 1.78 to 1.95 % and the comparator's share moves it by 0.05 %
-(the model over the same record with each left out). ff_hot was not run.
+(the model over the same record with each left out). ff_hot was not run then; the runs with the committed comparator follow below.
 
-The comparator of HEAD (StrongARM inputs 24 x 2 um on BP) gives phi_comp =
+The earlier comparator (StrongARM inputs 24 x 2 um on BP) gives phi_comp =
 -12.65 deg at ff_cold on the schematic, at (L, 10): the lock 0.99 % high at Q
 11.1 (the same deck with that comparator swapped in, outside signoff). The lag
 while clocked lowers fc during the search, so the search ends where fc with
@@ -132,6 +131,15 @@ At tt the transistor calibration inside the bench failed after its simulation
 file). Its files give (L, 38), 20.159 MHz (read with cal.py's fc_of from
 ac_cal.dat); the model found (L, 37), 19.997 MHz: 0.80 % apart, one code, in
 the same range. This comparison is not a bench figure.
+
+With the comparator as committed and its sampling time counted (cal.aperture:
+the comparator alone, notes/lock-offset-comparator-sampling.md), the model
+bench at every corner on the extracted core (run M of notes/review.md,
+2026-12-24) finds 0, 37 at tt, 1, 40 at ss_hot, 0, 32 at ss_cold, 0, 13 at
+ff_cold and 0, 39 at ff_hot, each within one code of the cal bench and in the
+same range; fc_agree_pct is 0.83 at tt; the comparator's share is +1.10 % at
+tt (phi_comp -12.3 deg, almost all of it the sampling time), and the whole
+offset sigma 1.00 mV.
 
 The time step of the large-signal runs (1 ns at most, as in the cal bench's
 search) makes BP's simulated phase at the tone lag about 1.4 deg more than with

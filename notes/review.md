@@ -47,8 +47,8 @@ The misses, written down:
   phase.
 - Noise at ff_hot: 145.6 against 145; the row's limit is 160.
 - IM3 at ss_cold and ff_cold: the corners that lock at the lowest overdrive
-  (about 130 to 150 mV, from probe runs of the design at the time, not repeated): ff_cold at code 10 of range L, and ss_cold, which sits
-  at the coarse vote's boundary and takes range H at code 14. The slice does
+  (about 130 to 150 mV, from probe runs of the design at the time, not repeated): ff_cold at code 10 of range L, and ss_cold, which took
+  range H at code 14 on a vote read before the core had settled (E1 below). The slice does
   not lift the fast corner's overdrive (notes/coarse-step-comparison.md); the
   row's limit is -40 dBc.
 
@@ -208,8 +208,10 @@ The wiring adds about 0.5 pF to each BP and LP node (about 5 % of C1 and C2),
 so every corner locks higher in code than on the schematic and tt and ss_cold
 move to the coarse vote's boundary, where the calibration (which sees the lag
 and compression) takes range H and the core bench's .ac takes range L; both
-ranges hold 20 MHz there. Power at tt is 1.52 mW in range H and 2.31 to
-2.33 mW for the mismatch seeds that take range L. fc with mismatch at tt:
+ranges hold 20 MHz there. That reading was wrong: the vote read a core still
+starting (design review E1); with the start-up fixed, tt and ss_cold read
+24 and 26 mV at the vote and take range L (section E1 below). Power at tt was
+1.52 mW in range H and 2.31 to 2.33 mW for the mismatch seeds that took range L. fc with mismatch at tt:
 19.95 to 20.27 MHz (8 seeds). The sign-off notes that some operating points of
 the cmfb, ring and core benches converged only by ngspice's transient
 fallback; their figures are as printed.
@@ -237,3 +239,112 @@ missed the 6-minute aim for one run on one thread (6 min 26 s); with SPICE's
 default trtol of 7 kept for the analog parts (`set xtrtol=7` in the cal deck)
 the same command took 4 min 22 s, with the same found setting and rows
 (notes/cal-run-time.md).
+
+## E1, E2, E3 and E7
+
+Runs, all 2026-12-24 on the extracted core (DAC, comparator and bias as
+schematics), on the tree of this note unless said otherwise:
+
+- C: `signoff sim signoff/lawtune.toml cal --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`
+- M: `signoff sim signoff/lawtune.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`
+- U: `signoff sim signoff/lawtune.toml startup --corner tt` and `--corner ss_hot,ss_cold,ff_cold,ff_hot -j 4`,
+  made with two delay gates in the clock path (before the re-centring below);
+  the sign-off run of .ci/run repeats it with eight.
+
+### Start-up (E2)
+
+The DAC gives GmIn four times its reference current while rst_n is low
+(XMOB, XSB). Without it GmIn's load-gate node (13 pF of L = 6 um PMOS gates on
+a 4.5 uA reference) slews at about 0.5 V/us and BP stays near ground until
+1.6 us at tt; with it, in design runs of the whole IP (tone on, supplies in
+100 ns, rst_n released at 2 us, outside the repository's benches and not
+kept), BP's and LP's common modes were within 30 mV of vcm by 1.65 us at tt
+and at ss_cold, where LP had been 313 mV high at 1.25 us. A
+hold of Gm2's bias through the DAC was tried first and failed at the release
+(notes/startup-gm2-hold.md).
+
+Start-up rows at the coarse vote's first sample, rst_n released 2 us after the
+supplies (run U):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| BP's CM against vcm (mV) | +12.86 | +16.69 | -0.54 | +9.88 | +15.29 |
+| LP's CM against vcm (mV) | +8.94 | +12.00 | -4.63 | +6.42 | +11.46 |
+| BP's tone against its settled amplitude (%) | 0.038 | 0.044 | 0.001 | 0.000 | 0.056 |
+
+The CM figures had stopped moving by the sample (at tt BP's CM read +13.3 mV
+0.25 us before the vote's first sample and +12.7 mV 0.15 us after it, in a
+design run with the release at 2 us, not kept), so they are the CMFBs' static
+errors against vcm rather than start-up residue; the row holds them to 20 mV
+against vcm as specified. The planted fault (the boost's driver of the time, an inverter, made a buffer)
+read 25.2 % and 20.1 mV at tt (a design run on a patched copy).
+
+### The coarse vote (E1)
+
+BP at the coarse vote's eight samples against the same setting (H, 20) held
+and settled in calibration mode with the comparator clocked (run C, mV):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vote, first and eighth sample | 23.93, 23.93 | -8.31, -8.31 | 26.11, 26.12 | 6.02, 6.02 | 26.13, 26.13 |
+| settled | 23.98 | -8.29 | 26.19 | 6.02 | 26.04 |
+| range taken, range the settled reading gives | L, L | H, H | L, L | L, L | L, L |
+
+Every corner takes the range its settled reading gives. tt no longer sits at
+the coarse vote's boundary: 24 mV is eight times the 3-sigma offset that the
+model draws for the comparator and Gm1 together (1.0 mV sigma). ss_cold also moved to range L. The tt seeds are in the sign-off's
+fc_cal_mismatch row.
+
+### The comparator's share and the lock offset (E3)
+
+The comparator has a preamplifier in front of its StrongARM
+(notes/comp-preamp.md), so BP's load is nearly the same clocked and idle
+(the load share is -0.06 to +0.04 %). It samples BP 1.4 to 2.1 ns before its
+clock's edge (the preamplifier's lag less the latch's own 0.55 ns; measured on
+the comparator alone by cal.aperture, notes/lock-offset-comparator-sampling.md),
+so eight delay gates now make its clock 2.4 to 3.4 ns late. Shares of the lock
+offset in % of 20 MHz, with their signs (run C):
+
+| share | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| setting found | 0, 36 | 1, 39 | 0, 31 | 0, 13 | 0, 38 |
+| fc (MHz) | 19.833 | 19.944 | 19.873 | 20.142 | 19.789 |
+| input path's lag | +0.25 | +0.35 | +0.24 | +0.27 | +0.28 |
+| compression | +0.27 | +0.33 | +0.40 | +0.66 | +0.22 |
+| comparator (load and sampling time) | +1.11 | +1.35 | +1.18 | +0.84 | +1.03 |
+| clock delay | -2.14 | -2.13 | -1.87 | -1.38 | -2.26 |
+| half cell | +0.38 | +0.33 | +0.47 | +0.93 | +0.33 |
+| systematic sum | -0.13 | +0.23 | +0.42 | **+1.31** | -0.40 |
+| rest: where 20 MHz fell in the step | -0.71 | -0.51 | -1.06 | -0.61 | -0.65 |
+| step at the found code | 0.82 | 0.83 | 1.23 | 1.83 | 0.75 |
+| comparator's sampling time (ns) | -1.73 | -2.08 | -1.88 | -1.38 | -1.63 |
+| clock delay at the comparator (ns) | 3.32 | 3.17 | 2.99 | 2.36 | 3.39 |
+
+The systematic shares sum within +-0.5 % at four corners. ff_cold misses at
++1.31 %: its half cell is 0.46 of a 1.83 % step and its compression 0.66 %;
+the delay that would centre it would put ff_hot near -1.1 %. It stands in
+signoff/pending (lock-offset-shares). Every rest lies within one step, so the
+shares account for the lock. Moving from two to eight delay gates moved fc by
+-1.0 to -1.6 % (two-gate runs of the same bench, not kept: tt 20.159 MHz at
+(L, 38), ss_hot 20.249, ss_cold 20.117, ff_cold 20.142, ff_hot 20.204).
+
+### The model (E3, E7)
+
+The model carries the comparator's share (its load on BP while clocked and its
+sampling time, from the model bench's block runs) and draws Gm1's and Gm2's
+input offsets beside the comparator's (notes/model.md). Its nominal setting
+against the cal bench's (runs M and C):
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model | 0, 37 | 1, 40 | 0, 32 | 0, 13 | 0, 39 |
+| cal bench | 0, 36 | 1, 39 | 0, 31 | 0, 13 | 0, 38 |
+| model's worst calibrated error over its seeds (%) | 0.94 | 1.29 | 1.55 | 1.58 | 1.05 |
+
+Each is within one step of the cal bench's, in the same range; at four corners
+the model sits one code higher, so the design review's test of equal codes at
+tt stays in signoff/pending (review-r7-codes), now at one code in one range
+(fc_agree_pct 0.83 at tt). The offset sigma the model draws is 1.00 mV: the
+comparator's 0.87 (its Monte Carlo runs give 0.86 to 0.94 mV,
+notes/comp-preamp.md) and Gm1's 0.50 through to BP whole; Gm2's reaches BP's
+DC at 0.008 to 0.012 of itself.

@@ -21,8 +21,9 @@ ten times slower than the tail's. No ramp on that node helps: the loads stay off
 their gate has fallen a PMOS threshold, while the tail conducts from the start.
 
 Fix: no hold. While rst_n is low the DAC gives GmIn four times its reference current
-(ip/lawtune_dac.spice, XMOB and XSB), so that GmIn's loads and CMFB lift BP off vss in
-about 0.4 us and every bias node of the core has settled well before the release; the
+(ip/lawtune_dac.spice, XMOB and XSB), so that GmIn's load-gate node slews four times
+faster and BP's and LP's common modes are within 30 mV of vcm by 1.65 us at tt and at
+ss, -40 C (design runs of the time), well before the release; the
 release then drops GmIn's current and loads the vote's setting, a step that settles in
 about 1 us, inside the first settling time of 1.8 us. The datasheet lets rst_n go 2 us
 after the supplies and ibias are good; the start-up bench (startup_cm, startup_amp)
