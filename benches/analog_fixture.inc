@@ -40,9 +40,10 @@ xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd 0 
 * next stage: the comparator, and 0.5 pF a side
 * Idle (clock low, en low) unless a deck sets comp_on: then clocked and enabled as in the search,
 * its clock crossing half of vddd comp_clock_delay after each rising zero crossing of a
-* 20 MHz tone that starts at t = 0, from 50 ns on.
+* 20 MHz tone that starts at t = 0, from 50 ns on. A deck that clocks it sets comp_clock_delay
+* from its own run of the clock path (the model bench does); the default is that delay at tt.
 .param comp_on=0
-.param comp_clock_delay=1.2e-9
+.param comp_clock_delay=3.4e-9
 vcompclk comp_clk_source 0 pulse(0 {vddd*comp_on} {50e-9+comp_clock_delay-0.1e-9} 0.2n 0.2n 24.8n 50n)
 rcompclk comp_clk_source comp_clk 100
 vcompen comp_en_source 0 {vddd*comp_on}

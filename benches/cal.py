@@ -267,6 +267,18 @@ wrdata aperture.dat v(dec)
 .end
 """
 
+# the lock alone, for the model bench: the calibration, then the found setting held
+CONTROL_LOCK = CONTROL[:CONTROL.index("* reset code, powered")] + """* the found setting held
+alterparam powered = 1
+alterparam t_release = 1
+alterparam force = 1
+alterparam coarse_held = $found_coarse
+alterparam code_held = $found
+{ac_cal}
+.endc
+.end
+"""
+
 environment = functools.partial(bench_run.environment, "cal")
 
 
@@ -355,6 +367,18 @@ def trial_edges(trial):
     """Tone cycles (rising clock edges) whose samples a trial's votes take; trial 0 is the coarse bit."""
     first = round(T_RELEASE * F_TONE) + SETTLE_FIRST + trial * (VOTES + SETTLE_NEXT)
     return range(first, first + VOTES)
+
+
+def lock():
+    """The calibration and the found setting's .ac only: code, coarse and fc."""
+    folder = environment("SIGNOFF_DIR")
+    deck = deck_text(HEAD + CONTROL_LOCK, "calibration", t_cal_end=T_CAL_END, threshold=LOGIC_THRESHOLD,
+                     ac_cal=AC_HELD.format(name="ac_cal"))
+    bench_run.ngspice("cal", folder, "cal", deck)
+    fc, _, _ = fc_of(folder, "ac_cal.dat")
+    print(f"code = {found(folder, 'code')}")
+    print(f"coarse = {found(folder, 'coarse')}")
+    print(f"fc_mhz = {fc / 1e6:.4f}")
 
 
 def main():
@@ -461,4 +485,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--lock"]:
+        lock()
+    elif sys.argv[1:]:
+        raise SystemExit(f"cal: unknown arguments {sys.argv[1:]} (only --lock)")
+    else:
+        main()

@@ -508,17 +508,27 @@ def lock_offset_shares(record, found, fit):
 
 # transistor calibration at the typical corner
 
-def transistor_calibration(folder):
+def start_transistor_calibration(folder):
+    """The transistors' calibration (the cal bench's lock alone) in a run folder of its own, started beside
+    the model's block runs."""
     cal_folder = os.path.join(folder, "cal")
     os.makedirs(cal_folder, exist_ok=True)
     environ = dict(os.environ, SIGNOFF_DIR=cal_folder)
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "cal.py")], env=environ,
-                         capture_output=True, text=True)
-    with open(os.path.join(cal_folder, "command.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
+    log = open(os.path.join(cal_folder, "command.log"), "w")
+    run = subprocess.Popen([sys.executable, os.path.join(ROOT, "benches", "cal.py"), "--lock"], env=environ,
+                           stdout=log, stderr=subprocess.STDOUT, text=True)
+    return run, log, cal_folder
+
+
+def transistor_calibration(started):
+    """The started calibration's coarse setting, code and fc, once it has finished."""
+    run, log, cal_folder = started
+    run.wait()
+    log.close()
     if run.returncode != 0:
         raise SystemExit(f"model bench: the transistor calibration failed, see {cal_folder}/command.log")
-    values = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
+    with open(os.path.join(cal_folder, "command.log")) as handle:
+        values = dict(re.findall(r"^(\w+) = (\S+)$", handle.read(), re.M))
     try:
         return int(values["coarse"]), int(values["code"]), float(values["fc_mhz"]) * 1e6
     except (KeyError, ValueError) as error:
@@ -532,6 +542,9 @@ def main():
     kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
     if not os.path.exists(STD_CELLS):
         raise SystemExit(f"model bench: {STD_CELLS} is missing (PDK_ROOT)")
+
+    # at the typical corner the transistors calibrate beside the block runs, on a second thread
+    started = start_transistor_calibration(folder) if environment("SIGNOFF_CORNER") == "tt" else None
 
     # block runs
     log = ngspice(folder, "dac", DAC_DECK.format(header=header, netlist=netlist, diodes=reference_diodes(),
@@ -614,8 +627,8 @@ def main():
     print(f"offset_minus3_err_pct = {seeds.minus3_err_pct:.3f}")
 
     # the transistors at the typical corner
-    if environment("SIGNOFF_CORNER") == "tt":
-        cal_coarse, cal_code, cal_fc = transistor_calibration(folder)
+    if started:
+        cal_coarse, cal_code, cal_fc = transistor_calibration(started)
         print(f"cal_coarse = {cal_coarse}")
         print(f"cal_code = {cal_code}")
         print(f"cal_fc_mhz = {cal_fc / 1e6:.4f}")

@@ -114,17 +114,20 @@ def residuals(build, out):
 
 
 def table(build, out):
-    """Every row at every corner from the run's values.csv, as a markdown table on stdout."""
+    """Every row at every corner from the run's values.csv, the locked rows and the project's own, as a
+    markdown table on stdout."""
     rows = []
     for config in ("lawtune", "lawtune_core"):
-        with open(os.path.join(ROOT, "signoff", f"{config}.limits.toml"), "rb") as handle:
-            limits = tomllib.load(handle)
+        specs = []
+        for name in (f"{config}.limits.toml", f"{config}.toml"):
+            with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+                specs += tomllib.load(handle).get("spec", [])
         path = os.path.join(build, config, "spec", "values.csv")
         if not os.path.exists(path):
             raise SystemExit(f"plots: no {path}")
         with open(path, newline="") as handle:
             values = list(csv.DictReader(handle))
-        for spec in limits["spec"]:
+        for spec in specs:
             found = [entry for entry in values if entry["row"] == spec["name"]]
             if not found:
                 raise SystemExit(f"plots: no value of row {spec['name']} in {path}")
