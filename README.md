@@ -71,56 +71,64 @@ the start-up bench reads the core at the coarse vote's first sample.
 
 ## Results
 
-All figures below come from the run of `.ci/run` on a clean clone of 5ebce7b with an empty HOME, made
-on 2026-12-24 (28 min 51 s on this machine's 8 cores): the
-sign-off of signoff/lawtune.toml (SIGNOFF PASS), whose cal, model, cmfb and
-ring benches run on the **extracted** core (drawn by layout/lawtune_core.py,
-extracted by Magic) with the DAC, comparator and bias as schematics, and of
-signoff/lawtune_core.toml (SIGNOFF OPEN, core_q below). signoff labels these
-rows "met on the schematic" because those three blocks are not drawn. Cal
-bench unless the row says otherwise; corners are those of
+All figures below come from the run of `.ci/run` on a clean clone of 1e227d8 with an empty HOME, made
+on 2026-12-25 (28 min 46 s on this machine's 8 cores): the
+sign-off of signoff/lawtune.toml (SIGNOFF PASS), whose cal, startup, model,
+cmfb and ring benches run on the **extracted** core (drawn by
+layout/lawtune_core.py, extracted by Magic) with the DAC, comparator and bias
+as schematics, and of signoff/lawtune_core.toml (SIGNOFF OPEN, core_q below).
+signoff labels these rows "met on the schematic" because those three blocks
+are not drawn. Cal bench unless the row says otherwise; corners are those of
 signoff/lawtune.limits.toml. doc/datasheet.md holds the same run's table of
 every row and its curves.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coarse setting and code found | | 1, 18 | 1, 38 | 1, 17 | 0, 13 | 0, 38 |
-| fc after calibration (MHz) | 19.4 to 20.6 | 20.13 | 19.97 | 20.19 | 20.37 | 20.01 |
-| fc before calibration, reset setting (MHz) | reported | 23.92 | 18.99 | 24.76 | 31.92 | 23.83 |
-| calibration time (us) | at most 10 | 9.376 | 9.376 | 9.376 | 9.376 | 9.376 |
-| Q | 8 to 12 | 10.47 | 9.32 | 10.58 | 10.69 | 9.35 |
-| gain at fc (dB) | -3 to 3 | -0.47 | -0.28 | -0.81 | -0.85 | -0.33 |
-| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 128.0 | 119.9 | 111.3 | 128.1 | 138.1 |
-| IM3, 2 x 25 mVpp (dBc) | at most -40 | -45.2 | -53.3 | -41.7 | -43.8 | -58.8 |
-| power on vdd (mW) | at most 2.7, tt | 1.52 | | | | |
-| CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.5 | 75.3 | 76.9 | 70.8 | 72.4 |
-| free ring-down Q, worst of five settings (ring bench) | at most 30 | 10.96 | 10.41 | 10.96 | 11.79 | 11.16 |
-| core alone: Q at the setting nearest 20 MHz (core bench, lawtune_core.toml) | 8 to 12 | 9.69 | 9.32 | 9.99 | 10.70 | 9.35 |
-| model: coarse setting and code found | | 0, 36 | 1, 39 | 0, 31 | 0, 12 | 0, 38 |
-| model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.74 | 0.90 | 1.23 | 1.85 | 0.61 |
-| model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.50 | | | | |
+| coarse setting and code found | | 0, 36 | 1, 39 | 0, 31 | 0, 13 | 0, 38 |
+| fc after calibration (MHz) | 19.4 to 20.6 | 19.83 | 19.94 | 19.87 | 20.14 | 19.79 |
+| fc before calibration, reset setting (MHz) | reported | 23.69 | 18.82 | 24.54 | 31.57 | 23.57 |
+| calibration time from the release of rst_n (us) | at most 10 | 9.376 | 9.376 | 9.376 | 9.376 | 9.376 |
+| Q | 8 to 12 | 9.76 | 9.36 | 10.06 | 10.78 | 9.41 |
+| gain at fc (dB) | -3 to 3 | -0.40 | -0.28 | -0.76 | -0.87 | -0.36 |
+| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 124.7 | 119.4 | 111.4 | 128.8 | 138.8 |
+| IM3, 2 x 25 mVpp (dBc) | at most -40 | -56.9 | -53.6 | -52.2 | -45.4 | -59.4 |
+| power on vdd (mW) | at most 2.7, tt | 2.33 | | | | |
+| start-up: BP's and LP's CM against vcm at the coarse vote's first sample, the worse (mV, startup bench) | at most 20 (own row) | 12.9 | 16.8 | 4.7 | 9.9 | 15.3 |
+| start-up: BP's tone against its settled amplitude there (%, startup bench) | at most 5 (own row) | 0.024 | 0.045 | 0.034 | 0.049 | 0.047 |
+| coarse vote: BP at its first of eight samples / the same setting settled (mV) | | 16.28 / 16.33 | -9.42 / -9.40 | 21.24 / 21.34 | 6.00 / 6.00 | 19.09 / 18.99 |
+| systematic shares of the lock offset, summed (%) | target +-0.5 | -0.13 | +0.23 | +0.42 | **+1.31** | -0.40 |
+| CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.7 | 75.5 | 77.1 | 71.1 | 72.7 |
+| free ring-down Q, worst of five settings (ring bench) | at most 30 | 11.05 | 10.48 | 11.04 | 11.89 | 11.21 |
+| core alone: Q at the setting nearest 20 MHz (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.36 | 10.04 | 10.78 | 9.36 |
+| model: coarse setting and code found | | 0, 37 | 1, 40 | 0, 32 | 0, 13 | 0, 39 |
+| model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.94 | 1.29 | 1.57 | 1.58 | 1.05 |
+| model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.83 | | | | |
 
 fc after calibration with mismatch (8 fixed seeds at tt, extracted core) spans
-19.95 to 20.27 MHz. The core row is met at every corner but stands in
-signoff/pending, because its bench uses the undrawn DAC, comparator and bias.
-tt and ss_cold sit at the coarse vote's boundary on the extracted core and take
-range H; power at tt is 2.3 mW where a seed takes range L. The schematic's
-figures at every corner, the targets that the design was held to there and its
-misses (IM3 at the cold corners against -46 dBc, fc at ff_cold against 1 %),
-the lock offset's shares and the runs behind each review item are in
-notes/review.md. The core's area is 350 x 214 um, 0.0745 mm2 (DRC clean in the
-kit's KLayout deck and in Magic, LVS matched by netgen).
+19.74 to 20.00 MHz; all eight seeds take range L, as their settled readings of
+the coarse vote's setting give (2.8 to 20.9 mV), at 2.30 to 2.37 mW. Every
+corner takes the range that its settled reading gives: the vote now reads a
+settled core (design review E1). Power at tt is 2.33 mW in range L at code 36;
+range H at code 18, where it also holds 20 MHz, would draw 1.52 mW (a design
+run of the whole IP's analog blocks held at that setting, notes/review.md).
+The core row is met at every corner but stands in signoff/pending, because its
+bench uses the undrawn DAC, comparator and bias. The lock offset's shares, the
+start-up runs and the miss at ff_cold are in notes/review.md; the schematic's
+figures at every corner of the earlier design and its misses are there too.
+The core's area is 350 x 214 um, 0.0745 mm2 (DRC clean in the kit's KLayout
+deck and in Magic, LVS matched by netgen).
 
 The model (model/lawtune_model.py, notes/model.md) takes its parameters from
 block runs at the corner in the model bench: the core's port admittances and
 node noise at both coarse settings, the DAC at every code, the clock path and
-comparator, and the loop's compression at the tone. At tt it picks range L
-and the transistors range H, 0.50 % apart, because tt sits at the coarse
-vote's boundary on the extracted core; the design review's test that both
-find the same setting at tt is therefore not met, and stands in
-signoff/pending. Its mismatch sigmas come from the kit's
-matching constants, not from block runs, because signoff turns mismatch on
-only for a row's samples; this stands in signoff/pending as a tool item.
+the comparator (its load on BP while clocked and where it samples), and the
+loop's compression at the tone; its offset draws add Gm1's and Gm2's input
+offsets to the comparator's. At every corner it finds the transistors' range
+and a code within one of theirs, one code higher at four corners, so the
+design review's test of equal codes at tt is not met and stands in
+signoff/pending. Its mismatch sigmas come from the kit's matching constants,
+not from block runs, because signoff turns mismatch on only for a row's
+samples; this stands in signoff/pending as a tool item.
 
 The logic rows, from the logic and flow benches of the same run (no corners: the logic simulation is the same at every corner, and
 the flow reads its own slow and fast Liberty):
@@ -130,12 +138,13 @@ the flow reads its own slow and fast Liberty):
 | SAR self-checking bench in Verilator around a behavioural resonator and comparator: failed checks (241 targets across the coarse boundary, found codes 12 to 50; both sides of the boundary; dec stuck at 0 and at 1; ties; reset mid-search) | 0 | 0 |
 | Icarus reset test: unknown output bits after reset and through a search | 0 | 0 |
 | stock OpenROAD flow on sky130hd: routing and antenna violations | 0 | 0 |
-| worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, 5 % derate (ns) | at least 0 | 12.35 (slow) |
+| worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, 5 % derate (ns) | at least 0 | 6.35 (slow) |
 | worst hold slack, same corners and derate (ns) | at least 0 | 0.32 (fast) |
 
-The flow constrains dec to arrive 6 ns after the clock's rising edge (the
-comparator decides in 4.1 ns at its worst crossing, notes/crossings.md); the
-SAR takes it on the falling edge.
+The flow constrains dec to arrive 12 ns after the clock's rising edge (the
+comparator's clock comes 2.4 to 3.4 ns after the clk pin, and it decides in
+2.35 ns at tt and 1.83 ns at ss_cold at 0.5 mV, notes/comp-preamp.md); the SAR
+takes it on the falling edge.
 
 ## Commands
 

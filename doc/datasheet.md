@@ -91,8 +91,8 @@ simulated without them.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of 5ebce7b with an empty HOME, made
-on 2026-12-24 (28 min 51 s on this machine's 8 cores), which ran
+Every figure below comes from the run of `.ci/run` on a clean clone of 1e227d8 with an empty HOME, made
+on 2026-12-25 (28 min 46 s on this machine's 8 cores), which ran
 `signoff run` on signoff/lawtune.toml (SIGNOFF PASS) and on
 signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands in signoff/pending
 because its bench uses undrawn blocks). The transistor rows ran on the
@@ -100,33 +100,36 @@ because its bench uses undrawn blocks). The transistor rows ran on the
 with the DAC, comparator and bias as schematics; signoff's own table marks
 them "schematic" because those three blocks are not drawn. model_agree and
 model_cal come from the model on block runs of the same kind; the logic and
-flow rows from the RTL and the stock OpenROAD flow (no corners). The table was
-printed by `python3 doc/plots.py build/signoff --table` from the run's
+flow rows from the RTL and the stock OpenROAD flow (no corners). startup_cm
+and startup_amp are the project's own rows (signoff/lawtune.toml). The table
+was printed by `python3 doc/plots.py build/signoff --table` from the run's
 values.csv files.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fc_cal_tt | at least 19.4, at most 20.6 MHz | 20.1319 |  |  |  |  |
-| fc_cal | at least 19.4, at most 20.6 MHz | 20.1319 | 19.9697 | 20.1911 | 20.3671 | 20.0093 |
-| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.9532 to 20.2712 (8 mismatch samples) |  |  |  |  |
+| fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8331 |  |  |  |  |
+| fc_cal | at least 19.4, at most 20.6 MHz | 19.8331 | 19.9437 | 19.8726 | 20.1418 | 19.7894 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7432 to 19.9966 (8 mismatch samples) |  |  |  |  |
 | cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
-| fc_uncal | reported MHz | 23.9209 | 18.9882 | 24.7594 | 31.9172 | 23.8268 |
-| q | at least 8, at most 12  | 10.468 | 9.324 | 10.579 | 10.685 | 9.346 |
-| gain | at least -3, at most 3 dB | -0.474 | -0.282 | -0.808 | -0.854 | -0.331 |
-| noise | at most 160 nV/rtHz | 128.02 | 119.88 | 111.34 | 128.13 | 138.12 |
-| noise_stretch | at most 120 (stretch) nV/rtHz | 128.02 | 119.88 | 111.34 | 128.13 | 138.12 |
-| im3 | at most -40 dBc | -45.16 | -53.28 | -41.74 | -43.82 | -58.81 |
-| power | at most 2.7 mW | 1.5228 |  |  |  |  |
-| cmfb_pm | at least 45 deg | 73.47 to 79.32 (4 values) | 75.28 to 86.88 (4 values) | 76.92 to 88.15 (4 values) | 70.77 to 74.42 (4 values) | 72.38 to 81.25 (4 values) |
-| loop_ring | at most 30  | 9.208 to 10.96 (5 values) | 7.978 to 10.41 (5 values) | 9.598 to 10.96 (5 values) | 10.13 to 11.79 (5 values) | 8.386 to 11.16 (5 values) |
-| model_agree | at most 1.5 % | 0.501 |  |  |  |  |
-| model_cal | at most 3 % | 0.741 | 0.902 | 1.233 | 1.848 | 0.614 |
+| fc_uncal | reported MHz | 23.6882 | 18.8215 | 24.5393 | 31.5718 | 23.57 |
+| q | at least 8, at most 12  | 9.755 | 9.36 | 10.055 | 10.778 | 9.412 |
+| gain | at least -3, at most 3 dB | -0.401 | -0.282 | -0.76 | -0.873 | -0.358 |
+| noise | at most 160 nV/rtHz | 124.69 | 119.39 | 111.38 | 128.84 | 138.77 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 124.69 | 119.39 | 111.38 | 128.84 | 138.77 |
+| im3 | at most -40 dBc | -56.87 | -53.57 | -52.18 | -45.38 | -59.38 |
+| power | at most 2.7 mW | 2.3273 |  |  |  |  |
+| cmfb_pm | at least 45 deg | 73.74 to 79.35 (4 values) | 75.5 to 86.94 (4 values) | 77.14 to 88.19 (4 values) | 71.12 to 74.43 (4 values) | 72.68 to 81.3 (4 values) |
+| loop_ring | at most 30  | 9.272 to 11.05 (5 values) | 8.023 to 10.48 (5 values) | 9.662 to 11.04 (5 values) | 10.21 to 11.89 (5 values) | 8.439 to 11.21 (5 values) |
+| model_agree | at most 1.5 % | 0.828 |  |  |  |  |
+| model_cal | at most 3 % | 0.943 | 1.291 | 1.567 | 1.582 | 1.049 |
 | logic_bench | at most 0  | 0 |  |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |  |
-| flow_setup | at least 0 ns | 12.3536 |  |  |  |  |
+| flow_setup | at least 0 ns | 6.3536 |  |  |  |  |
 | flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
-| core_q | at least 8, at most 12  | 9.688 | 9.322 | 9.987 | 10.699 | 9.348 |
+| startup_cm | at most 20 mV | 12.91 | 16.77 | 4.7 | 9.92 | 15.34 |
+| startup_amp | at most 5 % | 0.024 | 0.045 | 0.034 | 0.049 | 0.047 |
+| core_q | at least 8, at most 12  | 9.743 | 9.359 | 10.042 | 10.779 | 9.356 |
 
 Rows in the table: fc_cal_tt, fc_cal and fc_cal_mismatch are the centre
 frequency after calibration (8 fixed mismatch samples at tt); cal_time runs
@@ -136,27 +139,34 @@ frequency before calibration; noise is input-referred at fc; im3 is for two
 cmfb_pm is the common-mode loops' phase margin at the lowest and highest
 settings; loop_ring is the Q of a free ring-down at five settings; model_cal is
 the worst calibrated error of the model's 1000 seeds and its forced +3 and -3
-sigma comparator offsets; core_q is the drawn core's Q at the setting nearest
-20 MHz, from its own bench in signoff/lawtune_core.toml.
+sigma offsets (comparator and loop pairs together); startup_cm and
+startup_amp read the core at the coarse vote's first sample after power-up
+(the worse of BP's and LP's common mode against vcm, and BP's tone against its
+settled amplitude at the vote's setting); core_q is the drawn core's Q at the
+setting nearest 20 MHz, from its own bench in signoff/lawtune_core.toml.
 
-The calibration found these settings (coarse bit, code): tt 1, 18; ss_hot 1,
-38; ss_cold 1, 17; ff_cold 0, 13; ff_hot 0, 38. The model found 0, 36 at tt
-(tt sits at the coarse vote's boundary, and both ranges hold 20 MHz there),
-1, 39 at ss_hot, 0, 31 at ss_cold, 0, 12 at ff_cold and 0, 38 at ff_hot.
-The design review's test that the model and the transistors find the same
-setting at tt is therefore not met; it stands in signoff/pending.
+The calibration found these settings (coarse bit, code): tt 0, 36; ss_hot 1,
+39; ss_cold 0, 31; ff_cold 0, 13; ff_hot 0, 38, each the range that the coarse
+vote's setting reads when settled. The model found 0, 37 at tt, 1, 40 at
+ss_hot, 0, 32 at ss_cold, 0, 13 at ff_cold and 0, 39 at ff_hot: the same range
+and at most one code apart. The design review's test that the model and the
+transistors find the same code at tt is therefore not met; it stands in
+signoff/pending.
 
 ## Area and power
 
 | item | figure | source |
 |---|---|---|
 | core area, drawn | 0.0745 mm2 (74522 um2, 350 x 214 um) | signoff's bounding box of the drawn core |
-| supply power at tt, 1.8 V, 27 C, on vdd | 1.52 mW | cal bench, averaged over whole tone cycles after done |
-| supply power at tt where a mismatch sample takes range L | 2.31 to 2.33 mW (samples 3, 4 and 6 of 8) | cal bench, the same run |
+| supply power at tt, 1.8 V, 27 C, on vdd, range L at code 36 (the setting found) | 2.33 mW | cal bench, averaged over whole tone cycles after done |
+| the same with mismatch (8 samples, all in range L) | 2.30 to 2.37 mW | cal bench, the same run |
+| supply power at tt in range H at code 18, where range H also holds 20 MHz | 1.52 mW | a design run of the analog blocks held at that setting (notes/review.md) |
+| comparator while calibrating, en high | 31.6 uW at tt, 22.7 uW at ss_cold, 42 uW at ff_cold | benches/comp.sp and the comparator share runs (notes/comp-preamp.md), schematic |
 
-The power depends on the range that the coarse vote picks: at tt the two
-ranges meet near 20 MHz, and range L at code 35 to 37 takes about 1.6 times
-the tail current of range H at code 18 and 19.
+The power depends on the range that the coarse vote picks: range L at code 36
+takes about 1.5 times the tail current of range H at code 18. The comparator's
+power during calibration is above its 30 uW budget at tt and ff_cold; it is off
+after done (en low, 2.4 nW at tt).
 
 ## Curves
 
@@ -177,7 +187,7 @@ clock is stopped after done, so this is the filter's own noise):
 
 ![noise](noise.png)
 
-The calibration at tt: BP during the search, and the code, coarse bit and done:
+The calibration at tt: BP from power-up (GmIn boosted until rst_n is released at 2.1 us) through the search, and the code, coarse bit and done:
 
 ![calibration](calibration.png)
 
@@ -188,9 +198,10 @@ every corner:
 
 ## Limits of use and what was not run
 
-- The calibration runs once after reset. The centre frequency drifts with
-  temperature and supply after it; that drift was not simulated. Reset the IP
-  to calibrate again.
+- The calibration runs once after reset; a pulse on rst_n runs it again. The
+  centre frequency drifts with temperature and supply after it; that drift was
+  not simulated here (design review E9: +15.8 and -9.9 % over temperature at
+  tt, measured before this design's changes).
 - Only the core is drawn and extracted. The DAC, comparator, bias, clock path
   and the SAR are simulated as schematics and RTL, with the kit cells'
   netlists, which carry no junction areas.
@@ -200,5 +211,8 @@ every corner:
   transistors, and once, outside the sign-off, at ss_cold and ff_cold
   (notes/review.md); the model covers 1000 seeds at every corner with sigmas from
   the kit's matching constants (notes/model.md).
-- Not run: supply rejection, blocking and large out-of-band signals, start-up
-  with slow supply ramps, ESD, and the fourth-order cascade.
+- The start-up was simulated with the supplies ramping in 100 ns and ibias on
+  from the start, at the five corners; slower supply or bias ramps were not
+  run, and the release rule counts from when they are good.
+- Not run: supply rejection, blocking and large out-of-band signals, ESD, and
+  the fourth-order cascade.

@@ -233,6 +233,12 @@ S are from the run folders' file times.
 | model bench on the extracted core, one corner other than tt (block runs and 1000 seeds), inside .ci/run of 5ebce7b | 1 min 28 s to 3 min 10 s |
 | model bench at tt, with its own transistor calibration, inside .ci/run of 5ebce7b | 6 min 27 s |
 | .ci/run on a clean clone of 5ebce7b / 0264b27 / 63ec236 with an empty HOME (pytest, both sign-offs with their faults; the same results table each time) | 28 min 51 s / 29 min 56 s / 30 min 25 s |
+| .ci/run on a clean clone of 50fadfd with an empty HOME (the start-up bench added, rst_n at 2.1 us; the two sign-offs one after the other; the model bench's transistor calibration in full after its block runs), 2026-12-24 | 42 min 40 s |
+| .ci/run on a clean clone of 1e227d8 with an empty HOME (the two sign-offs side by side; the model bench's transistor calibration only the lock, beside its block runs), 2026-12-25 | 28 min 46 s |
+| of which the lawtune sign-off's rows / its four faults / the core's sign-off beside them | 19 min 56 s / 8 min 21 s / about 8 min |
+| cal bench on the extracted core, tt, inside .ci/run of 50fadfd with eight cal runs at once (search transient / the rest, from the run folder's file times) | 8 min 11 s (4 min 49 s / 3 min 22 s) |
+| the same inside .ci/run of 1e227d8, the core's sign-off running beside it | 10 min 39 s (7 min 8 s / 3 min 31 s) |
+| model bench at tt inside .ci/run of 1e227d8 | 4 min 26 s |
 
 With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench
 missed the 6-minute aim for one run on one thread (6 min 26 s); with SPICE's
@@ -248,8 +254,12 @@ schematics), on the tree of this note unless said otherwise:
 - C: `signoff sim signoff/lawtune.toml cal --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`
 - M: `signoff sim signoff/lawtune.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`
 - U: `signoff sim signoff/lawtune.toml startup --corner tt` and `--corner ss_hot,ss_cold,ff_cold,ff_hot -j 4`,
-  made with two delay gates in the clock path (before the re-centring below);
-  the sign-off run of .ci/run repeats it with eight.
+  made with two delay gates in the clock path and the first boost switch
+  (notes/startup-boost-switch.md), before the changes below.
+- X2: the sign-off run of .ci/run on a clean clone of 1e227d8 with an empty
+  HOME (2026-12-25, 28 min 46 s, SIGNOFF PASS for lawtune), on the design as
+  it now stands. C and M were made on the same circuits; the cal bench's vote
+  figures below are from X2, which reads BP where the comparator samples.
 
 ### Start-up (E2)
 
@@ -264,13 +274,14 @@ hold of Gm2's bias through the DAC was tried first and failed at the release
 (notes/startup-gm2-hold.md).
 
 Start-up rows at the coarse vote's first sample, rst_n released 2 us after the
-supplies (run U):
+supplies (run X2; run U, on the earlier clock path and switch, read within
+0.1 mV and 0.05 % of these):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| BP's CM against vcm (mV) | +12.86 | +16.69 | -0.54 | +9.88 | +15.29 |
-| LP's CM against vcm (mV) | +8.94 | +12.00 | -4.63 | +6.42 | +11.46 |
-| BP's tone against its settled amplitude (%) | 0.038 | 0.044 | 0.001 | 0.000 | 0.056 |
+| BP's CM against vcm (mV) | +12.91 | +16.77 | -0.36 | +9.92 | +15.34 |
+| LP's CM against vcm (mV) | +8.94 | +12.00 | -4.70 | +6.43 | +11.46 |
+| BP's tone against its settled amplitude (%) | 0.024 | 0.045 | 0.034 | 0.049 | 0.047 |
 
 The CM figures had stopped moving by the sample (at tt BP's CM read +13.3 mV
 0.25 us before the vote's first sample and +12.7 mV 0.15 us after it, in a
@@ -281,19 +292,30 @@ read 25.2 % and 20.1 mV at tt (a design run on a patched copy).
 
 ### The coarse vote (E1)
 
-BP at the coarse vote's eight samples against the same setting (H, 20) held
-and settled in calibration mode with the comparator clocked (run C, mV):
+BP where the comparator samples it, at the coarse vote's eight samples,
+against the same setting (H, 20) held and settled in calibration mode with the
+comparator clocked (run X2, mV):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vote, first and eighth sample | 23.93, 23.93 | -8.31, -8.31 | 26.11, 26.12 | 6.02, 6.02 | 26.13, 26.13 |
-| settled | 23.98 | -8.29 | 26.19 | 6.02 | 26.04 |
+| vote, first and eighth sample | 16.28, 16.28 | -9.42, -9.42 | 21.24, 21.24 | 6.00, 6.00 | 19.09, 19.09 |
+| settled | 16.33 | -9.40 | 21.34 | 6.00 | 18.99 |
 | range taken, range the settled reading gives | L, L | H, H | L, L | L, L | L, L |
 
 Every corner takes the range its settled reading gives. tt no longer sits at
-the coarse vote's boundary: 24 mV is eight times the 3-sigma offset that the
-model draws for the comparator and Gm1 together (1.0 mV sigma). ss_cold also moved to range L. The tt seeds are in the sign-off's
-fc_cal_mismatch row.
+the coarse vote's boundary: 16 mV is more than five times the 3-sigma offset
+that the model draws for the comparator and Gm1 together (1.0 mV sigma).
+ss_cold also moved to range L. The eight tt seeds of fc_cal_mismatch (run X2)
+all take range L, their settled readings 2.8 to 20.9 mV and their eight vote
+samples within 1 mV of the settled reading each (seed 8: 12.8 against
+11.9 mV), at 2.30 to 2.37 mW and 19.74 to 20.00 MHz.
+
+Power at tt in each range: 2.33 mW in range L at code 36 (run X2); 1.52 mW in
+range H at code 18 and 1.57 mW at code 19, where range H holds 20 MHz, from a
+design run of the fixture (benches/analog_fixture.inc: bias, DAC, core and
+comparator idle) at tt on the cal run's netlist, the setting held, vdd's
+current averaged over 1.5 to 2 us of a transient (2026-12-25, not kept); the
+same deck at (L, 36) gives 2.327 mW, as the cal bench's 2.3273.
 
 ### The comparator's share and the lock offset (E3)
 
@@ -303,7 +325,7 @@ The comparator has a preamplifier in front of its StrongARM
 clock's edge (the preamplifier's lag less the latch's own 0.55 ns; measured on
 the comparator alone by cal.aperture, notes/lock-offset-comparator-sampling.md),
 so eight delay gates now make its clock 2.4 to 3.4 ns late. Shares of the lock
-offset in % of 20 MHz, with their signs (run C):
+offset in % of 20 MHz, with their signs (run C; run X2 printed the same figures):
 
 | share | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -322,10 +344,10 @@ offset in % of 20 MHz, with their signs (run C):
 
 The systematic shares sum within +-0.5 % at four corners. ff_cold misses at
 +1.31 %: its half cell is 0.46 of a 1.83 % step and its compression 0.66 %;
-the delay that would centre it would put ff_hot near -1.1 %. It stands in
+a delay that centred it would, by the clock share's slope at each corner, put ff_hot near -1.1 %. It stands in
 signoff/pending (lock-offset-shares). Every rest lies within one step, so the
 shares account for the lock. Moving from two to eight delay gates moved fc by
--1.0 to -1.6 % (two-gate runs of the same bench, not kept: tt 20.159 MHz at
+0 (ff_cold, the same code) to -2.1 % (two-gate runs of the same bench, not kept: tt 20.159 MHz at
 (L, 38), ss_hot 20.249, ss_cold 20.117, ff_cold 20.142, ff_hot 20.204).
 
 ### The model (E3, E7)
