@@ -116,6 +116,20 @@ cdone done 0 10f
 
 """
 
+# the coarse vote's setting held and settled, as the search sees it (calibration mode, the half cell
+# off, the comparator clocked)
+VOTE_HELD = """alterparam coarse_held = 1
+alterparam code_held = {coarse_code}
+alterparam half_held = 0
+alterparam cal_mode = 1
+alterparam comp_on = 1
+reset
+save v(bpp) v(bpn) v(xip.gclk)
+tran 0.1n {t_vote} 0 1n
+let vbp = v(bpp) - v(bpn)
+wrdata tran_vote.dat vbp v(xip.gclk)
+"""
+
 CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
@@ -201,16 +215,8 @@ let vbp = v(bpp) - v(bpn)
 let vsrc = v(d1)
 wrdata tran_clocked.dat vbp vsrc v(xip.gclk) v(xip.cal_en_buf)
 
-* the coarse vote's setting held and settled, as the search sees it
-alterparam coarse_held = 1
-alterparam code_held = {coarse_code}
-alterparam half_held = 0
-reset
-save v(bpp) v(bpn) v(xip.gclk)
-tran 0.1n {t_vote} 0 1n
-let vbp = v(bpp) - v(bpn)
-wrdata tran_vote.dat vbp v(xip.gclk)
-alterparam comp_on = 0
+* the coarse vote's setting held and settled
+""" + VOTE_HELD + """alterparam comp_on = 0
 alterparam half_held = 1
 alterparam coarse_held = $found_coarse
 alterparam cal_mode = 0

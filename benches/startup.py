@@ -26,21 +26,11 @@ let bp_cm = (v(bpp) + v(bpn)) / 2 - v(xip.vcm)
 let lp_cm = (v(xip.lpp) + v(xip.lpn)) / 2 - v(xip.vcm)
 wrdata tran_start.dat vbp bp_cm lp_cm v(xip.gclk)
 
-* the vote's setting held and settled, in calibration mode with the comparator clocked
+* the vote's setting held and settled
 alterparam powered = 1
 alterparam t_release = 1
 alterparam force = 1
-alterparam coarse_held = 1
-alterparam code_held = {coarse_code}
-alterparam half_held = 0
-alterparam cal_mode = 1
-alterparam comp_on = 1
-reset
-save v(bpp) v(bpn)
-tran 0.1n {t_vote} 0 1n
-let vbp = v(bpp) - v(bpn)
-wrdata tran_vote.dat vbp
-.endc
+""" + cal.VOTE_HELD + """.endc
 .end
 """
 
