@@ -109,7 +109,7 @@ fc after calibration with mismatch (8 fixed seeds at tt, extracted core) spans
 the coarse vote's setting give (2.8 to 20.9 mV), at 2.30 to 2.37 mW. Every
 corner takes the range that its settled reading gives: the vote now reads a
 settled core (design review E1). Power at tt is 2.33 mW in range L at code 36;
-range H at code 18, where it also holds 20 MHz, would draw 1.52 mW (a design
+range H at code 18 would draw 1.52 mW (a design
 run of the whole IP's analog blocks held at that setting, notes/review.md).
 The core row is met at every corner but stands in signoff/pending, because its
 bench uses the undrawn DAC, comparator and bias. The lock offset's shares, the

@@ -82,9 +82,8 @@ reaches it about 3.3 ns after the clk pin's rising edge at tt (eight delay
 gates), and the comparator samples BP about 1.7 ns before that edge (its
 preamplifier's lag of about 2.4 ns less its latch's own 0.55 ns), so the clock must rise at the tone's rising zero
 crossing. A clock that rises late locks low, by about 0.64 % a nanosecond at
-Q 10 (a design run of the cal bench at tt on the schematic of an earlier
-design, with the clock 1 ns late, moved fc by -0.96 %, one code;
-notes/review.md). After done the setting no longer
+tt (the clock share's slope in the cal bench of the sign-off run below:
+-2.14 % for 3.32 ns at Q 9.8). After done the setting no longer
 depends on the tone or the clock, because the comparator's clock is gated off
 and the SAR holds; the benches keep both running, so that case was not
 simulated without them.
@@ -160,7 +159,7 @@ signoff/pending.
 | core area, drawn | 0.0745 mm2 (74522 um2, 350 x 214 um) | signoff's bounding box of the drawn core |
 | supply power at tt, 1.8 V, 27 C, on vdd, range L at code 36 (the setting found) | 2.33 mW | cal bench, averaged over whole tone cycles after done |
 | the same with mismatch (8 samples, all in range L) | 2.30 to 2.37 mW | cal bench, the same run |
-| supply power at tt in range H at code 18, where range H also holds 20 MHz | 1.52 mW | a design run of the analog blocks held at that setting (notes/review.md) |
+| supply power at tt in range H at code 18 | 1.52 mW | a design run of the analog blocks held at that setting (notes/review.md) |
 | comparator while calibrating, en high | 31.6 uW at tt, 22.7 uW at ss_cold, 42 uW at ff_cold | benches/comp.sp and the comparator share runs (notes/comp-preamp.md), schematic |
 
 The power depends on the range that the coarse vote picks: range L at code 36
@@ -200,8 +199,7 @@ every corner:
 
 - The calibration runs once after reset; a pulse on rst_n runs it again. The
   centre frequency drifts with temperature and supply after it; that drift was
-  not simulated here (design review E9: +15.8 and -9.9 % over temperature at
-  tt, measured before this design's changes).
+  not simulated here (design review E9).
 - Only the core is drawn and extracted. The DAC, comparator, bias, clock path
   and the SAR are simulated as schematics and RTL, with the kit cells'
   netlists, which carry no junction areas.

@@ -311,7 +311,7 @@ samples within 1 mV of the settled reading each (seed 8: 12.8 against
 11.9 mV), at 2.30 to 2.37 mW and 19.74 to 20.00 MHz.
 
 Power at tt in each range: 2.33 mW in range L at code 36 (run X2); 1.52 mW in
-range H at code 18 and 1.57 mW at code 19, where range H holds 20 MHz, from a
+range H at code 18 and 1.57 mW at code 19 (fc there was not simulated in this run), from a
 design run of the fixture (benches/analog_fixture.inc: bias, DAC, core and
 comparator idle) at tt on the cal run's netlist, the setting held, vdd's
 current averaged over 1.5 to 2 us of a transient (2026-12-25, not kept); the
