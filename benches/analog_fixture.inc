@@ -32,7 +32,7 @@ vslice ks 0 {vddd*slice}
 rslice ks slice 100
 
 * the IP's analog blocks
-xbias ibias ibdac vcm vdd 0 lawtune_bias
+xbias ibias ibdac slice vcm vdd 0 lawtune_bias
 * start-up boost off, as after the reset
 xdac code0 code1 code2 code3 code4 code5 half vdd ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd 0 lawtune_core

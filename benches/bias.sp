@@ -1,4 +1,4 @@
-* lawtune_bias bench: mirrored currents and vcm at 1.7, 1.8 and 1.9 V
+* lawtune_bias bench: the DAC reference in range L (slice tied low) and vcm at 1.7, 1.8 and 1.9 V
 .param vsup=1.8
 .temp 27
 .param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
@@ -17,7 +17,7 @@ vvdd vdd 0 pwl(0 0 0.1u 1.7 5u 1.7 5.1u 1.8 10u 1.8 10.1u 1.9 15u 1.9)
 ibias vdd ibias 10u
 
 * load: the DAC input diode
-xbias ibias ibdac vcm vdd 0 lawtune_bias
+xbias ibias ibdac 0 vcm vdd 0 lawtune_bias
 vsense_dac ibdac dac_load 0
 xdac_load dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvcm_load vcm_drain vcm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,7 +25,7 @@ vvcm_drain vcm_drain 0 0.6
 
 * compliance copy: ibdac held at vdd - 1.0 V
 ibias_copy vdd ibias_copy 10u
-xbias_copy ibias_copy ibdac_copy vcm_copy vdd 0 lawtune_bias
+xbias_copy ibias_copy ibdac_copy 0 vcm_copy vdd 0 lawtune_bias
 vcompliance ibdac_copy low_end 0
 ecompliance supply_copy 0 vdd 0 1
 vdrop supply_copy low_end 1.0

@@ -124,10 +124,11 @@ alterparam half_held = 0
 alterparam cal_mode = 1
 alterparam comp_on = 1
 reset
-save v(bpp) v(bpn) v(xip.gclk)
+save v(bpp) v(bpn) v(xip.gclk) @m.xip.xdac.xmi.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n {t_vote} 0 1n
 let vbp = v(bpp) - v(bpn)
-wrdata tran_vote.dat vbp v(xip.gclk)
+let iref = @m.xip.xdac.xmi.msky130_fd_pr__nfet_01v8[id]
+wrdata tran_vote.dat vbp v(xip.gclk) iref
 """
 
 CONTROL = """.control

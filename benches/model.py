@@ -176,7 +176,8 @@ rb5 b5 code5 100
 vhalf hs 0 {{vddd*half}}
 rhalf hs half 100
 
-xbias ibias ibdac vcm vdd 0 lawtune_bias
+* the DAC reference in range L; the units are ratios to the LSB, the same in either range
+xbias ibias ibdac 0 vcm vdd 0 lawtune_bias
 xdac code0 code1 code2 code3 code4 code5 half vdd ibdac dac_in dac1 dac2 vdd 0 lawtune_dac
 vmi dac_in itail_in 0
 vm1 dac1 itail1 0

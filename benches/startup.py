@@ -19,12 +19,14 @@ option klu
 set xtrtol=7
 
 * power-up, the reset released at t_release, up to the coarse vote's first sample
-save v(bpp) v(bpn) v(xip.lpp) v(xip.lpn) v(xip.vcm) v(xip.gclk)
+* the bias's output, the DAC's reference diode XMI: the self-biased multiplier started
+save v(bpp) v(bpn) v(xip.lpp) v(xip.lpn) v(xip.vcm) v(xip.gclk) @m.xip.xdac.xmi.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n {t_end} 0 1n
 let vbp = v(bpp) - v(bpn)
 let bp_cm = (v(bpp) + v(bpn)) / 2 - v(xip.vcm)
 let lp_cm = (v(xip.lpp) + v(xip.lpn)) / 2 - v(xip.vcm)
-wrdata tran_start.dat vbp bp_cm lp_cm v(xip.gclk)
+let iref = @m.xip.xdac.xmi.msky130_fd_pr__nfet_01v8[id]
+wrdata tran_start.dat vbp bp_cm lp_cm v(xip.gclk) iref
 
 * the vote's setting held and settled
 alterparam powered = 1
@@ -42,7 +44,8 @@ def main():
     bench_run.ngspice("startup", folder, "startup", deck)
 
     period = 1 / cal.F_TONE
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_start.dat"), ["vbp", "bp_cm", "lp_cm", "v(xip.gclk)"])
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_start.dat"),
+                                     ["vbp", "bp_cm", "lp_cm", "v(xip.gclk)", "iref"])
     edges = measure.rising_edges(t, vectors["v(xip.gclk)"], vddd / 2, T_END - period, T_END)
     if edges.size != 1:
         raise SystemExit(f"startup: {edges.size} comparator clock edges at the vote's first sample, expected 1")
@@ -50,11 +53,15 @@ def main():
     bp_cm = measure.cycle_mean(t, vectors["bp_cm"], period, sample)
     lp_cm = measure.cycle_mean(t, vectors["lp_cm"], period, sample)
     amplitude = measure.cycle_amplitude(t, vectors["vbp"], period, sample)
+    reference = measure.cycle_mean(t, vectors["iref"], period, sample)
 
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_vote.dat"), ["vbp"])
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_vote.dat"), ["vbp", "iref"])
     settled = measure.cycle_amplitude(t, vectors["vbp"], period, cal.T_VOTE)
     if settled <= 0:
         raise SystemExit("startup: no tone at the vote's setting held")
+    settled_reference = measure.cycle_mean(t, vectors["iref"], period, cal.T_VOTE)
+    if not settled_reference > 0:
+        raise SystemExit("startup: no reference current at the vote's setting held")
 
     print(f"sample_us = {sample * 1e6:.4f}")
     print(f"bp_cm_mv = {1e3 * bp_cm:.2f}")
@@ -63,6 +70,9 @@ def main():
     print(f"amplitude_mv = {1e3 * amplitude:.3f}")
     print(f"settled_amplitude_mv = {1e3 * settled:.3f}")
     print(f"amp_pct = {100 * abs(amplitude / settled - 1):.3f}")
+    print(f"reference_ua = {1e6 * reference:.4f}")
+    print(f"settled_reference_ua = {1e6 * settled_reference:.4f}")
+    print(f"reference_pct = {100 * abs(reference / settled_reference - 1):.3f}")
 
 
 if __name__ == "__main__":

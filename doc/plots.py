@@ -113,6 +113,21 @@ def residuals(build, out):
     finish(figure, axis, out, "residuals.png", "centre frequency error after calibration (%)", "seeds")
 
 
+def drift(build, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        path = os.path.join(folder(build, "lawtune", "drift", corner), "drift_fc.csv")
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if float(row["cal_temp"]) == 27]
+        if len(rows) < 2:
+            raise SystemExit(f"plots: no held setting found at 27 C in {path}")
+        temps = [float(row["temp"]) for row in rows]
+        fc = [float(row["fc_hz"]) / 1e6 for row in rows]
+        axis.plot(temps, fc, marker="o", label=f"{corner} ({rows[0]['coarse']}, {rows[0]['code']})")
+    axis.axhspan(20 * 0.98, 20 * 1.02, color="0.9", label="20 MHz +-2 %")
+    finish(figure, axis, out, "drift.png", "temperature (C)", "fc at the setting found at 27 C (MHz)", ncol=2)
+
+
 def table(build, out):
     """Every row at every corner from the run's values.csv, the locked rows and the project's own, as a
     markdown table on stdout."""
@@ -159,7 +174,7 @@ def main():
     if arguments.table:
         table(arguments.build, arguments.out)
         return 0
-    for plot in (response, tuning, noise, calibration, residuals):
+    for plot in (response, tuning, noise, calibration, residuals, drift):
         plot(arguments.build, arguments.out)
     return 0
 

@@ -6,7 +6,7 @@
 .subckt lawtune inp inn bpp bpn clk rst_n ibias done vdd vddd vss
 
 * analog blocks
-xbias ibias ibdac vcm vdd vss lawtune_bias
+xbias ibias ibdac slice vcm vdd vss lawtune_bias
 xdac code0 code1 code2 code3 code4 code5 half boost_n ibdac itail_in itail1 itail2 vdd vss lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd vss lawtune_core
 xcomp gclk cal_en_buf bpp bpn dec decb vdd vss lawtune_comp

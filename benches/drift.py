@@ -1,0 +1,183 @@
+"""Drift bench: at the corner's process and supply, the setting that the calibration's rule finds by .ac at a
+calibration temperature, held while the temperature sweeps -40 to 85 C, and at the corner's temperature held
+through a 0.1 V supply step."""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_run  # noqa: E402
+import lawtune_measure as measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F_TARGET = 20e6
+COARSE_CODE = 20            # rtl/lawtune_sar.sv: the code held for the coarse vote
+BITS = (32, 16, 8, 4, 2, 1)  # the SAR's current bits, MSB first
+CAL_TEMPS = (-40, 27, 85)   # calibration temperatures
+TEMPS = (-40, -10, 27, 55, 85)  # the held setting's sweep, the calibration temperatures among them
+SUPPLY_RANGE = (1.7, 1.9)
+SUPPLY_STEP = 0.1
+
+HEAD = """* lawtune drift at one corner: {what}
+.include {header}
+.include {netlist}
+.param code={code}
+.param slice={coarse}
+.include {root}/benches/analog_fixture.inc
+
+* differential input through 500 ohm a side at 1.2 V
+vac dp 0 dc 0 ac 1
+vcm icm 0 1.2
+esp sp icm dp 0 0.5
+esn sn icm dp 0 -0.5
+rsp sp inp 500
+rsn sn inn 500
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam half = {half}
+alterparam cal_mode = {cal_mode}
+reset
+{analysis}
+let vbp = v(bpp) - v(bpn)
+wrdata {name}.dat vbp
+.endc
+.end
+"""
+# a trial's vote: BP's phase against the input at the tone, as the comparator reads it at the tone's
+# rising zero crossing (positive: BP leads, fc above the tone)
+VOTE_AC = "ac lin 5 19.9e6 20.1e6"
+# the held setting's response, wide enough for a 25 % drift either way
+HELD_AC = "ac dec 400 12e6 34e6"
+
+
+def search(below):
+    """(coarse, code) by the SAR's rule (rtl/lawtune_sar.sv): the coarse bit kept (range H) when BELOW(1,
+    COARSE_CODE) says fc lies below the target, then each code bit MSB first, set on trial and kept when
+    BELOW(coarse, trial) says so. BELOW(coarse, code) is a trial's vote, with the half cell off."""
+    coarse = 1 if below(1, COARSE_CODE) else 0
+    code = 0
+    for bit in BITS:
+        if below(coarse, code | bit):
+            code |= bit
+    return coarse, code
+
+
+def supply_steps(vdd):
+    """The supplies 0.1 V from VDD that stay within 1.7 to 1.9 V."""
+    low, high = SUPPLY_RANGE
+    steps = [round(vdd + sign * SUPPLY_STEP, 3) for sign in (-1, 1)]
+    steps = [v for v in steps if low - 1e-9 <= v <= high + 1e-9]
+    if not steps:
+        raise ValueError(f"vdd {vdd} V: no 0.1 V step stays within {low} to {high} V")
+    return steps
+
+
+def worst_drift(fc, reference):
+    """(key, percent) of the largest |fc[key] / fc[reference] - 1| over FC's keys."""
+    if reference not in fc:
+        raise ValueError(f"no centre frequency at {reference!r}")
+    base = fc[reference]
+    if not base > 0:
+        raise ValueError(f"centre frequency at {reference!r} not positive")
+    return measure.worst({key: 100 * abs(value / base - 1) for key, value in fc.items()}, "max")
+
+
+def corner_header(text, temp, vdd):
+    """signoff's header TEXT at temperature TEMP and supplies VDD (vdd and vddd), each line replaced once."""
+    for pattern, line in ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}"),
+                          (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}"),
+                          (r"^\.param[ \t]+vddd[ \t]*=[ \t]*\S+[ \t]*$", f".param vddd={vdd:g}")):
+        text, count = re.subn(pattern, line, text, flags=re.M | re.I)
+        if count != 1:
+            raise ValueError(f"header: {count} lines match {pattern!r}, expected 1")
+    return text
+
+
+class Runs:
+    """ngspice runs of the IP's analog blocks at one process, each temperature and supply in its own header."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header_text = header
+        self.netlist = netlist
+        self.count = 0
+
+    def header(self, temp, vdd):
+        path = os.path.join(self.folder, f"header_t{temp:g}_v{vdd:g}.spice")
+        if not os.path.exists(path):
+            with open(path, "w") as handle:
+                handle.write(corner_header(self.header_text, temp, vdd))
+        return path
+
+    def response(self, what, temp, vdd, coarse, code, half, cal_mode, analysis):
+        self.count += 1
+        name = f"drift_{self.count:03d}"
+        deck = HEAD.format(what=what, header=self.header(temp, vdd), netlist=self.netlist, root=ROOT,
+                           code=code, coarse=coarse, half=half, cal_mode=cal_mode, analysis=analysis, name=name)
+        bench_run.ngspice("drift", self.folder, name, deck)
+        return measure.read_wrdata(os.path.join(self.folder, f"{name}.dat"), ["vbp"])
+
+    def below(self, temp, vdd):
+        """A trial's vote at TEMP and VDD: calibration mode on, half cell off."""
+        def vote(coarse, code):
+            freq, vectors = self.response(f"vote {coarse} {code} at {temp:g} C, {vdd:g} V", temp, vdd, coarse, code,
+                                          0, 1, VOTE_AC)
+            return measure.phase_at(freq, vectors["vbp"], F_TARGET) < 0
+        return vote
+
+    def fc(self, temp, vdd, setting):
+        coarse, code = setting
+        freq, vectors = self.response(f"held {coarse} {code} at {temp:g} C, {vdd:g} V", temp, vdd, coarse, code,
+                                      1, 0, HELD_AC)
+        return measure.bandpass(freq, vectors["vbp"]).fc
+
+
+def main():
+    folder = bench_run.environment("drift", "SIGNOFF_DIR")
+    header_path = bench_run.environment("drift", "SIGNOFF_HEADER")
+    netlist = bench_run.environment("drift", "SIGNOFF_NETLIST")
+    vdd = float(bench_run.environment("drift", "SIGNOFF_VDD"))
+    temp = float(bench_run.environment("drift", "SIGNOFF_TEMP"))
+    if temp not in CAL_TEMPS:
+        raise SystemExit(f"drift: corner temperature {temp:g} C is not a calibration temperature {CAL_TEMPS}")
+    with open(header_path) as handle:
+        runs = Runs(folder, handle.read(), netlist)
+
+    # the setting found at each calibration temperature, held over the sweep
+    worst = {}
+    table = ["cal_temp,temp,coarse,code,fc_hz"]
+    for t_cal in CAL_TEMPS:
+        setting = search(runs.below(t_cal, vdd))
+        fc = {t: runs.fc(t, vdd, setting) for t in TEMPS}
+        table += [f"{t_cal:g},{t:g},{setting[0]},{setting[1]},{fc[t]:.1f}" for t in TEMPS]
+        key, pct = worst_drift(fc, t_cal)
+        tag = f"cal_{'m' if t_cal < 0 else ''}{abs(t_cal):g}"
+        print(f"coarse_{tag} = {setting[0]}")
+        print(f"code_{tag} = {setting[1]}")
+        for t in TEMPS:
+            print(f"fc_mhz_{tag}_at_{'m' if t < 0 else ''}{abs(t):g} = {fc[t] / 1e6:.4f}")
+        print(f"drift_pct_{tag} = {pct:.3f}")
+        print(f"drift_worst_temp_{tag} = {key:g}")
+        worst[t_cal] = pct
+        if t_cal == temp:
+            held, fc_cal = setting, fc[t_cal]
+    print(f"drift_pct = {measure.worst(worst, 'max')[1]:.3f}")
+    # for the datasheet's plot
+    with open(os.path.join(folder, "drift_fc.csv"), "w") as handle:
+        handle.write("\n".join(table) + "\n")
+
+    # the corner's own calibration held through a 0.1 V step of both supplies
+    steps = {}
+    for v in supply_steps(vdd):
+        fc_step = runs.fc(temp, v, held)
+        steps[v] = 100 * abs(fc_step / fc_cal - 1)
+        print(f"fc_mhz_supply_{v:g} = {fc_step / 1e6:.4f}")
+        print(f"supply_step_pct_{v:g} = {100 * (fc_step / fc_cal - 1):.3f}")
+    print(f"supply_step_pct = {measure.worst(steps, 'max')[1]:.3f}")
+    print(f"runs = {runs.count}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,23 @@
+# One temperature law for both coarse ranges
+
+Failure: with one reference law, trimmed on range L at tt (the bench's copy
+subtracted in both ranges), the drift bench at tt found range H at every
+calibration temperature and fc at the setting found at 27 C, (H, 20), rose
+from 17.94 MHz at -40 C to 20.56 MHz at 85 C: 11.4 % worst drift, against
+2.6 % for range L's setting found at 85 C ((L, 43), 19.81 to 20.53 MHz)
+(`signoff sim signoff/lawtune.toml drift --corner tt --samples 0` on the
+extracted core, 2026-12-25).
+
+Cause: in range H each loop pair's slice is on, so the pairs run at 2/3 of
+their density, nearer weak inversion, where gm follows the current more
+closely and needs a reference that rises less with temperature; at the low
+codes the lock takes there, fc moves with nearly the first power of the
+current at -40 C.
+
+Fix: lawtune_bias has a slice input. In range H the constant part XMSUB and
+the output finger XP3B are switched out (a PMOS on XP3B's source, an NMOS in
+series with XMSUB, an inverter), so range H gets 2.75 copies of the
+multiplier's branch less 1/16 of the bench's 10 uA and the supply part, range
+L 2.94 copies less 0.41 of the bench's and the supply part. The drift bench at
+tt then gave 3.99 % in range H with 2.25 copies, and the final sizes 2.19 % at
+ss_hot (range H) and 3.87 to 4.13 % in range L (notes/bias-drift.md).
