@@ -21,8 +21,8 @@ SUPPLY_STEP = 0.1
 HEAD = """* lawtune drift at one corner: {what}
 .include {header}
 .include {netlist}
-.param code={code}
-.param slice={coarse}
+.param code=0
+.param slice=0
 .include {root}/benches/analog_fixture.inc
 
 * differential input through 500 ohm a side at 1.2 V
@@ -36,20 +36,60 @@ rsn sn inn 500
 .control
 set wr_singlescale
 set wr_vecnames
-alterparam half = {half}
-alterparam cal_mode = {cal_mode}
-reset
-{analysis}
-let vbp = v(bpp) - v(bpn)
-wrdata {name}.dat vbp
+{control}
 .endc
 .end
 """
-# a trial's vote: BP's phase against the input at the tone, as the comparator reads it at the tone's
-# rising zero crossing (positive: BP leads, fc above the tone)
+# a trial's vote: BP's phase against the input at the tone (the middle point of five), as the comparator
+# reads it at the tone's rising zero crossing (positive: BP leads, fc above the tone)
 VOTE_AC = "ac lin 5 19.9e6 20.1e6"
 # the held setting's response, wide enough for a 25 % drift either way
 HELD_AC = "ac dec 400 12e6 34e6"
+
+# the SAR's search in one session: calibration mode on and the half cell off during the trials; each
+# trial's response is written for the bench to replay the rule on, and the session's result is echoed
+# (the session's state is kept in string variables: each analysis makes a new plot, and vectors
+# made with let stay in the plot they were made in)
+SEARCH = """alterparam half = 0
+alterparam cal_mode = 1
+alterparam slice = 1
+alterparam code = {coarse_code}
+reset
+{vote_ac}
+let vbp = v(bpp) - v(bpn)
+wrdata trial_1_{coarse_code}.dat vbp
+let phase = ph(vbp)
+set coarse_now = 0
+if phase[2] < 0
+  set coarse_now = 1
+end
+alterparam slice = $coarse_now
+set code_now = 0
+foreach bit {bits}
+  let trial = $code_now + $bit
+  set trial_now = "$&trial"
+  alterparam code = $trial_now
+  reset
+  {vote_ac}
+  let vbp = v(bpp) - v(bpn)
+  wrdata trial_{{$coarse_now}}_{{$trial_now}}.dat vbp
+  let phase = ph(vbp)
+  if phase[2] < 0
+    set code_now = "$trial_now"
+  end
+end
+echo found $coarse_now $code_now"""
+
+# the held settings' responses, one session a temperature and supply: half cell on, calibration mode off
+HELD = """alterparam half = 1
+alterparam cal_mode = 0
+{settings}"""
+HELD_ONE = """alterparam slice = {coarse}
+alterparam code = {code}
+reset
+{held_ac}
+let vbp = v(bpp) - v(bpn)
+wrdata {name}.dat vbp"""
 
 
 def search(below):
@@ -95,8 +135,35 @@ def corner_header(text, temp, vdd):
     return text
 
 
+def replay(folder, coarse, code):
+    """The search's result replayed from its trials' responses, TRIAL_COARSE_CODE.dat in FOLDER, by the
+    calibration's rule; it must agree with the session's own (COARSE, CODE)."""
+    def below(trial_coarse, trial_code):
+        freq, vectors = measure.read_wrdata(os.path.join(folder, f"trial_{trial_coarse}_{trial_code}.dat"), ["vbp"])
+        return measure.phase_at(freq, vectors["vbp"], F_TARGET) < 0
+    found = search(below)
+    if found != (coarse, code):
+        raise ValueError(f"search session found {coarse}, {code}; its trials replayed give {found[0]}, {found[1]}")
+    return found
+
+
+def found_line(log):
+    """(coarse, code) from the search session's 'found C K' line."""
+    lines = re.findall(r"(?m)^found\s+(\S+)\s+(\S+)\s*$", log)
+    if len(lines) != 1:
+        raise ValueError(f"search log: {len(lines)} 'found' lines, expected 1")
+    try:
+        coarse, code = (float(value) for value in lines[0])
+    except ValueError as error:
+        raise ValueError(f"search log: unreadable 'found' line {lines[0]}") from error
+    if coarse not in (0, 1) or code != int(code) or not 0 <= code <= 63:
+        raise ValueError(f"search log: found {coarse}, {code} is not a setting")
+    return int(coarse), int(code)
+
+
 class Runs:
-    """ngspice runs of the IP's analog blocks at one process, each temperature and supply in its own header."""
+    """ngspice sessions of the IP's analog blocks at one process, each temperature and supply in its own
+    header and run folder."""
 
     def __init__(self, folder, header, netlist):
         self.folder = folder
@@ -104,34 +171,39 @@ class Runs:
         self.netlist = netlist
         self.count = 0
 
-    def header(self, temp, vdd):
-        path = os.path.join(self.folder, f"header_t{temp:g}_v{vdd:g}.spice")
-        if not os.path.exists(path):
-            with open(path, "w") as handle:
-                handle.write(corner_header(self.header_text, temp, vdd))
-        return path
-
-    def response(self, what, temp, vdd, coarse, code, half, cal_mode, analysis):
+    def session(self, what, temp, vdd, control):
         self.count += 1
-        name = f"drift_{self.count:03d}"
-        deck = HEAD.format(what=what, header=self.header(temp, vdd), netlist=self.netlist, root=ROOT,
-                           code=code, coarse=coarse, half=half, cal_mode=cal_mode, analysis=analysis, name=name)
-        bench_run.ngspice("drift", self.folder, name, deck)
-        return measure.read_wrdata(os.path.join(self.folder, f"{name}.dat"), ["vbp"])
+        name = f"drift_{self.count:02d}"
+        path = os.path.join(self.folder, name)
+        os.makedirs(path, exist_ok=True)
+        with open(os.path.join(path, "header.spice"), "w") as handle:
+            handle.write(corner_header(self.header_text, temp, vdd))
+        spiceinit = os.path.join(self.folder, ".spiceinit")
+        if os.path.exists(spiceinit):
+            with open(spiceinit) as source, open(os.path.join(path, ".spiceinit"), "w") as target:
+                target.write(source.read())
+        deck = HEAD.format(what=what, header="header.spice", netlist=self.netlist, root=ROOT, control=control)
+        return path, bench_run.ngspice("drift", path, "drift", deck)
 
-    def below(self, temp, vdd):
-        """A trial's vote at TEMP and VDD: calibration mode on, half cell off."""
-        def vote(coarse, code):
-            freq, vectors = self.response(f"vote {coarse} {code} at {temp:g} C, {vdd:g} V", temp, vdd, coarse, code,
-                                          0, 1, VOTE_AC)
-            return measure.phase_at(freq, vectors["vbp"], F_TARGET) < 0
-        return vote
+    def search(self, temp, vdd):
+        """The setting the calibration's rule finds at TEMP and VDD."""
+        control = SEARCH.format(coarse_code=COARSE_CODE, vote_ac=VOTE_AC, bits=" ".join(str(bit) for bit in BITS))
+        path, log = self.session(f"search at {temp:g} C, {vdd:g} V", temp, vdd, control)
+        return replay(path, *found_line(log))
 
-    def fc(self, temp, vdd, setting):
-        coarse, code = setting
-        freq, vectors = self.response(f"held {coarse} {code} at {temp:g} C, {vdd:g} V", temp, vdd, coarse, code,
-                                      1, 0, HELD_AC)
-        return measure.bandpass(freq, vectors["vbp"]).fc
+    def held(self, temp, vdd, settings):
+        """{setting: fc} of the distinct SETTINGS held at TEMP and VDD."""
+        settings = sorted(set(settings))
+        names = {setting: f"held_{setting[0]}_{setting[1]}" for setting in settings}
+        control = HELD.format(settings="\n".join(HELD_ONE.format(coarse=coarse, code=code, held_ac=HELD_AC,
+                                                                 name=names[coarse, code])
+                                                 for coarse, code in settings))
+        path, _ = self.session(f"held at {temp:g} C, {vdd:g} V", temp, vdd, control)
+        fc = {}
+        for setting in settings:
+            freq, vectors = measure.read_wrdata(os.path.join(path, f"{names[setting]}.dat"), ["vbp"])
+            fc[setting] = measure.bandpass(freq, vectors["vbp"]).fc
+        return fc
 
 
 def main():
@@ -146,11 +218,13 @@ def main():
         runs = Runs(folder, handle.read(), netlist)
 
     # the setting found at each calibration temperature, held over the sweep
+    found = {t_cal: runs.search(t_cal, vdd) for t_cal in CAL_TEMPS}
+    held = {t: runs.held(t, vdd, found.values()) for t in TEMPS}
     worst = {}
     table = ["cal_temp,temp,coarse,code,fc_hz"]
     for t_cal in CAL_TEMPS:
-        setting = search(runs.below(t_cal, vdd))
-        fc = {t: runs.fc(t, vdd, setting) for t in TEMPS}
+        setting = found[t_cal]
+        fc = {t: held[t][setting] for t in TEMPS}
         table += [f"{t_cal:g},{t:g},{setting[0]},{setting[1]},{fc[t]:.1f}" for t in TEMPS]
         key, pct = worst_drift(fc, t_cal)
         tag = f"cal_{'m' if t_cal < 0 else ''}{abs(t_cal):g}"
@@ -161,8 +235,7 @@ def main():
         print(f"drift_pct_{tag} = {pct:.3f}")
         print(f"drift_worst_temp_{tag} = {key:g}")
         worst[t_cal] = pct
-        if t_cal == temp:
-            held, fc_cal = setting, fc[t_cal]
+    held_setting, fc_cal = found[temp], held[temp][found[temp]]
     print(f"drift_pct = {measure.worst(worst, 'max')[1]:.3f}")
     # for the datasheet's plot
     with open(os.path.join(folder, "drift_fc.csv"), "w") as handle:
@@ -171,7 +244,7 @@ def main():
     # the corner's own calibration held through a 0.1 V step of both supplies
     steps = {}
     for v in supply_steps(vdd):
-        fc_step = runs.fc(temp, v, held)
+        fc_step = runs.held(temp, v, [held_setting])[held_setting]
         steps[v] = 100 * abs(fc_step / fc_cal - 1)
         print(f"fc_mhz_supply_{v:g} = {fc_step / 1e6:.4f}")
         print(f"supply_step_pct_{v:g} = {100 * (fc_step / fc_cal - 1):.3f}")

@@ -1,4 +1,5 @@
 """benches/drift.py's search, supply steps, drift figure and header edits, on inputs with known answers."""
+import math
 import os
 import sys
 
@@ -106,3 +107,63 @@ def test_corner_header_missing_line_fails(cut):
 def test_corner_header_twice_fails():
     with pytest.raises(ValueError):
         drift.corner_header(HEADER + ".temp 85\n", 27, 1.8)
+
+
+def write_trial(folder, coarse, code, phase):
+    # a trial's .ac record as the search session writes it: five points around the tone, BP of unit
+    # magnitude at PHASE (rad)
+    freq = [19.9e6, 19.95e6, 20.0e6, 20.05e6, 20.1e6]
+    with open(os.path.join(folder, f"trial_{coarse}_{code}.dat"), "w") as handle:
+        handle.write("frequency vbp vbp\n")
+        for f in freq:
+            value = complex(math.cos(phase), math.sin(phase))
+            handle.write(f"{f:.6e} {value.real:.9e} {value.imag:.9e}\n")
+
+
+def trials_of(folder, fc):
+    """Trial records along the search that a table of centre frequencies FC(coarse, code) gives: the phase of a
+    bandpass of Q 10 at the tone."""
+    def phase(coarse, code):
+        return math.atan(20 * (fc(coarse, code) - drift.F_TARGET) / drift.F_TARGET)
+
+    def below(coarse, code):
+        write_trial(folder, coarse, code, phase(coarse, code))
+        return fc(coarse, code) < drift.F_TARGET
+    return drift.search(below)
+
+
+def test_replay_agrees(tmp_path):
+    found = trials_of(str(tmp_path), lambda coarse, code: (15e6 if coarse == 0 else 21e6) + 0.14e6 * code)
+    assert found == (0, 35)
+    assert drift.replay(str(tmp_path), 0, 35) == (0, 35)
+
+
+def test_replay_disagrees(tmp_path):
+    trials_of(str(tmp_path), lambda coarse, code: (15e6 if coarse == 0 else 21e6) + 0.14e6 * code)
+    with pytest.raises(ValueError):
+        drift.replay(str(tmp_path), 0, 36)
+
+
+def test_replay_sign_of_phase(tmp_path):
+    # BP lagging the tone (negative phase) is a vote for more current: every trial kept
+    for coarse, code in [(1, 20)] + [(1, sum((32, 16, 8, 4, 2, 1)[:k + 1])) for k in range(6)]:
+        write_trial(str(tmp_path), coarse, code, -0.3)
+    assert drift.replay(str(tmp_path), 1, 63) == (1, 63)
+
+
+def test_replay_missing_trial(tmp_path):
+    write_trial(str(tmp_path), 1, 20, 0.3)
+    with pytest.raises(ValueError):
+        drift.replay(str(tmp_path), 0, 0)
+
+
+def test_found_line():
+    assert drift.found_line("ac done\nfound 1 29\nNote: done\n") == (1, 29)
+    assert drift.found_line("found 0 0\n") == (0, 0)
+
+
+@pytest.mark.parametrize("log", ["", "found 1 29\nfound 1 30\n", "found 2 29\n", "found 1 64\n", "found 1 2.5\n",
+                                 "found one 29\n"])
+def test_found_line_bad(log):
+    with pytest.raises(ValueError):
+        drift.found_line(log)
