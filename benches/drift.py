@@ -1,6 +1,7 @@
 """Drift bench: at the corner's process and supply, the setting that the calibration's rule finds by .ac at a
 calibration temperature, held while the temperature sweeps -40 to 85 C, and at the corner's temperature held
 through a 0.1 V supply step."""
+import math
 import os
 import re
 import sys
@@ -17,6 +18,7 @@ CAL_TEMPS = (-40, 27, 85)   # calibration temperatures
 TEMPS = (-40, -10, 27, 55, 85)  # the held setting's sweep, the calibration temperatures among them
 SUPPLY_RANGE = (1.7, 1.9)
 SUPPLY_STEP = 0.1
+PHASE_LIMIT = 0.75 * math.pi  # a trial's BP against the tone, beyond which the vote is refused
 
 HEAD = """* lawtune drift at one corner: {what}
 .include {header}
@@ -140,7 +142,11 @@ def replay(folder, coarse, code):
     calibration's rule; it must agree with the session's own (COARSE, CODE)."""
     def below(trial_coarse, trial_code):
         freq, vectors = measure.read_wrdata(os.path.join(folder, f"trial_{trial_coarse}_{trial_code}.dat"), ["vbp"])
-        return measure.phase_at(freq, vectors["vbp"], F_TARGET) < 0
+        phase = measure.phase_at(freq, vectors["vbp"], F_TARGET)
+        # a bandpass with its lag stays well inside +-135 deg of the input; beyond, BP is inverted or lost
+        if abs(phase) >= PHASE_LIMIT:
+            raise ValueError(f"trial {trial_coarse}, {trial_code}: BP at {math.degrees(phase):.1f} deg from the tone")
+        return phase < 0
     found = search(below)
     if found != (coarse, code):
         raise ValueError(f"search session found {coarse}, {code}; its trials replayed give {found[0]}, {found[1]}")

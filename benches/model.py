@@ -29,6 +29,11 @@ R_SOURCE = 1000.0      # 500 ohm a side
 COARSE_CODE = 20       # rtl/lawtune_sar.sv
 VOTES = 8
 GRID_CODES = list(range(0, 64, 8)) + [63]
+# A grid setting is left out where the CMFBs have lost BP's or LP's common mode (more than this from vcm
+# at the operating point): there the core's tails or loads have left saturation, as at the top codes at
+# ff_hot, where the temperature-tracking reference gives the most current. The model then refuses any
+# search that needs such a setting (its grid ends before it).
+CM_LIMIT_V = 0.1
 SEEDS = 1000
 T_LARGE = 1.2e-6
 CYCLES_LARGE = 10      # the last tone cycles of each large-signal run
@@ -98,6 +103,11 @@ CORE_CONTROL = """foreach s 0 1
     alterparam code = $c
     let k = 100 * $s + $c
     set setting = "$&k"
+    reset
+    op
+    let cm_bp = (v(bpp) + v(bpn)) / 2 - v(vcm)
+    let cm_lp = (v(lpp) + v(lpn)) / 2 - v(vcm)
+    echo "grid_cm $s $c $&cm_bp $&cm_lp"
     alterparam a_bp = 1
     reset
     ac lin 3 19e6 21e6
@@ -301,6 +311,51 @@ def dac_record(log):
     dac = {"code_units": [current[code, 0] / lsb for code in range(64)],
            "half_units": (current[0, 1] - current[0, 0]) / lsb}
     return dac, rows, unit_gmid
+
+
+def grid_common_modes(log, codes):
+    """{(coarse, code): (BP's, LP's common mode against vcm, V)} from the core deck's 'grid_cm' lines, one for
+    every grid setting."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "grid_cm":
+            continue
+        if len(fields) != 5:
+            raise SystemExit(f"model bench: unreadable line {line!r}")
+        try:
+            coarse, code, bp, lp = int(fields[1]), int(fields[2]), float(fields[3]), float(fields[4])
+        except ValueError:
+            raise SystemExit(f"model bench: unreadable line {line!r}") from None
+        if not (math.isfinite(bp) and math.isfinite(lp)):
+            raise SystemExit(f"model bench: common mode not finite at coarse {coarse}, code {code}")
+        if (coarse, code) in found:
+            raise SystemExit(f"model bench: two common-mode lines for coarse {coarse}, code {code}")
+        found[coarse, code] = (bp, lp)
+    for coarse in (0, 1):
+        for code in codes:
+            if (coarse, code) not in found:
+                raise SystemExit(f"model bench: no common mode at coarse {coarse}, code {code} in the core deck's log")
+    return found
+
+
+def working_settings(common_modes, limit):
+    """The grid settings of each coarse value from code 0 up to the last one before BP's or LP's common mode
+    first lies more than LIMIT from vcm, and the others with the worse of their two offsets: the loads and
+    tails lose headroom as the current rises, so a setting above a lost one is left out too (the operating
+    point there can land anywhere)."""
+    kept, left_out = [], {}
+    for coarse in sorted({coarse for coarse, _ in common_modes}):
+        lost = False
+        for code in sorted(code for c, code in common_modes if c == coarse):
+            bp, lp = common_modes[coarse, code]
+            worse = max(abs(bp), abs(lp))
+            lost = lost or worse > limit
+            if lost:
+                left_out[coarse, code] = worse
+            else:
+                kept.append((coarse, code))
+    return kept, left_out
 
 
 def units_of(dac, code, half):
@@ -551,12 +606,15 @@ def main():
     log = ngspice(folder, "dac", DAC_DECK.format(header=header, netlist=netlist, diodes=reference_diodes(),
                                                  codes=" ".join(map(str, range(64)))))
     dac, rows, unit_gmid = dac_record(log)
-    ngspice(folder, "core", ANALOG_DECK.format(
+    core_log = ngspice(folder, "core", ANALOG_DECK.format(
         title="the core's port admittances and node noise at every grid setting", header=header, netlist=netlist,
         fixture=FIXTURE, code=0, coarse=0, a_in=0, options=CORE_OPTIONS,
         control=CORE_CONTROL.format(grid_codes=" ".join(map(str, GRID_CODES)))))
-    settings = [core_setting(folder, coarse, code, units_of(dac, code, 1), kelvin)
-                for coarse in (0, 1) for code in GRID_CODES]
+    kept, left_out = working_settings(grid_common_modes(core_log, GRID_CODES), CM_LIMIT_V)
+    print(f"grid_left_out = {len(left_out)}")
+    for (coarse, code), worse in left_out.items():
+        print(f"grid_left_out_coarse{coarse}_code{code}_cm_mv = {1e3 * worse:.1f}")
+    settings = [core_setting(folder, coarse, code, units_of(dac, code, 1), kelvin) for coarse, code in kept]
     ngspice(folder, "clock", CLOCK_DECK.format(header=header, netlist=netlist, cells=STD_CELLS, clock_path=clock_path()))
 
     record = {"corner": environment("SIGNOFF_CORNER"), "temp_c": kelvin - 273.15, "f_tone_hz": F_TONE,

@@ -257,7 +257,10 @@ Review of the corners, core layout and model landing
    * - E4
      - IM3 at the cold corners is set by the loop pairs' low overdrive.
      - serious
-     - Not answered yet: it follows the bias that holds gm / C (E9).
+     - Not answered yet. With the bias that holds gm / C the cold corners
+       read -42.9 dBc (ss_cold, now range H, code 30) and -45.3 dBc
+       (ff_cold, range L, code 17) on the extracted core (cal bench,
+       ``notes/review.md``).
      - open
    * - E5
      - core_q's bench holds undrawn blocks.
@@ -286,5 +289,12 @@ Review of the corners, core layout and model landing
    * - E9
      - fc drifts by +15.8 and -9.9 % over temperature after calibration.
      - serious
-     - Not answered yet: a bias that holds gm / C.
-     - open
+     - A constant-gm beta multiplier in the bias block, with copies of the
+       bench's constant current and a supply-dependent current subtracted,
+       its trim switched per coarse range (``notes/bias-drift.md``,
+       ``notes/bias-range-slope.md``, ``notes/bias-startup.md``). The
+       worst drift is now 2.2 to 4.1 % against 2 % (a bow left at every
+       corner); the supply step is within 1 %.
+     - ``drift`` bench (rows ``drift``, pending, and ``supply_step``) and
+       its planted fault ``tests/faults/bias_supply_resistor_to_vss.patch``;
+       ``startup_reference`` row for the self-biased block's start-up

@@ -102,7 +102,7 @@ XSWP  gap calh inp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 XSWN  gan calh inn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSWP
 XSMP  gap calhb vmid vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in calibration mode
 XSMN  gan calhb vmid vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in calibration mode
-XRMP  inp vmid vss sky130_fd_pr__res_high_po_0p35 L=35 $ about 40 kohm (35 um of body at 1112 ohm/um plus the head): with XRMN 80 kohm across the input, about 1 % of the 1 kohm source's load
+XRMP  inp vmid vss sky130_fd_pr__res_high_po_0p35 L=35 $ about 36 kohm at tt (32 to 39 over the resistor corners): with XRMN about 72 kohm across the input, 1.4 % of the 1 kohm source's load
 XRMN  inn vmid vss sky130_fd_pr__res_high_po_0p35 L=35 $ matched to XRMP
 * loads
 XMBI  pbi itail_in vss vss sky130_fd_pr__nfet_01v8 W=5.4 L=1 nf=3 ad=1.044 as=1.044 pd=8.36 ps=8.36 $ copy of the reference

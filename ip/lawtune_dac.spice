@@ -3,8 +3,8 @@
 * bit of 2^k units is one device of 2^k fingers; the switches scale with them.
 .subckt lawtune_dac code0 code1 code2 code3 code4 code5 half boost_n ibdac itail_in itail1 itail2 vdd vss
 
-* input diode: the bias's 14.2 uA in range L (17.5 uA in range H) at tt, 27 C over 20 units sets I_lsb
-* near 0.7 uA; the bias moves it with temperature (range L 8.8 uA at -40 C, 18.9 uA at 85 C)
+* input diode: the bias's 15.0 uA in range L (16.8 uA in range H) at tt, 27 C over 20 units sets I_lsb
+* near 0.75 uA; the bias moves it with temperature (range L 9.5 uA at -40 C, 19.8 uA at 85 C)
 XMI ibdac ibdac vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 
 * half cell: two units in series give 0.46 LSB (weak inversion, not 0.5)
@@ -13,7 +13,7 @@ XH2 stack_half ibdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.2
 XH3 sum half cell_half vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fixed part: 13 units, their switches held on
-XFM cell_fix ibdac vss vss sky130_fd_pr__nfet_01v8 W=13 L=4 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06 $ 0.75 uA a unit at gm/ID 12 (0.75 uA/um at L=4, tt table; about 0.7 uA with the bias's current at tt, 27 C): Vdsat 0.1 V, sigma I 2.3 % a unit
+XFM cell_fix ibdac vss vss sky130_fd_pr__nfet_01v8 W=13 L=4 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06 $ 0.75 uA a unit at gm/ID 12 (0.75 uA/um at L=4, tt table): Vdsat 0.1 V, sigma I 2.3 % a unit
 XFS sum vdd cell_fix vss sky130_fd_pr__nfet_01v8 W=5.46 L=0.15 nf=13 ad=0.8526 as=0.8526 pd=9.94 ps=9.94 $ switch: Vgs 1.2 V or more, drop < 1 mV
 
 * code0: 1 unit

@@ -6,11 +6,14 @@
 // falling edge of clk, half a cycle clear of the comparator latch, and reaches done after a
 // fixed number of cycles whatever dec does.
 //
-// COARSE_CODE = 20: range L at code 56 still lies above range H at code 20 at ss_hot and
-// ff_cold (6.5 and 15.7 %, extracted core, sweep bench), so whichever range the vote picks holds
-// 20 MHz; the slow and hot corner's range H is 17 % below 20 MHz there. The vote reads a settled
-// core: the IP's start-up is done before rst_n is released (the start-up bench), and the cal
-// bench prints the vote's eight samples beside the same setting held and settled.
+// COARSE_CODE = 20: range L at code 56 still lies above range H at code 20 at ss_hot, tt and
+// ff_cold (2.2, 6.8 and 11.5 %, extracted core, sweep bench, with the bias that tracks
+// temperature, whose reference is higher in range H), so whichever range the vote picks holds
+// 20 MHz; the slow and hot corner's range H is 12 % below 20 MHz there. At ff_hot range L's top
+// codes lose their common mode, but range H at code 20 lies above 20 MHz, so the vote picks L
+// and its code 15. The vote reads a settled core: the IP's start-up is done before rst_n is
+// released (the start-up bench), and the cal bench prints the vote's eight samples beside the
+// same setting held and settled.
 module lawtune_sar #(
     parameter int SETTLE_FIRST = 36,
     parameter int SETTLE_NEXT  = 16,

@@ -151,6 +151,20 @@ def test_replay_sign_of_phase(tmp_path):
     assert drift.replay(str(tmp_path), 1, 63) == (1, 63)
 
 
+def test_replay_sign_of_phase_leading(tmp_path):
+    # BP leading the tone (positive phase): no trial kept, range L at code 0
+    for coarse, code in [(1, 20)] + [(0, bit) for bit in (32, 16, 8, 4, 2, 1)]:
+        write_trial(str(tmp_path), coarse, code, 0.3)
+    assert drift.replay(str(tmp_path), 0, 0) == (0, 0)
+
+
+@pytest.mark.parametrize("phase", [0.8 * math.pi, -0.8 * math.pi])
+def test_replay_refuses_inverted_bp(tmp_path, phase):
+    write_trial(str(tmp_path), 1, 20, phase)
+    with pytest.raises(ValueError):
+        drift.replay(str(tmp_path), 0, 0)
+
+
 def test_replay_missing_trial(tmp_path):
     write_trial(str(tmp_path), 1, 20, 0.3)
     with pytest.raises(ValueError):

@@ -297,3 +297,40 @@ def test_large_record_missing_run(tmp_path):
     large_run(str(tmp_path), "idle", -0.3)
     with pytest.raises(ValueError, match="large_running.dat"):
         bench.large_record(str(tmp_path), 1.8, 1.0e-9)
+
+
+CM_LOG = """Note: op done
+grid_cm 0 0 0.012 -0.004
+grid_cm 0 8 0.35 0.02
+grid_cm 0 16 0.03 0.02
+grid_cm 1 0 -0.003 -0.05
+grid_cm 1 8 0.05 0.099
+grid_cm 1 16 0.02 -0.15
+"""
+
+
+def test_grid_common_modes_read():
+    found = bench.grid_common_modes(CM_LOG, [0, 8, 16])
+    assert found[0, 8] == (0.35, 0.02)
+    assert found[1, 16] == (0.02, -0.15)
+    assert len(found) == 6
+
+
+@pytest.mark.parametrize("log", [CM_LOG.replace("grid_cm 1 8 0.05 0.099\n", ""),
+                                 CM_LOG.replace("0.099", "nan"),
+                                 CM_LOG.replace("0.099", "x"),
+                                 CM_LOG.replace("grid_cm 1 8 0.05 0.099", "grid_cm 1 8 0.05"),
+                                 CM_LOG + "grid_cm 0 0 0.0 0.0\n"])
+def test_grid_common_modes_bad(log):
+    with pytest.raises(SystemExit):
+        bench.grid_common_modes(log, [0, 8, 16])
+
+
+def test_working_settings_either_node_and_sign():
+    found = bench.grid_common_modes(CM_LOG, [0, 8, 16])
+    kept, left_out = bench.working_settings(found, 0.1)
+    # BP high at (0, 8): (0, 16) above it goes too; LP low at (1, 16); LP at 99 mV at (1, 8) is kept
+    assert kept == [(0, 0), (1, 0), (1, 8)]
+    assert left_out == {(0, 8): pytest.approx(0.35), (0, 16): pytest.approx(0.03), (1, 16): pytest.approx(0.15)}
+    kept, left_out = bench.working_settings(found, 0.4)
+    assert len(kept) == 6 and not left_out

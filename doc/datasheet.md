@@ -26,7 +26,7 @@ every input pair for the slow and hot end of the range.
                                 +--> preamplifier (en) + StrongARM + SR latch --> dec
  clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
                         +--> eight delay gates --> clock gate (cal_en) --> comparator clock
- ibias (10 uA) --> bias --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails of GmIn, Gm1, Gm2
+ ibias (10 uA) --> bias (constant-gm, trimmed per range) --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails
  rst_n --> buffer --> boost_n: GmIn's reference x4 while in reset (start-up)
 ```
 
@@ -197,9 +197,14 @@ every corner:
 
 ## Limits of use and what was not run
 
-- The calibration runs once after reset; a pulse on rst_n runs it again. The
-  centre frequency drifts with temperature and supply after it; that drift was
-  not simulated here (design review E9).
+- The calibration runs once after reset; a pulse on rst_n runs it again
+  (the SAR starts again from its reset setting). After it the setting is
+  held: fc then moves with temperature by up to the drift figure above (the
+  drift row is not met) and with supply by the supply-step figure; a part
+  that must hold 2 % over a wide temperature swing should pulse rst_n when
+  the die temperature has moved. The drift was simulated on .ac at settings
+  that the calibration's rule finds on .ac, not with the whole IP's
+  transient at each temperature.
 - Only the core is drawn and extracted. The DAC, comparator, bias, clock path
   and the SAR are simulated as schematics and RTL, with the kit cells'
   netlists, which carry no junction areas.

@@ -4,11 +4,12 @@
 With the bench's fixed 10 uA mirrored to the DAC, a setting found at one
 temperature drifts: at tt on the extracted core, (L, 36) gave 23.72 MHz at
 -40 C, 19.83 MHz at 27 C and 17.50 MHz at 85 C (+19.6 %, -11.8 %; design
-run with the sign-off's tt header and netlist, 2026-12-25, decks outside the
-repository, not kept). The loop pairs' gm follows the mobility while C stays.
+run on the extracted core with the sign-off's tt header and netlist, the DAC
+and comparator as schematics, 2026-12-25; decks outside the repository, not
+kept; every design run below was made so). The loop pairs' gm follows the mobility while C stays.
 
 The current that holds fc at that setting was found the same way, with an
-ideal reference in place of the bias block (design runs only): relative to
+ideal reference in place of the bias block: relative to
 15 uA at 27 C it is 0.675, 0.805, 1, 1.178 and 1.417 at -40, -10, 27, 55 and
 85 C. It grows about as exp(0.0059 T), faster than linearly: the pairs run in
 moderate inversion at the lock.
@@ -21,9 +22,10 @@ the DAC's PMOS outputs see more Vds).
 A beta multiplier holds gm of its diode near 1 / R, so its current rises as
 the mobility falls. Its resistor is res_high_po (body +0.514e-3 per degree),
 and in sky130 the multiplier's current rises less than the pairs need, and
-linearly: at L = 8 (strong inversion without velocity saturation) 0.733,
-0.853, 1, 1.110, 1.226 over the same five temperatures; at the loop pairs' own
-density (L = 2, about 5 uA/um) 0.793, 0.891, 1, 1.072, 1.141, nearer PTAT.
+linearly (operating points of the block alone at tt, design runs): at L = 8
+(strong inversion without velocity saturation) 0.733, 0.853, 1, 1.110, 1.226
+over the same five temperatures; at the loop pairs' own density (L = 2, about
+5 uA/um) 0.793, 0.891, 1, 1.072, 1.141, nearer PTAT.
 Subtracting a constant (a copy of the bench's 10 uA) steepens it; a current
 through a resistor from vdd, subtracted too, makes the reference fall with vdd
 and cancels most of the core's own supply coefficient. A PTAT and CTAT mix was
@@ -31,8 +33,9 @@ not built: both parts are linear in T and the sum cannot be steeper than the
 multiplier with a subtraction, while it needs an amplifier the multiplier does
 not.
 
-Design runs at tt, setting held, fc at -40, -10, 27, 55, 85 C (MHz), peak to
-peak over the range, and fc's change for 1.8 to 1.7 and 1.8 to 1.9 V:
+Design runs at tt (extracted core, decks outside the repository, not kept),
+setting held, fc at -40, -10, 27, 55, 85 C (MHz), peak to peak over the range,
+and fc's change for 1.8 to 1.7 and 1.8 to 1.9 V:
 
 | candidate | fc over T | p-p | supply |
 |---|---|---|---|
@@ -53,19 +56,25 @@ knee moves colder). Range H needs its own slope (notes/bias-range-slope.md):
 the block has a slice input and switches the constant part per range.
 
 ## The drift bench over the corners, and the three attempts
-`signoff sim signoff/lawtune.toml drift --corner tt,ss_hot,ff_cold,ff_hot
---samples 0 -j 4` on the extracted core (2026-12-25), worst drift of the three
-calibration temperatures:
+The drift bench (benches/drift.py) on the extracted core, `signoff sim
+signoff/lawtune.toml drift --corner ... --samples 0` (2026-12-25), worst
+drift of the three calibration temperatures:
 
 1. One law for both ranges (C, XP3 3 copies): tt 11.4 % (range H at tt), ss
    2.63, ff_cold 5.86, ff_hot 5.73 %; supply step 0.63 to 0.82 %.
-2. Range H without the bench copy (XP3A 2.25 copies in H): tt 3.99 % (range H
-   at tt, code 21 to 23); the other corners were not run.
-3. The design in ip/lawtune_bias.spice (range H 2.75 copies less 1/16 of the
-   bench's, range L 2.94 copies less 0.41 of the bench's and the supply
-   subtraction): tt 4.13 % (range L, codes 36 to 41), ss_hot 2.19 % (range H,
-   29 to 31), ff_cold 3.97 %, ff_hot 3.87 % (range L, 14 to 18); supply step
-   0.63 to 0.80 %. The sign-off run's figures are in README.
+2. Range H without the bench copy (2.25 copies in H): tt 3.99 % (range H at
+   tt, code 21 to 23); the other corners were not run.
+3. The trims per range, in three sizings:
+   - range H 2.75 copies less 0.48 uA, range L 2.94 copies less 3.1 + 0.48 uA
+     (subtracted copies of widths 0.5 and 2.8 um against XM1's 8 um, whose
+     ratios narrow-width effects set): tt 4.13, ss_hot 2.19, ff_cold 3.97,
+     ff_hot 3.87 %;
+   - the same with the copies made of XM1's own 0.5 um fingers (1 and 5 of
+     16): tt 3.17, ss_hot and ss_cold 2.04, ff_cold 4.83, ff_hot 4.77 %;
+   - with 1 and 4 fingers (ip/lawtune_bias.spice): tt 3.82, ff_cold 4.07 %
+     (tt and ff_cold run); the sign-off run's figures at every corner are in
+     README.
+   The supply step stayed within 0.62 to 0.80 % in each.
 
 The shapes that are left are all bows: at the setting found at 27 C, fc at
 -40, -10, 27, 55, 85 C relative to 27 C is -1.3, +0.1, 0, -1.1, -3.1 % (tt),
