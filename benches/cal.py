@@ -3,6 +3,7 @@ and the shares of the lock offset."""
 import functools
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -388,7 +389,22 @@ def lock():
     print(f"fc_mhz = {fc / 1e6:.4f}")
 
 
+def mismatch_sample(header):
+    """True when signoff's HEADER text draws the kit's mismatch (a sample of a row with samples): its
+    '.param MC_MM_SWITCH=' line reads 1; False when it reads 0."""
+    values = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header)
+    if len(values) != 1 or values[0] not in ("0", "1"):
+        raise ValueError(f"header: MC_MM_SWITCH lines {values}, expected one reading 0 or 1")
+    return values[0] == "1"
+
+
 def main():
+    # a mismatch sample serves fc_cal_mismatch alone: the calibration and its found setting's .ac, without
+    # the analyses that only the corners' rows read (they would cost about 3.5 min a sample in CI)
+    with open(environment("SIGNOFF_HEADER")) as handle:
+        if mismatch_sample(handle.read()):
+            lock()
+            return
     folder = environment("SIGNOFF_DIR")
     deck = deck_text(HEAD + CONTROL, "calibration",
                      t_cal_end=T_CAL_END, t_two_tone=T_TWO_TONE, threshold=LOGIC_THRESHOLD,

@@ -28,11 +28,11 @@ A_CAL = 0.1            # the cal bench's tone, volts peak differential at the so
 R_SOURCE = 1000.0      # 500 ohm a side
 COARSE_CODE = 20       # rtl/lawtune_sar.sv
 VOTES = 8
-GRID_CODES = list(range(0, 64, 8)) + [63]
+GRID_POINTS = 9  # grid settings a coarse value, spaced evenly in the DAC's current
 # A grid setting is left out where the CMFBs have lost BP's or LP's common mode (more than this from vcm
-# at the operating point): there the core's tails or loads have left saturation, as at the top codes at
-# ff_hot, where the temperature-tracking reference gives the most current. The model then refuses any
-# search that needs such a setting (its grid ends before it).
+# at the operating point), and with it every setting of as much DAC current: there the core's tails or
+# loads have left saturation, as at the top codes at ff_hot, where the temperature-tracking reference
+# gives the most current. The model reads a trial above its grid as fc above the tone.
 CM_LIMIT_V = 0.1
 SEEDS = 1000
 T_LARGE = 1.2e-6
@@ -103,11 +103,6 @@ CORE_CONTROL = """foreach s 0 1
     alterparam code = $c
     let k = 100 * $s + $c
     set setting = "$&k"
-    reset
-    op
-    let cm_bp = (v(bpp) + v(bpn)) / 2 - v(vcm)
-    let cm_lp = (v(lpp) + v(lpn)) / 2 - v(vcm)
-    echo "grid_cm $s $c $&cm_bp $&cm_lp"
     alterparam a_bp = 1
     reset
     ac lin 3 19e6 21e6
@@ -122,6 +117,11 @@ CORE_CONTROL = """foreach s 0 1
     reset
     ac lin 3 19e6 21e6
     wrdata port_in$setting v(bpp,bpn) v(lpp,lpn)
+    * the operating point again without a reset: Newton from the solution the .ac just used
+    op
+    let cm_bp = (v(bpp) + v(bpn)) / 2 - v(vcm)
+    let cm_lp = (v(lpp) + v(lpn)) / 2 - v(vcm)
+    echo "grid_cm $s $c $&cm_bp $&cm_lp"
     noise v(bpp,bpn) vac lin 3 19e6 21e6
     setplot previous
     wrdata noise_bp$setting onoise_spectrum
@@ -339,23 +339,36 @@ def grid_common_modes(log, codes):
     return found
 
 
-def working_settings(common_modes, limit):
-    """The grid settings of each coarse value from code 0 up to the last one before BP's or LP's common mode
-    first lies more than LIMIT from vcm, and the others with the worse of their two offsets: the loads and
-    tails lose headroom as the current rises, so a setting above a lost one is left out too (the operating
-    point there can land anywhere)."""
+def working_settings(common_modes, units, limit):
+    """The grid settings of each coarse value below the smallest DAC current (UNITS of each setting) at which
+    BP's or LP's common mode lies more than LIMIT from vcm, and the others with the worse of their two
+    offsets: the loads and tails lose headroom as the current rises, so a setting at or above the current of
+    a lost one is left out too (the operating point there can land anywhere)."""
     kept, left_out = [], {}
     for coarse in sorted({coarse for coarse, _ in common_modes}):
-        lost = False
-        for code in sorted(code for c, code in common_modes if c == coarse):
-            bp, lp = common_modes[coarse, code]
-            worse = max(abs(bp), abs(lp))
-            lost = lost or worse > limit
-            if lost:
-                left_out[coarse, code] = worse
-            else:
+        own = sorted((units[coarse, code], code) for c, code in common_modes if c == coarse)
+        lost = [u for u, code in own if max(abs(value) for value in common_modes[coarse, code]) > limit]
+        ceiling = min(lost) if lost else float("inf")
+        for u, code in own:
+            worse = max(abs(value) for value in common_modes[coarse, code])
+            if u < ceiling:
                 kept.append((coarse, code))
+            else:
+                left_out[coarse, code] = worse
     return kept, left_out
+
+
+def grid_codes(dac, points):
+    """POINTS codes whose DAC currents (half cell on) lie nearest to POINTS values spaced evenly from the
+    DAC's least to its most, ascending and without repeats: every 8 codes for a straight DAC, and the
+    currents a miswired DAC can reach where its codes bunch."""
+    units = [units_of(dac, code, 1) for code in range(64)]
+    low, high = min(units), max(units)
+    if not high > low:
+        raise SystemExit("model bench: the DAC's current does not change with the code")
+    chosen = {min(range(64), key=lambda code: (abs(units[code] - target), code))
+              for target in np.linspace(low, high, points)}
+    return sorted(chosen)
 
 
 def units_of(dac, code, half):
@@ -606,24 +619,30 @@ def main():
     log = ngspice(folder, "dac", DAC_DECK.format(header=header, netlist=netlist, diodes=reference_diodes(),
                                                  codes=" ".join(map(str, range(64)))))
     dac, rows, unit_gmid = dac_record(log)
+    codes = grid_codes(dac, GRID_POINTS)
+    print(f"grid_codes = {len(codes)}")
     core_log = ngspice(folder, "core", ANALOG_DECK.format(
         title="the core's port admittances and node noise at every grid setting", header=header, netlist=netlist,
         fixture=FIXTURE, code=0, coarse=0, a_in=0, options=CORE_OPTIONS,
-        control=CORE_CONTROL.format(grid_codes=" ".join(map(str, GRID_CODES)))))
-    kept, left_out = working_settings(grid_common_modes(core_log, GRID_CODES), CM_LIMIT_V)
+        control=CORE_CONTROL.format(grid_codes=" ".join(map(str, codes)))))
+    grid_units = {(coarse, code): units_of(dac, code, 1) for coarse in (0, 1) for code in codes}
+    kept, left_out = working_settings(grid_common_modes(core_log, codes), grid_units, CM_LIMIT_V)
     print(f"grid_left_out = {len(left_out)}")
     for (coarse, code), worse in left_out.items():
         print(f"grid_left_out_coarse{coarse}_code{code}_cm_mv = {1e3 * worse:.1f}")
-    settings = [core_setting(folder, coarse, code, units_of(dac, code, 1), kelvin) for coarse, code in kept]
+    settings = [core_setting(folder, coarse, code, grid_units[coarse, code], kelvin) for coarse, code in sorted(kept)]
     ngspice(folder, "clock", CLOCK_DECK.format(header=header, netlist=netlist, cells=STD_CELLS, clock_path=clock_path()))
 
+    # the first search's placeholder phases sit at the coarse vote's setting, or at the highest range H
+    # setting of the grid below it where the grid stops earlier
+    placeholder = max(code for coarse, code in kept if coarse == 1 and code <= COARSE_CODE)
     record = {"corner": environment("SIGNOFF_CORNER"), "temp_c": kelvin - 273.15, "f_tone_hz": F_TONE,
               "r_source_ohm": R_SOURCE, "sar": {"coarse_code": COARSE_CODE, "votes": VOTES},
               "settings": settings, "dac": dac, "mismatch": mismatch_record(rows, unit_gmid, kit_matching()),
               "sampling": sampling_record(folder, vddd),
-              "compression": {"coarse": 1, "code": COARSE_CODE, "a_cal_v": A_CAL, "phase_small_rad": 0.0,
+              "compression": {"coarse": 1, "code": placeholder, "a_cal_v": A_CAL, "phase_small_rad": 0.0,
                               "phase_large_rad": 0.0},
-              "comp_input": {"coarse": 1, "code": COARSE_CODE, "phase_idle_rad": 0.0, "phase_running_rad": 0.0}}
+              "comp_input": {"coarse": 1, "code": placeholder, "phase_idle_rad": 0.0, "phase_running_rad": 0.0}}
 
     # the loop's compression at the calibration tone and the comparator's clocked input, at the setting
     # the model finds without them

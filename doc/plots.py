@@ -1,7 +1,8 @@
 """The datasheet's curves, drawn from the run folders of one sign-off run.
 
-usage: python3 doc/plots.py [BUILD_SIGNOFF] [-o doc] [--table]
-BUILD_SIGNOFF is the sign-off's build folder (build/signoff) holding lawtune/ and lawtune_core/.
+usage: python3 doc/plots.py [BUILD_SIGNOFF] [-o doc] [--sweep SWEEP] [--table]
+BUILD_SIGNOFF is the sign-off's build folder (build/signoff) holding lawtune/ and lawtune_core/; SWEEP is
+the sweep bench's folder of `signoff sim signoff/lawtune.toml sweep` at the five corners (the tuning curves).
 """
 import argparse
 import csv
@@ -58,15 +59,23 @@ def response(build, out):
     finish(figure, axis, out, "response.png", "frequency (MHz)", "BP / input (dB)", ncol=2)
 
 
-def tuning(build, out):
+def tuning(sweep, out):
+    """fc at every setting from the sweep bench's run folders (signoff sim ... sweep, one folder a corner)."""
     figure, axis = plt.subplots(figsize=SIZE)
     for number, corner in enumerate(CORNERS):
-        run = folder(build, "lawtune_core", "core", corner)
+        run = os.path.join(sweep, "spec", "sweep", corner)
+        if not os.path.isdir(run):
+            raise SystemExit(f"plots: no sweep run folder {run}")
         for coarse, style in ((0, "-"), (1, "--")):
             fc = []
             for code in range(64):
                 freq, vectors = measure.read_wrdata(os.path.join(run, f"sweep_setting{100 * coarse + code}"), ["vbp"])
-                fc.append(measure.bandpass(freq, vectors["vbp"]).fc / 1e6)
+                try:
+                    fc.append(measure.bandpass(freq, vectors["vbp"]).fc / 1e6)
+                except ValueError as error:
+                    # drawn as a gap: the top codes at ff_hot, where the core has lost its common mode
+                    print(f"plots: no centre frequency at {corner}, coarse {coarse}, code {code}: {error}")
+                    fc.append(float("nan"))
             axis.plot(range(64), fc, style, color=f"C{number}", label=f"{corner}" if coarse == 0 else None)
     axis.axhspan(19.4, 20.6, color="0.9")
     finish(figure, axis, out, "tuning.png", "current code (solid: coarse 0, dashed: coarse 1)",
@@ -169,12 +178,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("build", nargs="?", default=os.path.join(ROOT, "build", "signoff"))
     parser.add_argument("-o", "--out", default=os.path.join(ROOT, "doc"))
+    parser.add_argument("--sweep", default=os.path.join(ROOT, "build", "signoff", "lawtune.sim.sweep"),
+                        help="the sweep bench's folder from signoff sim (the tuning curves)")
     parser.add_argument("--table", action="store_true", help="print the results table instead of drawing")
     arguments = parser.parse_args()
     if arguments.table:
         table(arguments.build, arguments.out)
         return 0
-    for plot in (response, tuning, noise, calibration, residuals, drift):
+    tuning(arguments.sweep, arguments.out)
+    for plot in (response, noise, calibration, residuals, drift):
         plot(arguments.build, arguments.out)
     return 0
 

@@ -583,7 +583,17 @@ def calibrate(record, offset_v=0.0, mismatch=NO_MISMATCH):
     k_df = record.k_df
 
     def below(coarse, code):
-        values = setting_values(record, coarse, code, 0, mismatch)
+        try:
+            values = setting_values(record, coarse, code, 0, mismatch)
+        except GridError:
+            # A trial above the top of the coarse value's grid: the record holds only the settings where
+            # the core keeps its common modes (the bench leaves out those above the first it loses), so
+            # this trial carries more current than any working setting, and fc rises with the current up
+            # to there; the search reads it as fc above the tone and clears the bit. Below the grid, or
+            # at the found setting, the record cannot answer.
+            if dac_units(record, code, 0, mismatch) > record.grids[coarse].units[-1]:
+                return False
+            raise
         offset = offset_v + bp_offset(record, values, coarse, mismatch)
         return keeps_bit(record, core_at(values, True, k_df), offset)
 

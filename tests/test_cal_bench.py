@@ -101,3 +101,18 @@ def test_settled_vote_reads_at_the_sampling_instant(tmp_path):
     write(os.path.join(str(tmp_path), "tran_vote.dat"), {"time": t, "vbp": bp, "v(xip.gclk)": np.zeros_like(t)})
     with pytest.raises(SystemExit, match="0 comparator clock edges"):
         cal.settled_vote(str(tmp_path), 1.8, 0.0)
+
+
+HEADER = "* tt\n.param MC_MM_SWITCH={}\n.param MC_PR_SWITCH=0\n.temp 27\n"
+
+
+def test_mismatch_sample_reads_the_switch():
+    assert cal.mismatch_sample(HEADER.format(1)) is True
+    assert cal.mismatch_sample(HEADER.format(0)) is False
+
+
+@pytest.mark.parametrize("text", ["* tt\n.temp 27\n", HEADER.format(2), HEADER.format("x"),
+                                  HEADER.format(0) + ".param MC_MM_SWITCH=1\n"])
+def test_mismatch_sample_bad_header(text):
+    with pytest.raises(ValueError):
+        cal.mismatch_sample(text)

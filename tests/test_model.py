@@ -253,6 +253,28 @@ def test_grid_extrapolates_then_refuses():
 
 # calibration on the linear record
 
+def test_calibration_reads_trials_above_the_grid_as_fc_above():
+    # range L's grid cut at code 24 (u 37.5; straight on to 37.5 1.25 = 46.875). The full grid finds
+    # code 37 (see below); here trial 32 (u 45) is inside and kept, 48, 40, 36 and 34 (u 61, 53, 49, 47)
+    # lie beyond and read as fc above, 33 (u 46) is kept: code 33
+    data = linear_record(50.3)
+    data["settings"] = [setting for setting in data["settings"] if setting["coarse"] == 1 or setting["code"] <= 24]
+    data["compression"]["code"] = data["comp_input"]["code"] = 20
+    found = model.calibrate(record_of(data))
+    assert (found.coarse, found.code) == (0, 33)
+    assert model.calibrate(record_of(linear_record(50.3))).code == 37
+
+
+def test_calibration_refuses_trials_below_the_grid():
+    # range L's grid from code 40 (u 53.5, straight down to 40.125); 20 MHz at u 30: trial 32 (u 45) reads
+    # fc above, trial 16 (u 29) lies below the grid, which the record cannot answer
+    data = linear_record(30.0)
+    data["settings"] = [setting for setting in data["settings"] if setting["coarse"] == 1 or setting["code"] >= 40]
+    data["compression"]["code"] = data["comp_input"]["code"] = 48
+    with pytest.raises(model.GridError, match="coarse 0"):
+        model.calibrate(record_of(data))
+
+
 def test_calibration_range_l():
     # coarse trial: range H at code 20, u = 33, fc = 20 MHz 1.6 33 / 50.3 = 20.99 MHz: dec = 1, coarse 0.
     # Codes kept while 13 + code <= 50.3: 32 keep, 48 no, 40 no, 36 keep, 38 no, 37 keep: code 37;

@@ -326,11 +326,53 @@ def test_grid_common_modes_bad(log):
         bench.grid_common_modes(log, [0, 8, 16])
 
 
+UNITS = {(coarse, code): 13 + code for coarse in (0, 1) for code in (0, 8, 16)}
+
+
 def test_working_settings_either_node_and_sign():
     found = bench.grid_common_modes(CM_LOG, [0, 8, 16])
-    kept, left_out = bench.working_settings(found, 0.1)
-    # BP high at (0, 8): (0, 16) above it goes too; LP low at (1, 16); LP at 99 mV at (1, 8) is kept
+    kept, left_out = bench.working_settings(found, UNITS, 0.1)
+    # BP high at (0, 8): (0, 16), of more current, goes too; LP low at (1, 16); LP at 99 mV at (1, 8) is kept
     assert kept == [(0, 0), (1, 0), (1, 8)]
     assert left_out == {(0, 8): pytest.approx(0.35), (0, 16): pytest.approx(0.03), (1, 16): pytest.approx(0.15)}
-    kept, left_out = bench.working_settings(found, 0.4)
+    kept, left_out = bench.working_settings(found, UNITS, 0.4)
     assert len(kept) == 6 and not left_out
+
+
+def test_working_settings_by_current_not_code():
+    # a DAC whose code 8 gives less current than code 0 (a miswired cell): the lost setting (0, 8) is the
+    # one of least current, so range L keeps nothing at or above its current
+    found = bench.grid_common_modes(CM_LOG, [0, 8, 16])
+    units = dict(UNITS)
+    units[0, 8] = 10
+    kept, left_out = bench.working_settings(found, units, 0.1)
+    assert (0, 0) not in kept and (0, 16) not in kept
+    assert set(left_out) == {(0, 0), (0, 8), (0, 16), (1, 16)}
+
+
+def straight_dac():
+    return {"code_units": [13.0 + code for code in range(64)], "half_units": 0.46}
+
+
+def test_grid_codes_straight_dac():
+    # targets 13.46 to 76.46 every 7.875 units; at 44.96 codes 31 and 32 tie and the lower is taken
+    assert bench.grid_codes(straight_dac(), 9) == [0, 8, 16, 24, 31, 39, 47, 55, 63]
+
+
+def test_grid_codes_follow_a_bunched_dac():
+    # the 32-unit cell switched by code bit 4: codes 32 to 47 give code 0 to 15's currents, 16 to 31 and
+    # 48 to 63 carry both cells; the grid holds currents between 13 and 28 units and above 61
+    dac = straight_dac()
+    dac["code_units"] = [13.0 + (code & 15) + (48 if code & 16 else 0) for code in range(64)]
+    codes = bench.grid_codes(dac, 9)
+    units = [dac["code_units"][code] for code in codes]
+    assert min(units) == 13.0 and max(units) == 76.0
+    assert codes == [0, 8, 15, 16, 23, 31]
+    assert units == [13.0, 21.0, 28.0, 61.0, 68.0, 76.0]
+
+
+def test_grid_codes_flat_dac_fails():
+    dac = straight_dac()
+    dac["code_units"] = [20.0] * 64
+    with pytest.raises(SystemExit):
+        bench.grid_codes(dac, 9)

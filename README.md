@@ -99,7 +99,7 @@ every row and its curves.
 | systematic shares of the lock offset, summed (%) | target +-0.5 | -0.13 | +0.23 | +0.42 | **+1.31** | -0.40 |
 | CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.7 | 75.5 | 77.1 | 71.1 | 72.7 |
 | free ring-down Q, worst of five settings (ring bench) | at most 30 | 11.05 | 10.48 | 11.04 | 11.89 | 11.21 |
-| core alone: Q at the setting nearest 20 MHz (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.36 | 10.04 | 10.78 | 9.36 |
+| core alone: Q at the setting the calibration's rule picks from .ac (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.36 | 10.04 | 10.78 | 9.36 |
 | model: coarse setting and code found | | 0, 37 | 1, 40 | 0, 32 | 0, 13 | 0, 39 |
 | model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.94 | 1.29 | 1.57 | 1.58 | 1.05 |
 | model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.83 | | | | |
@@ -190,9 +190,11 @@ alone:
     python3 model/lawtune_model.py build/signoff/lawtune.sim.model/spec/model/ff_cold/record.json
 
 doc/plots.py draws the datasheet's curves from the run folders of a whole
-sign-off run (it needs matplotlib, which CI does not install):
+sign-off run, and the tuning curves from a sweep run at the five corners (it
+needs matplotlib, which CI does not install):
 
     python3 -m pip install matplotlib
+    signoff sim signoff/lawtune.toml sweep --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5
     python3 doc/plots.py build/signoff
 
 ## Layout of the repository

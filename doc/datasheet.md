@@ -158,7 +158,6 @@ signoff/pending.
 |---|---|---|
 | core area, drawn | 0.0745 mm2 (74522 um2, 350 x 214 um) | signoff's bounding box of the drawn core |
 | supply power at tt, 1.8 V, 27 C, on vdd, range L at code 36 (the setting found) | 2.33 mW | cal bench, averaged over whole tone cycles after done |
-| the same with mismatch (8 samples, all in range L) | 2.30 to 2.37 mW | cal bench, the same run |
 | supply power at tt in range H at code 18 | 1.52 mW | a design run of the analog blocks held at that setting (notes/review.md) |
 | comparator while calibrating, en high | 31.6 uW at tt, 22.7 uW at ss_cold, 42 uW at ff_cold | benches/comp.sp and the comparator share runs (notes/comp-preamp.md), schematic |
 
@@ -176,8 +175,10 @@ Response at the found setting of every corner:
 
 ![response](response.png)
 
-Centre frequency against code for both coarse settings (core bench, every
-setting's .ac on the extracted core):
+Centre frequency against code for both coarse settings (sweep bench, every
+setting's .ac on the extracted core, `signoff sim signoff/lawtune.toml sweep` at
+the five corners on the same tree; gaps where the core has lost its common
+mode, at the top codes at ff_hot):
 
 ![tuning](tuning.png)
 
