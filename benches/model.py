@@ -28,7 +28,7 @@ A_CAL = 0.1            # the cal bench's tone, volts peak differential at the so
 R_SOURCE = 1000.0      # 500 ohm a side
 COARSE_CODE = 20       # rtl/lawtune_sar.sv
 VOTES = 8
-GRID_POINTS = 9  # grid settings a coarse value, spaced evenly in the DAC's current
+GRID_CODES = list(range(0, 64, 8)) + [63]  # on a straight DAC; in current where codes bunch
 # A grid setting is left out where the CMFBs have lost BP's or LP's common mode (more than this from vcm
 # at the operating point), and with it every setting of as much DAC current: there the core's tails or
 # loads have left saturation, as at the top codes at ff_hot, where the temperature-tracking reference
@@ -358,16 +358,16 @@ def working_settings(common_modes, units, limit):
     return kept, left_out
 
 
-def grid_codes(dac, points):
-    """POINTS codes whose DAC currents (half cell on) lie nearest to POINTS values spaced evenly from the
-    DAC's least to its most, ascending and without repeats: every 8 codes for a straight DAC, and the
-    currents a miswired DAC can reach where its codes bunch."""
+def grid_codes(dac, codes):
+    """The codes whose DAC currents (half cell on) lie nearest to the currents that CODES would give on a
+    straight DAC from its least current to its most, ascending and without repeats: CODES themselves for a
+    straight DAC, and the currents a miswired DAC can reach where its codes bunch."""
     units = [units_of(dac, code, 1) for code in range(64)]
     low, high = min(units), max(units)
     if not high > low:
         raise SystemExit("model bench: the DAC's current does not change with the code")
-    chosen = {min(range(64), key=lambda code: (abs(units[code] - target), code))
-              for target in np.linspace(low, high, points)}
+    chosen = {min(range(64), key=lambda code: (abs(units[code] - (low + (high - low) * target / 63)), code))
+              for target in codes}
     return sorted(chosen)
 
 
@@ -619,7 +619,7 @@ def main():
     log = ngspice(folder, "dac", DAC_DECK.format(header=header, netlist=netlist, diodes=reference_diodes(),
                                                  codes=" ".join(map(str, range(64)))))
     dac, rows, unit_gmid = dac_record(log)
-    codes = grid_codes(dac, GRID_POINTS)
+    codes = grid_codes(dac, GRID_CODES)
     print(f"grid_codes = {len(codes)}")
     core_log = ngspice(folder, "core", ANALOG_DECK.format(
         title="the core's port admittances and node noise at every grid setting", header=header, netlist=netlist,

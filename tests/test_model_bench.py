@@ -355,8 +355,7 @@ def straight_dac():
 
 
 def test_grid_codes_straight_dac():
-    # targets 13.46 to 76.46 every 7.875 units; at 44.96 codes 31 and 32 tie and the lower is taken
-    assert bench.grid_codes(straight_dac(), 9) == [0, 8, 16, 24, 31, 39, 47, 55, 63]
+    assert bench.grid_codes(straight_dac(), bench.GRID_CODES) == [0, 8, 16, 24, 32, 40, 48, 56, 63]
 
 
 def test_grid_codes_follow_a_bunched_dac():
@@ -364,15 +363,15 @@ def test_grid_codes_follow_a_bunched_dac():
     # 48 to 63 carry both cells; the grid holds currents between 13 and 28 units and above 61
     dac = straight_dac()
     dac["code_units"] = [13.0 + (code & 15) + (48 if code & 16 else 0) for code in range(64)]
-    codes = bench.grid_codes(dac, 9)
+    codes = bench.grid_codes(dac, bench.GRID_CODES)
     units = [dac["code_units"][code] for code in codes]
     assert min(units) == 13.0 and max(units) == 76.0
-    assert codes == [0, 8, 15, 16, 23, 31]
-    assert units == [13.0, 21.0, 28.0, 61.0, 68.0, 76.0]
+    assert codes == [0, 8, 15, 16, 24, 31]
+    assert units == [13.0, 21.0, 28.0, 61.0, 69.0, 76.0]
 
 
 def test_grid_codes_flat_dac_fails():
     dac = straight_dac()
     dac["code_units"] = [20.0] * 64
     with pytest.raises(SystemExit):
-        bench.grid_codes(dac, 9)
+        bench.grid_codes(dac, bench.GRID_CODES)

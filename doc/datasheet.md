@@ -77,6 +77,33 @@ vote's first sample. The start-up bench reads BP's and LP's common mode and
 BP's tone at that sample at every corner (rows startup_cm and startup_amp
 below).
 
+The bias block is self-biased (a beta multiplier): a start-up pull-down turns
+it on whenever its diode node sits low and turns itself off once it runs. The
+start-up bench reads the DAC's reference at the vote's first sample against
+its settled value (row startup_reference): within 0.003 % at every corner.
+
+### After the calibration: temperature and supply
+
+The bias gives the DAC a reference that rises with temperature, about 2.1
+times from -40 to 85 C in range L and 1.8 times in range H at tt (9.5, 15.0,
+19.8 uA and 11.6, 16.8, 21.3 uA at -40, 27, 85 C; operating points of the
+bias block alone into the DAC's diode, design runs), so that the loop pairs' gm,
+and with it fc, holds at the setting the calibration found. What is left, at
+the setting found at -40, 27 or 85 C and held over -40 to 85 C, is a bow of
+up to 3.82 % at tt, 2.04 % at the slow corners and 4.07 % at the fast ones
+(drift bench, below), against the 2 % that the project's drift row asks; the
+row is not met and stands in signoff/pending. A 0.1 V step of the supply
+within 1.7 to 1.9 V moves fc by at most 0.81 % (row supply_step, met). A
+pulse on rst_n runs the calibration again, from the reset setting; an
+application whose die temperature moves by more than a few tens of degrees
+after power-up, and that needs fc within 2 %, should pulse it.
+
+![fc against temperature at the setting found at 27 C](drift.png)
+
+The drift bench finds each setting by the calibration's rule on small-signal
+.ac votes (BP's phase at 20 MHz, the coarse vote and six bits, the half cell
+then on), without the transient search's lock-offset shares, and holds it.
+
 The calibration compares BP with the tone's phase: the comparator's clock
 reaches it about 3.3 ns after the clk pin's rising edge at tt (eight delay
 gates), and the comparator samples BP about 1.7 ns before that edge (its

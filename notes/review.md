@@ -370,3 +370,64 @@ tt stays in signoff/pending (review-r7-codes), now at one code in one range
 comparator's 0.87 (its Monte Carlo runs give 0.86 to 0.94 mV,
 notes/comp-preamp.md) and Gm1's 0.50 through to BP whole; Gm2's reaches BP's
 DC at 0.008 to 0.012 of itself.
+
+## E9, the drift after calibration (and E4's starting point)
+
+Runs on the extracted core (DAC, comparator and bias as schematics), on the
+circuits of this note, 2026-12-25:
+
+- Z: the sign-off run of .ci/run on a clean clone of a030614 (the circuit as it
+  stands; the run's model_cal at ss_cold stopped on a grid setting and was
+  mended after it, so its model figures are not quoted).
+- D: `signoff sim signoff/lawtune.toml drift --corner ...` during the design
+  (notes/bias-drift.md).
+- O3: `signoff sim signoff/lawtune.toml optable --schematic --corner C --at
+  slice=S --at code=N` at the settings the calibration found with an earlier
+  sizing of the bias (the found codes moved by at most 2 since).
+
+The bias is a constant-gm beta multiplier trimmed per coarse range
+(ip/lawtune_bias.spice, notes/bias-drift.md, notes/bias-range-slope.md,
+notes/bias-startup.md). At the setting found at -40, 27 or 85 C and held over
+-40 to 85 C, the worst change of fc (run Z, drift bench):
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| setting found at 27 C | 0, 35 | 1, 30 | 1, 30 | 0, 14 | 0, 15 |
+| drift, calibrated at -40 / 27 / 85 C (%) | 1.85 / 3.03 / 3.82 | 1.66 / 2.04 / 1.91 | 1.66 / 2.04 / 1.91 | 3.77 / 4.07 / 2.33 | 3.57 / 3.88 / 2.09 |
+| a 0.1 V supply step (%) | -0.74, +0.58 | +0.62 | +0.63 | -0.65 | +0.81 |
+
+The drift row (at most 2 %) is not met at any corner; with the bench's fixed
+reference the same measure was about 25 to 31 % (design-review E9: +15.8 and
+-9.9 % at (H, 18) at tt). It stands in signoff/pending with its three
+attempts; the shapes left and what a fix needs are in notes/bias-drift.md.
+The supply-step row (at most 1 %) is met at every corner; its planted fault
+(tests/faults/bias_supply_resistor_to_vss.patch) read 1.24 % at tt in a
+design run on a patched copy.
+
+With the new reference the whole calibration still lands within 19.80 to
+20.14 MHz (run Z: tt 0, 34 at 19.87 MHz; ss_hot 1, 31 at 19.89; ss_cold 1, 32
+at 20.14; ff_cold 0, 16 at 19.96; ff_hot 0, 15 at 19.87; the 8 mismatch
+samples at tt 19.80 to 19.99), in 9.376 us, codes 15 to 34. The cold corners
+now read in range H (ss_cold) and range L at a lower code (ff_cold), because
+the reference is lower at -40 C. At both temperature ends (run Z):
+
+| | ss_hot | ff_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| noise (nV/rtHz) | 119.8 | 138.2 | 110.8 | 129.7 |
+| IM3 (dBc) | -53.8 | -59.3 | **-42.2** | **-46.5** |
+| power on vdd (mW) | 2.32 | 2.38 | 1.33 | 1.38 |
+| least margin of the tails, loads and CMFB loads above saturation (mV, O3) | 154 | 144 | 217 | 350 |
+
+The cold corners' IM3, -42.2 dBc at ss_cold (range H, code 32) and -46.5 dBc
+at ff_cold (range L, code 16), is the starting point of the IM3 work (E4).
+Power at tt is 2.36 mW (range L, code 34). The bias block draws 45 uA of its
+own from vdd at tt, 27 C (the multiplier's two branches, its output copy of
+which 15 uA is the DAC's reference, the supply copy's resistor, the vcm
+string and the start-up pull-up), besides the bench's 10 uA.
+
+The fast hot corner's top codes: the reference is highest at ff_hot, and the
+core loses its common modes above about code 40 of range L and code 48 of
+range H there (notes/top-codes-ff-hot.md, signoff/pending). No search reaches
+them; the core bench now reads only the settings the calibration's rule
+visits, and the model bench leaves them out of its grid.
+
