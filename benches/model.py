@@ -96,28 +96,28 @@ set wr_vecnames
 # extracted core and only costs time
 CORE_OPTIONS = ".options gminsteps=0"
 
-# port responses and node noise at every grid setting, half cell on
+# port responses and node noise at every grid setting, half cell on; the test sources' AC magnitudes and
+# the calibration mode's drivers are altered in place, so that each setting solves its operating point
+# once from scratch and then from its own solution (the extracted core's operating point needs
+# ngspice's slow fallbacks from scratch)
 CORE_CONTROL = """foreach s 0 1
   alterparam slice = $s
   foreach c {grid_codes}
     alterparam code = $c
     let k = 100 * $s + $c
     set setting = "$&k"
-    alterparam a_bp = 1
     reset
+    alter @ibp[acmag] = 1
     ac lin 3 19e6 21e6
     wrdata port_bp$setting v(bpp,bpn) v(lpp,lpn)
-    alterparam a_bp = 0
-    alterparam a_lp = 1
-    reset
+    alter @ibp[acmag] = 0
+    alter @ilp[acmag] = 1
     ac lin 3 19e6 21e6
     wrdata port_lp$setting v(bpp,bpn) v(lpp,lpn)
-    alterparam a_lp = 0
-    alterparam a_in = 1
-    reset
+    alter @ilp[acmag] = 0
+    alter @vac[acmag] = 1
     ac lin 3 19e6 21e6
     wrdata port_in$setting v(bpp,bpn) v(lpp,lpn)
-    * the operating point again without a reset: Newton from the solution the .ac just used
     op
     let cm_bp = (v(bpp) + v(bpn)) / 2 - v(vcm)
     let cm_lp = (v(lpp) + v(lpn)) / 2 - v(vcm)
@@ -128,12 +128,13 @@ CORE_CONTROL = """foreach s 0 1
     noise v(lpp,lpn) vac lin 3 19e6 21e6
     setplot previous
     wrdata noise_lp$setting onoise_spectrum
-    alterparam cal_mode = 1
-    reset
+    alter vcalh dc = {vddd}
+    alter vcalhb dc = 0
     ac lin 3 19e6 21e6
     wrdata port_cal$setting v(bpp,bpn) v(lpp,lpn)
-    alterparam cal_mode = 0
-    alterparam a_in = 0
+    alter vcalh dc = 0
+    alter vcalhb dc = {vddd}
+    alter @vac[acmag] = 0
   end
 end"""
 
@@ -624,7 +625,7 @@ def main():
     core_log = ngspice(folder, "core", ANALOG_DECK.format(
         title="the core's port admittances and node noise at every grid setting", header=header, netlist=netlist,
         fixture=FIXTURE, code=0, coarse=0, a_in=0, options=CORE_OPTIONS,
-        control=CORE_CONTROL.format(grid_codes=" ".join(map(str, codes)))))
+        control=CORE_CONTROL.format(grid_codes=" ".join(map(str, codes)), vddd=f"{vddd:g}")))
     grid_units = {(coarse, code): units_of(dac, code, 1) for coarse in (0, 1) for code in codes}
     kept, left_out = working_settings(grid_common_modes(core_log, codes), grid_units, CM_LIMIT_V)
     print(f"grid_left_out = {len(left_out)}")
