@@ -377,13 +377,22 @@ def trial_edges(trial):
     return range(first, first + VOTES)
 
 
+def finished_us(folder, vddd):
+    """The calibration's time from the release of rst_n to done in us, from tran_cal.dat; a calibration
+    that never raises done fails."""
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)"])
+    return measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
+
+
 def lock():
-    """The calibration and the found setting's .ac only: code, coarse and fc."""
+    """The calibration and the found setting's .ac only: its time to done, code, coarse and fc."""
     folder = environment("SIGNOFF_DIR")
     deck = deck_text(HEAD + CONTROL_LOCK, "calibration", t_cal_end=T_CAL_END, threshold=LOGIC_THRESHOLD,
                      ac_cal=AC_HELD.format(name="ac_cal"))
     bench_run.ngspice("cal", folder, "cal", deck)
+    cal_time_us = finished_us(folder, float(environment("SIGNOFF_VDDD")))
     fc, _, _ = fc_of(folder, "ac_cal.dat")
+    print(f"cal_time_us = {cal_time_us:.4f}")
     print(f"code = {found(folder, 'code')}")
     print(f"coarse = {found(folder, 'coarse')}")
     print(f"fc_mhz = {fc / 1e6:.4f}")
@@ -392,7 +401,7 @@ def lock():
 def mismatch_sample(header):
     """True when signoff's HEADER text draws the kit's mismatch (a sample of a row with samples): its
     '.param MC_MM_SWITCH=' line reads 1; False when it reads 0."""
-    values = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header)
+    values = re.findall(r"(?im)^\.param[ \t]+mc_mm_switch[ \t]*=[ \t]*(\S+)[ \t]*$", header)
     if len(values) != 1 or values[0] not in ("0", "1"):
         raise ValueError(f"header: MC_MM_SWITCH lines {values}, expected one reading 0 or 1")
     return values[0] == "1"

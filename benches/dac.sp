@@ -28,7 +28,7 @@ rbit4 code4_source code4 100
 rbit5 code5_source code5 100
 rhalf half_source half 100
 
-* DAC into copies of the core's tail diodes (XMD1, XMD2, XMDI), fed 15 uA (the bias block gives 15.0 uA in
+* DAC into copies of the core's tail diodes (XMD1, XMD2, XMDI), fed 15 uA (the bias block gives 15.7 uA in
 * range L at tt, 27 C, and moves it with temperature)
 ibdac vdd ibdac 15u
 xdac code0 code1 code2 code3 code4 code5 half vdd ibdac itail_in itail1 itail2 vdd 0 lawtune_dac

@@ -557,30 +557,15 @@ def found_setting(fc, target, coarse_code):
     """(coarse, code) that the calibration's rule picks from the centre frequencies fc[coarse, code].
 
     The coarse bit is kept (1) where fc[1, coarse_code] lies below target, as the SAR's vote decides it;
-    then the six code bits MSB first, each trial kept where its fc lies below target (rtl/lawtune_sar.sv);
-    then the nearer of that code and the next, as the half-LSB cell rounds it. The search reads only the
-    codes it visits, so settings it cannot reach (the top codes where the core has lost its common mode)
-    do not enter. Both ranges must hold every code from 0 to 63.
+    then the code of that range whose fc lies nearest target. Both ranges must hold every code from 0 to 63.
     """
     target = _scalar(target, "target")
     for key in [(coarse, code) for coarse in (0, 1) for code in range(64)]:
         if key not in fc:
             raise ValueError(f"no centre frequency at coarse {key[0]}, code {key[1]}")
         _scalar(fc[key], f"fc{key}")
-    return sar_setting(lambda coarse, code: fc[coarse, code], target, coarse_code)
-
-
-def sar_setting(response, target, coarse_code):
-    """The calibration's rule on RESPONSE(coarse, code) -> centre frequency, read only at the settings the
-    search visits: the coarse vote at coarse_code, the six code bits MSB first, each kept where fc lies
-    below target, then the nearer of that code and the next (the half cell's rounding)."""
-    coarse = int(response(1, coarse_code) < target)
-    code = 0
-    for bit in (32, 16, 8, 4, 2, 1):
-        if response(coarse, code | bit) < target:
-            code |= bit
-    if code < 63 and abs(response(coarse, code + 1) - target) < abs(response(coarse, code) - target):
-        code += 1
+    coarse = int(fc[1, coarse_code] < target)
+    code = min(range(64), key=lambda c: abs(fc[coarse, c] - target))
     return coarse, code
 
 

@@ -97,9 +97,8 @@ set wr_vecnames
 CORE_OPTIONS = ".options gminsteps=0"
 
 # port responses and node noise at every grid setting, half cell on; the test sources' AC magnitudes and
-# the calibration mode's drivers are altered in place, so that each setting solves its operating point
-# once from scratch and then from its own solution (the extracted core's operating point needs
-# ngspice's slow fallbacks from scratch)
+# the calibration mode's drivers are altered in place rather than through alterparam and a reset, which
+# saves the netlist's reload at each (each .ac still solves its operating point)
 CORE_CONTROL = """foreach s 0 1
   alterparam slice = $s
   foreach c {grid_codes}
@@ -636,10 +635,15 @@ def main():
 
     # the first search's placeholder phases sit at the coarse vote's setting, or at the highest range H
     # setting of the grid below it where the grid stops earlier
-    placeholder = max(code for coarse, code in kept if coarse == 1 and code <= COARSE_CODE)
+    placeholders = [code for coarse, code in kept if coarse == 1 and code <= COARSE_CODE]
+    if not placeholders:
+        raise SystemExit("model bench: range H keeps no grid setting at or below the coarse vote's code")
+    placeholder = max(placeholders)
     record = {"corner": environment("SIGNOFF_CORNER"), "temp_c": kelvin - 273.15, "f_tone_hz": F_TONE,
               "r_source_ohm": R_SOURCE, "sar": {"coarse_code": COARSE_CODE, "votes": VOTES},
               "settings": settings, "dac": dac, "mismatch": mismatch_record(rows, unit_gmid, kit_matching()),
+              "lost_units": {str(coarse): min(grid_units[setting] for setting in left_out if setting[0] == coarse)
+                             for coarse in (0, 1) if any(setting[0] == coarse for setting in left_out)},
               "sampling": sampling_record(folder, vddd),
               "compression": {"coarse": 1, "code": placeholder, "a_cal_v": A_CAL, "phase_small_rad": 0.0,
                               "phase_large_rad": 0.0},

@@ -258,9 +258,9 @@ Review of the corners, core layout and model landing
      - IM3 at the cold corners is set by the loop pairs' low overdrive.
      - serious
      - Not answered yet. With the bias that holds gm / C the cold corners
-       read -42.9 dBc (ss_cold, now range H, code 30) and -45.3 dBc
-       (ff_cold, range L, code 17) on the extracted core (cal bench,
-       ``notes/review.md``).
+       read -42.2 dBc (ss_cold, now range H, code 32) and -46.5 dBc
+       (ff_cold, range L, code 16) on the extracted core (cal bench,
+       ``notes/review.md``, run Z).
      - open
    * - E5
      - core_q's bench holds undrawn blocks.
@@ -293,8 +293,9 @@ Review of the corners, core layout and model landing
        bench's constant current and a supply-dependent current subtracted,
        its trim switched per coarse range (``notes/bias-drift.md``,
        ``notes/bias-range-slope.md``, ``notes/bias-startup.md``). The
-       worst drift is now 2.2 to 4.1 % against 2 % (a bow left at every
-       corner); the supply step is within 1 %.
+       worst drift is now 2.04 to 4.07 % against 2 % (a bow left at every
+       corner), against about 25 to 31 % before; the supply step is within
+       0.81 % (``notes/review.md``, run Z).
      - ``drift`` bench (rows ``drift``, pending, and ``supply_step``) and
        its planted fault ``tests/faults/bias_supply_resistor_to_vss.patch``;
        ``startup_reference`` row for the self-biased block's start-up

@@ -32,8 +32,8 @@ XR rs vss vss sky130_fd_pr__res_high_po_0p35 l=17 $ about 17.9 kohm at tt (15.8 
 XP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ Vsg about 1.12 V at tt, 27 C: XN2's drain stays 0.4 V or more above its source at 1.7 V
 XP2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1:1 with XP1
 
-* output in range L (slice low): 2.75 + 0.19 copies of the branch less three subtracted currents, 15.0 uA
-* into the DAC at tt, 27 C (9.5 at -40 C, 19.8 at 85 C). In
+* output in range L (slice low): 2.75 + 0.19 copies of the branch less three subtracted currents, 15.7 uA
+* into the DAC at tt, 27 C (10.2 at -40 C, 20.4 at 85 C). In
 * range H the slices run the loop pairs at 2/3 of the density, nearer weak inversion, where gm needs a
 * current that rises less with temperature: XP3B and most of the constant part are switched out,
 * 16.8 uA at tt, 27 C (11.6 at -40 C, 21.3 at 85 C).

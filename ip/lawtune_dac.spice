@@ -3,8 +3,8 @@
 * bit of 2^k units is one device of 2^k fingers; the switches scale with them.
 .subckt lawtune_dac code0 code1 code2 code3 code4 code5 half boost_n ibdac itail_in itail1 itail2 vdd vss
 
-* input diode: the bias's 15.0 uA in range L (16.8 uA in range H) at tt, 27 C over 20 units sets I_lsb
-* near 0.75 uA; the bias moves it with temperature (range L 9.5 uA at -40 C, 19.8 uA at 85 C)
+* input diode: the bias's 15.7 uA in range L (16.8 uA in range H) at tt, 27 C over 20 units sets I_lsb
+* near 0.78 uA; the bias moves it with temperature (range L 10.2 uA at -40 C, 20.4 uA at 85 C)
 XMI ibdac ibdac vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 
 * half cell: two units in series give 0.46 LSB (weak inversion, not 0.5)

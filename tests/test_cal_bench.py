@@ -116,3 +116,25 @@ def test_mismatch_sample_reads_the_switch():
 def test_mismatch_sample_bad_header(text):
     with pytest.raises(ValueError):
         cal.mismatch_sample(text)
+
+
+def done_run(folder, rises_at):
+    t = np.arange(0, cal.T_CAL_END, 5e-9)
+    done = 1.8 * (t >= rises_at) if rises_at is not None else 0 * t
+    write(os.path.join(folder, "tran_cal.dat"), {"time": t, "v(done)": done})
+
+
+def test_finished_us_known(tmp_path):
+    done_run(str(tmp_path), cal.T_RELEASE + 9.376e-6)
+    assert cal.finished_us(str(tmp_path), 1.8) == pytest.approx(9.376, abs=0.01)
+
+
+def test_finished_us_never_done_fails(tmp_path):
+    done_run(str(tmp_path), None)
+    with pytest.raises(ValueError):
+        cal.finished_us(str(tmp_path), 1.8)
+
+
+def test_mismatch_sample_switch_split_over_lines_fails():
+    with pytest.raises(ValueError):
+        cal.mismatch_sample("* tt\n.param MC_MM_SWITCH=\n1\n")

@@ -569,16 +569,6 @@ def test_found_setting_known():
     assert measure.found_setting(fc, 20e6, 20) == (1, 41)
 
 
-def test_found_setting_skips_codes_the_search_cannot_reach():
-    # range L as in the second case above, with its top codes broken and one of them at 20.01 MHz: the
-    # search never visits them, so the lock stays at code 27 (the nearest over all codes would be 60)
-    fc = ranges(1.2, 1.5)
-    for code in range(44, 64):
-        fc[0, code] = 23e6 - 0.05e6 * code
-    assert abs(fc[0, 60] - 20e6) < abs(fc[0, 27] - 20e6)
-    assert measure.found_setting(fc, 20e6, 20) == (0, 27)
-
-
 def test_found_setting_fails():
     fc = ranges(0.8, 1.0)
     del fc[0, 63]

@@ -71,64 +71,74 @@ the start-up bench reads the core at the coarse vote's first sample.
 
 ## Results
 
-All figures below come from the run of `.ci/run` on a clean clone of 1e227d8 with an empty HOME, made
-on 2026-12-25 (28 min 46 s on this machine's 8 cores): the
-sign-off of signoff/lawtune.toml (SIGNOFF PASS), whose cal, startup, model,
-cmfb and ring benches run on the **extracted** core (drawn by
-layout/lawtune_core.py, extracted by Magic) with the DAC, comparator and bias
-as schematics, and of signoff/lawtune_core.toml (SIGNOFF OPEN, core_q below).
-signoff labels these rows "met on the schematic" because those three blocks
-are not drawn. Cal bench unless the row says otherwise; corners are those of
-signoff/lawtune.limits.toml. doc/datasheet.md holds the same run's table of
-every row and its curves.
+All figures below come from the run of `.ci/run` on a clean clone of 599530d with an empty HOME, made
+on 2026-12-25 (26 min 15 s on this machine's 8 cores): the sign-off of
+signoff/lawtune.toml (SIGNOFF OPEN: the drift row stands in signoff/pending),
+whose cal, startup, drift, model, cmfb and ring benches run on the
+**extracted** core (drawn by layout/lawtune_core.py, extracted by Magic) with
+the DAC, comparator and bias as schematics, and of signoff/lawtune_core.toml
+(SIGNOFF OPEN, core_q below). signoff labels these rows "met on the
+schematic" because those three blocks are not drawn. Cal bench unless the row
+says otherwise; corners are those of signoff/lawtune.limits.toml.
+doc/datasheet.md holds the same run's table of every row and its curves.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coarse setting and code found | | 0, 36 | 1, 39 | 0, 31 | 0, 13 | 0, 38 |
-| fc after calibration (MHz) | 19.4 to 20.6 | 19.83 | 19.94 | 19.87 | 20.14 | 19.79 |
-| fc before calibration, reset setting (MHz) | reported | 23.69 | 18.82 | 24.54 | 31.57 | 23.57 |
+| coarse setting and code found |  | 0, 34 | 1, 31 | 1, 32 | 0, 16 | 0, 15 |
+| fc after calibration (MHz) | 19.4 to 20.6 | 19.87 | 19.89 | 20.14 | 19.96 | 19.87 |
+| fc before calibration, reset setting (MHz) | reported | 24.91 | 20.09 | 20.14 | 31.09 | 29.82 |
 | calibration time from the release of rst_n (us) | at most 10 | 9.376 | 9.376 | 9.376 | 9.376 | 9.376 |
-| Q | 8 to 12 | 9.76 | 9.36 | 10.06 | 10.78 | 9.41 |
-| gain at fc (dB) | -3 to 3 | -0.40 | -0.28 | -0.76 | -0.87 | -0.36 |
-| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 124.7 | 119.4 | 111.4 | 128.8 | 138.8 |
-| IM3, 2 x 25 mVpp (dBc) | at most -40 | -56.9 | -53.6 | -52.2 | -45.4 | -59.4 |
-| power on vdd (mW) | at most 2.7, tt | 2.33 | | | | |
-| start-up: BP's and LP's CM against vcm at the coarse vote's first sample, the worse (mV, startup bench) | at most 20 (own row) | 12.9 | 16.8 | 4.7 | 9.9 | 15.3 |
-| start-up: BP's tone against its settled amplitude there (%, startup bench) | at most 5 (own row) | 0.024 | 0.045 | 0.034 | 0.049 | 0.047 |
-| coarse vote: BP at its first of eight samples / the same setting settled (mV) | | 16.28 / 16.33 | -9.42 / -9.40 | 21.24 / 21.34 | 6.00 / 6.00 | 19.09 / 18.99 |
-| systematic shares of the lock offset, summed (%) | target +-0.5 | -0.13 | +0.23 | +0.42 | **+1.31** | -0.40 |
-| CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.7 | 75.5 | 77.1 | 71.1 | 72.7 |
-| free ring-down Q, worst of five settings (ring bench) | at most 30 | 11.05 | 10.48 | 11.04 | 11.89 | 11.21 |
-| core alone: Q at the setting the calibration's rule picks from .ac (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.36 | 10.04 | 10.78 | 9.36 |
-| model: coarse setting and code found | | 0, 37 | 1, 40 | 0, 32 | 0, 13 | 0, 39 |
-| model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.94 | 1.29 | 1.57 | 1.58 | 1.05 |
-| model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.83 | | | | |
+| Q | 8 to 12 | 9.75 | 9.37 | 10.65 | 10.79 | 9.39 |
+| gain at fc (dB) | -3 to 3 | -0.40 | -0.29 | -0.81 | -0.89 | -0.36 |
+| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 124.5 | 119.8 | 110.8 | 129.7 | 138.2 |
+| IM3, 2 x 25 mVpp (dBc) | at most -40 | -56.8 | -53.8 | -42.2 | -46.5 | -59.3 |
+| power on vdd (mW) | at most 2.7, tt | 2.36 |  |  |  |  |
+| start-up: BP's and LP's CM against vcm at the coarse vote's first sample, the worse (mV, startup bench) | at most 20 (own row) | 12.6 | 16.7 | 3.2 | 10.0 | 16.0 |
+| start-up: BP's tone against its settled amplitude there (%, startup bench) | at most 5 (own row) | 0.015 | 0.068 | 0.119 | 0.043 | 0.005 |
+| start-up: the bias's output, the DAC's reference, against its settled value there (%, startup bench) | at most 1 (own row) | 0.002 | 0.001 | 0.003 | 0.002 | 0.000 |
+| coarse vote: BP at its first of eight samples / the same setting settled (mV) |  | 21.61 / 21.64 | -14.07 / -14.05 | -8.99 / -8.97 | 6.29 / 6.29 | 8.61 / 8.60 |
+| systematic shares of the lock offset, summed (%) | target +-0.5 | -0.09 | +0.30 | +1.05 | +1.18 | -0.10 |
+| CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.7 | 75.5 | 77.7 | 71.1 | 72.3 |
+| free ring-down Q, worst of five settings (ring bench) | at most 30 | 11.00 | 10.41 | 11.14 | 11.90 | 10.81 |
+| drift: worst change of fc over -40 to 85 C at the setting found at -40, 27 or 85 C (%, drift bench) | at most 2 (own row) | 3.82 | 2.04 | 2.04 | 4.07 | 3.88 |
+| drift: change of fc for a 0.1 V supply step within 1.7 to 1.9 V (%, drift bench) | at most 1 (own row) | 0.74 | 0.62 | 0.63 | 0.65 | 0.81 |
+| core alone: Q at the setting the calibration's rule picks from .ac (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.33 | 10.65 | 10.79 | 9.35 |
+| model: coarse setting and code found |  | 0, 34 | 1, 32 | 1, 33 | 0, 16 | 0, 15 |
+| model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.90 | 1.32 | 2.09 | 1.76 | 1.15 |
+| model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.00 |  |  |  |  |
 
-fc after calibration with mismatch (8 fixed seeds at tt, extracted core) spans
-19.74 to 20.00 MHz; all eight seeds take range L, as their settled readings of
-the coarse vote's setting give (2.8 to 20.9 mV), at 2.30 to 2.37 mW. Every
-corner takes the range that its settled reading gives: the vote now reads a
-settled core (design review E1). Power at tt is 2.33 mW in range L at code 36;
-range H at code 18 would draw 1.52 mW (a design
-run of the whole IP's analog blocks held at that setting, notes/review.md).
-The core row is met at every corner but stands in signoff/pending, because its
-bench uses the undrawn DAC, comparator and bias. The lock offset's shares, the
-start-up runs and the miss at ff_cold are in notes/review.md; the schematic's
-figures at every corner of the earlier design and its misses are there too.
-The core's area is 350 x 214 um, 0.0745 mm2 (DRC clean in the kit's KLayout
-deck and in Magic, LVS matched by netgen).
+The bias now holds fc over temperature after the calibration with a
+constant-gm reference (notes/bias-drift.md): the drift row, at most 2 %, is
+missed at every corner (2.04 % at the slow corners, 3.82 % at tt, up to
+4.07 % at the fast ones, against about 25 to 31 % with the fixed reference of
+before) and stands in signoff/pending with its three attempts; the supply-step
+row is met. fc after calibration with mismatch (8 fixed seeds at tt, extracted
+core, the calibration and its found setting's .ac alone) spans 19.80 to 19.99
+MHz. Every corner takes the range that its settled reading of the coarse
+vote's setting gives: the vote reads a settled core. The cold corners' IM3
+(-42.2 dBc at ss_cold, now in range H, and -46.5 dBc at ff_cold) is the row
+with the least margin. Power at tt is 2.36 mW in range L at code 34. The lock
+offset's shares miss their +-0.5 % target at ss_cold and ff_cold (+1.05 and
++1.18 %, signoff/pending). At ff_hot the reference is highest and the core
+loses its common modes at the top codes (above about code 40 of range L), which
+no search reaches (notes/top-codes-ff-hot.md, signoff/pending). The core row
+is met at every corner but stands in signoff/pending, because its bench uses
+the undrawn DAC, comparator and bias; the core bench now reads only the
+settings the calibration's rule visits. The core's area is 350 x 214 um,
+0.0745 mm2 (DRC clean in the kit's KLayout deck and in Magic, LVS matched by
+netgen). The runs behind these figures are in notes/review.md.
 
 The model (model/lawtune_model.py, notes/model.md) takes its parameters from
 block runs at the corner in the model bench: the core's port admittances and
-node noise at both coarse settings, the DAC at every code, the clock path and
-the comparator (its load on BP while clocked and where it samples), and the
-loop's compression at the tone; its offset draws add Gm1's and Gm2's input
-offsets to the comparator's. At every corner it finds the transistors' range
-and a code within one of theirs, one code higher at four corners, so the
-design review's test of equal codes at tt is not met and stands in
-signoff/pending. Its mismatch sigmas come from the kit's matching constants,
-not from block runs, because signoff turns mismatch on only for a row's
-samples; this stands in signoff/pending as a tool item.
+node noise at both coarse settings (on a grid of codes spaced in DAC current,
+without the settings where the core has lost its common mode), the DAC at
+every code, the clock path and the comparator (its load on BP while clocked
+and where it samples), and the loop's compression at the tone; its offset
+draws add Gm1's and Gm2's input offsets to the comparator's. It finds the
+transistors' setting at tt, ff_cold and ff_hot and one code higher at ss_hot
+and ss_cold. Its mismatch sigmas come from the kit's matching constants, not
+from block runs, because signoff turns mismatch on only for a row's samples;
+this stands in signoff/pending as a tool item.
 
 The logic rows, from the logic and flow benches of the same run (no corners: the logic simulation is the same at every corner, and
 the flow reads its own slow and fast Liberty):

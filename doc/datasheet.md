@@ -46,7 +46,7 @@ bias and the SAR are not drawn.
 | clk | input | 0 to vddd | 20 MHz calibration clock; its rising edge at the tone's rising zero crossing |
 | rst_n | input | 0 to vddd | active low; release it at least 2 us after vdd, vddd and ibias are good, and calibration starts; a pulse on rst_n calibrates again |
 | done | output | 0 to vddd | high when the calibration has finished; the setting is then held |
-| ibias | input | about 0.7 V | 10 uA reference current into the pin |
+| ibias | input | about 0.7 V | 10 uA reference current into the pin; the bias subtracts copies of it (a sixteenth in both ranges and a quarter more in range L) from its constant-gm current, so it should hold over temperature (the drift figures assume a constant 10 uA) |
 | vdd | supply | 1.7 to 1.9 V | analog supply |
 | vddd | supply | 1.8 V | logic supply (kit standard cells) |
 | vss | supply | 0 V | ground |
@@ -84,9 +84,9 @@ its settled value (row startup_reference): within 0.003 % at every corner.
 
 ### After the calibration: temperature and supply
 
-The bias gives the DAC a reference that rises with temperature, about 2.1
-times from -40 to 85 C in range L and 1.8 times in range H at tt (9.5, 15.0,
-19.8 uA and 11.6, 16.8, 21.3 uA at -40, 27, 85 C; operating points of the
+The bias gives the DAC a reference that rises with temperature, about 2.0
+times from -40 to 85 C in range L and 1.8 times in range H at tt (10.2, 15.7,
+20.4 uA and 11.6, 16.8, 21.3 uA at -40, 27, 85 C; operating points of the
 bias block alone into the DAC's diode, design runs), so that the loop pairs' gm,
 and with it fc, holds at the setting the calibration found. What is left, at
 the setting found at -40, 27 or 85 C and held over -40 to 85 C, is a bow of
@@ -117,79 +117,90 @@ simulated without them.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of 1e227d8 with an empty HOME, made
-on 2026-12-25 (28 min 46 s on this machine's 8 cores), which ran
-`signoff run` on signoff/lawtune.toml (SIGNOFF PASS) and on
-signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands in signoff/pending
-because its bench uses undrawn blocks). The transistor rows ran on the
-**extracted** core, drawn by layout/lawtune_core.py and extracted by Magic,
-with the DAC, comparator and bias as schematics; signoff's own table marks
-them "schematic" because those three blocks are not drawn. model_agree and
-model_cal come from the model on block runs of the same kind; the logic and
-flow rows from the RTL and the stock OpenROAD flow (no corners). startup_cm
-and startup_amp are the project's own rows (signoff/lawtune.toml). The table
-was printed by `python3 doc/plots.py build/signoff --table` from the run's
-values.csv files.
+Every figure below comes from the run of `.ci/run` on a clean clone of 599530d with an empty HOME, made
+on 2026-12-25 (26 min 15 s on this machine's 8 cores), which ran
+`signoff run` on signoff/lawtune.toml (SIGNOFF OPEN: the drift row stands in
+signoff/pending) and on signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands
+in signoff/pending because its bench uses undrawn blocks). The transistor rows
+ran on the **extracted** core, drawn by layout/lawtune_core.py and extracted by
+Magic, with the DAC, comparator and bias as schematics; signoff's own table
+marks them "schematic" because those three blocks are not drawn. model_agree
+and model_cal come from the model on block runs of the same kind; the logic
+and flow rows from the RTL and the stock OpenROAD flow (no corners).
+startup_cm, startup_amp, startup_reference, drift and supply_step are the
+project's own rows (signoff/lawtune.toml). The table was printed by
+`python3 doc/plots.py build/signoff --table` from the run's values.csv files.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8331 |  |  |  |  |
-| fc_cal | at least 19.4, at most 20.6 MHz | 19.8331 | 19.9437 | 19.8726 | 20.1418 | 19.7894 |
-| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7432 to 19.9966 (8 mismatch samples) |  |  |  |  |
+| fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8676 |  |  |  |  |
+| fc_cal | at least 19.4, at most 20.6 MHz | 19.8676 | 19.8894 | 20.1399 | 19.9638 | 19.8716 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.799 to 19.9884 (8 mismatch samples) |  |  |  |  |
 | cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
-| fc_uncal | reported MHz | 23.6882 | 18.8215 | 24.5393 | 31.5718 | 23.57 |
-| q | at least 8, at most 12  | 9.755 | 9.36 | 10.055 | 10.778 | 9.412 |
-| gain | at least -3, at most 3 dB | -0.401 | -0.282 | -0.76 | -0.873 | -0.358 |
-| noise | at most 160 nV/rtHz | 124.69 | 119.39 | 111.38 | 128.84 | 138.77 |
-| noise_stretch | at most 120 (stretch) nV/rtHz | 124.69 | 119.39 | 111.38 | 128.84 | 138.77 |
-| im3 | at most -40 dBc | -56.87 | -53.57 | -52.18 | -45.38 | -59.38 |
-| power | at most 2.7 mW | 2.3273 |  |  |  |  |
-| cmfb_pm | at least 45 deg | 73.74 to 79.35 (4 values) | 75.5 to 86.94 (4 values) | 77.14 to 88.19 (4 values) | 71.12 to 74.43 (4 values) | 72.68 to 81.3 (4 values) |
-| loop_ring | at most 30  | 9.272 to 11.05 (5 values) | 8.023 to 10.48 (5 values) | 9.662 to 11.04 (5 values) | 10.21 to 11.89 (5 values) | 8.439 to 11.21 (5 values) |
-| model_agree | at most 1.5 % | 0.828 |  |  |  |  |
-| model_cal | at most 3 % | 0.943 | 1.291 | 1.567 | 1.582 | 1.049 |
+| fc_uncal | reported MHz | 24.9113 | 20.0948 | 20.1399 | 31.0944 | 29.8216 |
+| q | at least 8, at most 12  | 9.753 | 9.367 | 10.648 | 10.785 | 9.395 |
+| gain | at least -3, at most 3 dB | -0.398 | -0.289 | -0.807 | -0.894 | -0.357 |
+| noise | at most 160 nV/rtHz | 124.52 | 119.75 | 110.84 | 129.74 | 138.24 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 124.52 | 119.75 | 110.84 | 129.74 | 138.24 |
+| im3 | at most -40 dBc | -56.81 | -53.76 | -42.16 | -46.54 | -59.31 |
+| power | at most 2.7 mW | 2.3649 |  |  |  |  |
+| cmfb_pm | at least 45 deg | 73.71 to 80.67 (4 values) | 75.46 to 88.73 (4 values) | 77.65 to 82.32 (4 values) | 71.06 to 74.3 (4 values) | 72.35 to 89.62 (4 values) |
+| loop_ring | at most 30  | 9.199 to 11 (5 values) | 5.899 to 10.41 (5 values) | 10.06 to 11.14 (5 values) | 10.3 to 11.9 (5 values) | 3.53 to 10.81 (5 values) |
+| model_agree | at most 1.5 % | 0.001 |  |  |  |  |
+| model_cal | at most 3 % | 0.902 | 1.32 | 2.093 | 1.762 | 1.151 |
 | logic_bench | at most 0  | 0 |  |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |  |
 | flow_setup | at least 0 ns | 6.3536 |  |  |  |  |
 | flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
-| startup_cm | at most 20 mV | 12.91 | 16.77 | 4.7 | 9.92 | 15.34 |
-| startup_amp | at most 5 % | 0.024 | 0.045 | 0.034 | 0.049 | 0.047 |
-| core_q | at least 8, at most 12  | 9.743 | 9.359 | 10.042 | 10.779 | 9.356 |
+| startup_cm | at most 20 mV | 12.62 | 16.72 | 3.22 | 10.02 | 15.96 |
+| startup_amp | at most 5 % | 0.015 | 0.068 | 0.119 | 0.043 | 0.005 |
+| startup_reference | at most 1 % | 0.002 | 0.001 | 0.003 | 0.002 | 0 |
+| drift | at most 2 % | 3.822 | 2.037 | 2.037 | 4.066 | 3.877 |
+| supply_step | at most 1 % | 0.741 | 0.616 | 0.629 | 0.648 | 0.812 |
+| core_q | at least 8, at most 12  | 9.739 | 9.333 | 10.648 | 10.785 | 9.348 |
 
 Rows in the table: fc_cal_tt, fc_cal and fc_cal_mismatch are the centre
-frequency after calibration (8 fixed mismatch samples at tt); cal_time runs
-from the release of rst_n to done; fc_uncal is the reset setting's centre
-frequency before calibration; noise is input-referred at fc; im3 is for two
-25 mVpp tones at 19.5 and 20.5 MHz; power is on vdd at tt, without the logic;
-cmfb_pm is the common-mode loops' phase margin at the lowest and highest
-settings; loop_ring is the Q of a free ring-down at five settings; model_cal is
-the worst calibrated error of the model's 1000 seeds and its forced +3 and -3
-sigma offsets (comparator and loop pairs together); startup_cm and
-startup_amp read the core at the coarse vote's first sample after power-up
-(the worse of BP's and LP's common mode against vcm, and BP's tone against its
-settled amplitude at the vote's setting); core_q is the drawn core's Q at the
-setting nearest 20 MHz, from its own bench in signoff/lawtune_core.toml.
+frequency after calibration (8 fixed mismatch samples at tt, which run the
+calibration and its found setting's .ac alone); cal_time runs from the release
+of rst_n to done; fc_uncal is the reset setting's centre frequency before
+calibration; noise is input-referred at fc; im3 is for two 25 mVpp tones at
+19.5 and 20.5 MHz; power is on vdd at tt, without the logic; cmfb_pm is the
+common-mode loops' phase margin at the lowest and highest settings; loop_ring
+is the Q of a free ring-down at five settings; model_cal is the worst
+calibrated error of the model's 1000 seeds and its forced +3 and -3 sigma
+offsets (comparator and loop pairs together); startup_cm, startup_amp and
+startup_reference read the core and the bias at the coarse vote's first sample
+after power-up (the worse of BP's and LP's common mode against vcm, BP's tone
+against its settled amplitude at the vote's setting, and the DAC's reference
+against its settled value); drift is the worst change of fc over -40 to 85 C at
+the setting found at -40, 27 or 85 C and held, supply_step the change for a
+0.1 V supply step within 1.7 to 1.9 V (both on .ac, the drift bench); core_q is
+the drawn core's Q at the setting the calibration's rule picks from its .ac,
+from its own bench in signoff/lawtune_core.toml. At ff_hot, cmfb_pm's 89.6 deg
+and loop_ring's 3.5 are read at code 63, where the core has lost its common
+mode (notes/top-codes-ff-hot.md).
 
-The calibration found these settings (coarse bit, code): tt 0, 36; ss_hot 1,
-39; ss_cold 0, 31; ff_cold 0, 13; ff_hot 0, 38, each the range that the coarse
-vote's setting reads when settled. The model found 0, 37 at tt, 1, 40 at
-ss_hot, 0, 32 at ss_cold, 0, 13 at ff_cold and 0, 39 at ff_hot: the same range
-and at most one code apart. The design review's test that the model and the
-transistors find the same code at tt is therefore not met; it stands in
-signoff/pending.
+The calibration found these settings (coarse bit, code): tt 0, 34; ss_hot 1,
+31; ss_cold 1, 32; ff_cold 0, 16; ff_hot 0, 15, each the range that the coarse
+vote's setting reads when settled. The model found the same at tt, ff_cold and
+ff_hot, and 1, 32 at ss_hot and 1, 33 at ss_cold: the same range and one code
+apart.
 
 ## Area and power
 
 | item | figure | source |
 |---|---|---|
 | core area, drawn | 0.0745 mm2 (74522 um2, 350 x 214 um) | signoff's bounding box of the drawn core |
-| supply power at tt, 1.8 V, 27 C, on vdd, range L at code 36 (the setting found) | 2.33 mW | cal bench, averaged over whole tone cycles after done |
-| supply power at tt in range H at code 18 | 1.52 mW | a design run of the analog blocks held at that setting (notes/review.md) |
+| supply power at tt, 1.8 V, 27 C, on vdd, range L at code 34 (the setting found) | 2.36 mW | cal bench, averaged over whole tone cycles after done |
+| supply power at tt in range H at code 18, with the fixed reference of before | 1.52 mW | a design run of the analog blocks held at that setting, earlier design (notes/review.md) |
+| supply power at the other corners after calibration | 2.32 (ss_hot), 1.33 (ss_cold), 1.38 (ff_cold), 2.38 mW (ff_hot) | cal bench, the same run |
+| the bias block's own current on vdd at tt, 27 C (multiplier, its output of which 15.7 uA is the DAC's reference, supply copy, vcm string, start-up pull-up) | 45 uA, besides the bench's 10 uA | an operating point of the block alone into the DAC's diode, design run |
 | comparator while calibrating, en high | 31.6 uW at tt, 22.7 uW at ss_cold, 42 uW at ff_cold | benches/comp.sp and the comparator share runs (notes/comp-preamp.md), schematic |
 
-The power depends on the range that the coarse vote picks: range L at code 36
-takes about 1.5 times the tail current of range H at code 18. The comparator's
+The power depends on the range that the coarse vote picks and, with the
+temperature-tracking reference, on the temperature: the cold corners lock at
+less current. The comparator's
 power during calibration is above its 30 uW budget at tt and ff_cold; it is off
 after done (en low, 2.4 nW at tt).
 

@@ -18,6 +18,8 @@ Fix: lawtune_bias has a slice input. In range H the constant part XMSUB and
 the output finger XP3B are switched out (a PMOS on XP3B's source, an NMOS in
 series with XMSUB, an inverter), so range H gets 2.75 copies of the
 multiplier's branch less 1/16 of the bench's 10 uA and the supply part, range
-L 2.94 copies less 0.41 of the bench's and the supply part. The drift bench at
-tt then gave 3.99 % in range H with 2.25 copies, and the final sizes 2.19 % at
-ss_hot (range H) and 3.87 to 4.13 % in range L (notes/bias-drift.md).
+L about 2.94 copies less 5/16 of the bench's and the supply part
+(ip/lawtune_bias.spice). The drift bench at tt then gave 3.99 % in range H
+with 2.25 copies, and with the final sizes the sign-off run of .ci/run on a
+clean clone of 599530d gave 2.04 % at ss_hot and ss_cold (range H) and 3.82
+to 4.07 % in range L (notes/bias-drift.md, notes/review.md).

@@ -174,6 +174,28 @@ row with an error as not caught, although the other corners missed 3 % by far.
 The straight ends now reach a quarter of the end's current, which covers a
 pair's tail mismatch at four sigma.
 
+## The grid where the core loses its common mode (2026-12-25)
+
+Failure: with the temperature-tracking bias the core loses its common modes
+at the top codes at ff_hot (notes/top-codes-ff-hot.md). The model bench's
+record check stopped there (gin_b below 0 at range L, code 63), and under the
+planted DAC fault (the 32-unit cell switched by code bit 4) the fault's run
+stopped at ff_hot too, which signoff counts as a fault not caught, although
+tt, ss_hot and ff_cold missed 3 % by far (22.0, 7.7, 4.3 %).
+
+Fix: the bench chooses its grid codes by DAC current (0, 8, ..., 56, 63 on a
+straight DAC; the currents a miswired DAC reaches where its codes bunch),
+reads BP's and LP's common modes at each grid setting, and leaves out every
+setting of as much current as the first whose common mode lies more than
+100 mV from vcm. The model reads a trial above its grid's reach as fc above
+the tone (the bit cleared): the grid ends where the current becomes too much
+for the core, fc rises with the current up to there, and no working setting
+lies above. A trial below the grid, or a found setting beyond it, is still
+refused. A first version spaced the grid evenly in current (codes 31 and 39
+instead of 32 and 40 on a straight DAC) and at ss_cold read a negative
+input-noise factor at range H, code 39; the grid is back on the codes that
+ran before for a straight DAC.
+
 ## Run time
 
 1000 seeds of one corner (plus the two forced offsets) take 0.89 to 1.30 s

@@ -239,6 +239,10 @@ S are from the run folders' file times.
 | cal bench on the extracted core, tt, inside .ci/run of 50fadfd with eight cal runs at once (search transient / the rest, from the run folder's file times) | 8 min 11 s (4 min 49 s / 3 min 22 s) |
 | the same inside .ci/run of 1e227d8, the core's sign-off running beside it | 10 min 39 s (7 min 8 s / 3 min 31 s) |
 | model bench at tt inside .ci/run of 1e227d8 | 4 min 26 s |
+| .ci/run on a clean clone of 663d545 with an empty HOME (the temperature-tracking bias, the drift bench and its fault), 2026-12-25 | 46 min 44 s, red: the core bench picked a top code at ff_hot where the core had lost its common mode, and the DAC fault's model run stopped there |
+| of which the lawtune sign-off's rows / its five faults | 26 min 22 s / 19 min 50 s |
+| .ci/run on a clean clone of a030614 (mismatch samples of the cal bench run the calibration alone, the core bench searches instead of sweeping, the model grid leaves out lost settings) | 31 min 15 s, red: the model's grid at ss_cold (codes 31 and 39) gave a negative input-noise factor; its rows / faults 17 min 37 s / 12 min 58 s |
+| .ci/run on a clean clone of 599530d (the model grid back on codes 0, 8, ..., 56, 63 for a straight DAC; the model's port runs alter their sources in place) | 26 min 15 s, rc 0; rows / faults 13 min 11 s / 12 min 35 s |
 
 With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench
 missed the 6-minute aim for one run on one thread (6 min 26 s); with SPICE's
@@ -376,9 +380,9 @@ DC at 0.008 to 0.012 of itself.
 Runs on the extracted core (DAC, comparator and bias as schematics), on the
 circuits of this note, 2026-12-25:
 
-- Z: the sign-off run of .ci/run on a clean clone of a030614 (the circuit as it
-  stands; the run's model_cal at ss_cold stopped on a grid setting and was
-  mended after it, so its model figures are not quoted).
+- Z: the sign-off run of .ci/run on a clean clone of 599530d with an empty
+  HOME (the circuit as it stands; the same circuits as a030614, whose run
+  gave the same cal, drift and start-up figures).
 - D: `signoff sim signoff/lawtune.toml drift --corner ...` during the design
   (notes/bias-drift.md).
 - O3: `signoff sim signoff/lawtune.toml optable --schematic --corner C --at
@@ -422,7 +426,7 @@ The cold corners' IM3, -42.2 dBc at ss_cold (range H, code 32) and -46.5 dBc
 at ff_cold (range L, code 16), is the starting point of the IM3 work (E4).
 Power at tt is 2.36 mW (range L, code 34). The bias block draws 45 uA of its
 own from vdd at tt, 27 C (the multiplier's two branches, its output copy of
-which 15 uA is the DAC's reference, the supply copy's resistor, the vcm
+which 15.7 uA is the DAC's reference, the supply copy's resistor, the vcm
 string and the start-up pull-up), besides the bench's 10 uA.
 
 The fast hot corner's top codes: the reference is highest at ff_hot, and the
