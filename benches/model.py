@@ -642,8 +642,6 @@ def main():
     record = {"corner": environment("SIGNOFF_CORNER"), "temp_c": kelvin - 273.15, "f_tone_hz": F_TONE,
               "r_source_ohm": R_SOURCE, "sar": {"coarse_code": COARSE_CODE, "votes": VOTES},
               "settings": settings, "dac": dac, "mismatch": mismatch_record(rows, unit_gmid, kit_matching()),
-              "lost_units": {str(coarse): min(grid_units[setting] for setting in left_out if setting[0] == coarse)
-                             for coarse in (0, 1) if any(setting[0] == coarse for setting in left_out)},
               "sampling": sampling_record(folder, vddd),
               "compression": {"coarse": 1, "code": placeholder, "a_cal_v": A_CAL, "phase_small_rad": 0.0,
                               "phase_large_rad": 0.0},

@@ -297,7 +297,7 @@ class Grid:
     with and without a pole interpolate into each other.
     """
 
-    def __init__(self, settings, coarse, ceiling=math.inf):
+    def __init__(self, settings, coarse):
         rows = sorted(settings, key=lambda setting: (setting["units"], setting["code"]))
         kept = [rows[0]]
         for row in rows[1:]:
@@ -321,18 +321,13 @@ class Grid:
         slope = self.curve.derivative()
         self.ends = [(self.units[k], values[k], slope(self.units[k])) for k in (0, -1)]
         self.coarse = coarse
-        # the least DAC current at which the bench found the core's common mode lost: no straight end
-        # reaches it
-        if not ceiling > self.units[-1]:
-            raise RecordError(f"settings: coarse {coarse} holds a setting at or above its lost current {ceiling:g}")
-        self.ceiling = ceiling
 
     def __call__(self, units):
         units = np.asarray(units, dtype=float)
         first, last = self.units[0], self.units[-1]
         low = first - max(EXTRAPOLATION_UNITS, EXTRAPOLATION_SHARE * first)
         high = last + max(EXTRAPOLATION_UNITS, EXTRAPOLATION_SHARE * last)
-        if np.any(units < low) or np.any(units > high) or np.any(units >= self.ceiling):
+        if np.any(units < low) or np.any(units > high):
             raise GridError(f"DAC units {np.array2string(units, precision=3)} beyond coarse {self.coarse}'s grid "
                             f"({first:g} to {last:g}) and its straight ends ({low:g} to {high:g})")
         values = self.curve(np.clip(units, first, last))
@@ -372,21 +367,12 @@ class Record:
         if not isinstance(settings, list):
             raise RecordError("settings: not a list")
         settings = [_setting(setting, f"settings[{k}]") for k, setting in enumerate(settings)]
-        # optional: {coarse: the least DAC units at which the bench found the core's common mode lost}
-        lost_field = data.get("lost_units", {})
-        if not isinstance(lost_field, dict):
-            raise RecordError("lost_units: not a mapping")
-        lost = {}
-        for key, value in lost_field.items():
-            if key not in ("0", "1"):
-                raise RecordError(f"lost_units: key {key!r} is not a coarse value")
-            lost[int(key)] = _value(value, f"lost_units.{key}", positive=True)
         self.grids = {}
         for coarse in (0, 1):
             own = [setting for setting in settings if setting["coarse"] == coarse]
             if len(own) < 3:
                 raise RecordError(f"settings: {len(own)} settings for coarse {coarse}, need at least 3")
-            self.grids[coarse] = Grid(own, coarse, lost.get(coarse, math.inf))
+            self.grids[coarse] = Grid(own, coarse)
 
         # the DAC's measured transfer, so that its nonlinearity and a dead or miswired cell stay in the search
         dac = _field(data, "dac", "dac")
@@ -600,14 +586,13 @@ def calibrate(record, offset_v=0.0, mismatch=NO_MISMATCH):
         try:
             values = setting_values(record, coarse, code, 0, mismatch)
         except GridError:
-            # A trial above the grid of a coarse value whose record names a lost current (the bench found
-            # the core's common mode lost there and left those settings out): an assumption, not a
-            # reading, that the search reads fc above the tone there and clears the bit. The sweep at
-            # ff_hot supports it for this core (fc 20.06 to 24.9 MHz at the lost codes of range L,
-            # notes/top-codes-ff-hot.md), but the model does not measure it per trial. Without a lost
-            # current, below the grid, or at the found setting, the record cannot answer.
-            grid = record.grids[coarse]
-            if dac_units(record, code, 0, mismatch) > grid.units[-1] and math.isfinite(grid.ceiling):
+            # A trial beyond the reach of the coarse value's grid, above it: an assumption, not a reading,
+            # that fc lies above the tone there and the search clears the bit. The bench leaves out the
+            # settings of as much current as the first where the core loses its common mode; the sweep at
+            # ff_hot shows fc 20.06 to 24.9 MHz at range L's lost codes, which supports it for this core,
+            # but the model does not measure it trial by trial (signoff/pending, top-codes-ff-hot). Below
+            # the grid, or at the found setting, the record cannot answer.
+            if dac_units(record, code, 0, mismatch) > record.grids[coarse].units[-1]:
                 return False
             raise
         offset = offset_v + bp_offset(record, values, coarse, mismatch)

@@ -254,36 +254,15 @@ def test_grid_extrapolates_then_refuses():
 # calibration on the linear record
 
 def test_calibration_reads_trials_above_the_grid_as_fc_above():
-    # range L's grid cut at code 24 (u 37.5), its common mode lost from u 44: trials 32 (u 45) and 31
-    # (u 44) read as fc above, 16, 24, 28 and 30 (u 29 to 43) are read on the grid's straight end and
-    # kept: code 30, u 43.5 with the half cell, fc 20 MHz 43.5 / 50.3 = 17.3 MHz, far below the tone,
-    # so the row would fail where the tone lies beyond the working grid
+    # range L's grid cut at code 24 (u 37.5; straight on to 37.5 1.25 = 46.875). The full grid finds
+    # code 37 (see below); here trial 32 (u 45) is inside and kept, 48, 40, 36 and 34 (u 61, 53, 49, 47)
+    # lie beyond and read as fc above, 33 (u 46) is kept: code 33
     data = linear_record(50.3)
     data["settings"] = [setting for setting in data["settings"] if setting["coarse"] == 1 or setting["code"] <= 24]
     data["compression"]["code"] = data["comp_input"]["code"] = 20
-    data["lost_units"] = {"0": 44.0}
     found = model.calibrate(record_of(data))
-    assert (found.coarse, found.code) == (0, 30)
-    assert found.error_pct == pytest.approx(100 * (43.5 / 50.3 - 1), abs=0.05)
+    assert (found.coarse, found.code) == (0, 33)
     assert model.calibrate(record_of(linear_record(50.3))).code == 37
-
-
-def test_calibration_refuses_trials_above_the_grid_without_a_lost_current():
-    data = linear_record(50.3)
-    data["settings"] = [setting for setting in data["settings"] if setting["coarse"] == 1 or setting["code"] <= 24]
-    data["compression"]["code"] = data["comp_input"]["code"] = 20
-    with pytest.raises(model.GridError, match="coarse 0"):
-        model.calibrate(record_of(data))
-
-
-def test_record_refuses_a_setting_at_its_lost_current():
-    data = linear_record(50.3)
-    data["lost_units"] = {"0": 40.0}
-    with pytest.raises(model.RecordError):
-        record_of(data)
-    data["lost_units"] = {"2": 40.0}
-    with pytest.raises(model.RecordError):
-        record_of(data)
 
 
 def test_calibration_refuses_trials_below_the_grid():

@@ -72,7 +72,7 @@ the start-up bench reads the core at the coarse vote's first sample.
 ## Results
 
 All figures below come from the run of `.ci/run` on a clean clone of 599530d with an empty HOME, made
-on 2026-12-25 (26 min 15 s on this machine's 8 cores): the sign-off of
+on 2026-12-25 (26 min 15 s on this machine's 8 cores, rc 0); the core row comes from the run on a clean clone of cf49dd2 (the core bench back on every setting's .ac; notes/review.md): the sign-off of
 signoff/lawtune.toml (SIGNOFF OPEN: the drift row stands in signoff/pending),
 whose cal, startup, drift, model, cmfb and ring benches run on the
 **extracted** core (drawn by layout/lawtune_core.py, extracted by Magic) with
@@ -102,7 +102,7 @@ doc/datasheet.md holds the same run's table of every row and its curves.
 | free ring-down Q, worst of five settings (ring bench) | at most 30 | 11.00 | 10.41 | 11.14 | 11.90 | 10.81 |
 | drift: worst change of fc over -40 to 85 C at the setting found at -40, 27 or 85 C (%, drift bench) | at most 2 (own row) | 3.82 | 2.04 | 2.04 | 4.07 | 3.88 |
 | drift: change of fc for a 0.1 V supply step within 1.7 to 1.9 V (%, drift bench) | at most 1 (own row) | 0.74 | 0.62 | 0.63 | 0.65 | 0.81 |
-| core alone: Q at the setting the calibration's rule picks from .ac (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.33 | 10.65 | 10.79 | 9.35 |
+| core alone: Q at the code nearest 20 MHz in the range the coarse vote picks (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.33 | 10.65 | 10.79 | **1.23** |
 | model: coarse setting and code found |  | 0, 34 | 1, 32 | 1, 33 | 0, 16 | 0, 15 |
 | model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.90 | 1.32 | 2.09 | 1.76 | 1.15 |
 | model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.00 |  |  |  |  |
@@ -123,8 +123,9 @@ offset's shares miss their +-0.5 % target at ss_cold and ff_cold (+1.05 and
 loses its common modes at the top codes (above about code 40 of range L), which
 no search reaches (notes/top-codes-ff-hot.md, signoff/pending). The core row
 is met at every corner but stands in signoff/pending, because its bench uses
-the undrawn DAC, comparator and bias; the core bench now reads only the
-settings the calibration's rule visits. The core's area is 350 x 214 um,
+the undrawn DAC, comparator and bias; at ff_hot it misses, because the code
+nearest 20 MHz there is a lost top code ((L, 60), 20.06 MHz, Q 1.23), not the
+calibration's (L, 15). The core's area is 350 x 214 um,
 0.0745 mm2 (DRC clean in the kit's KLayout deck and in Magic, LVS matched by
 netgen). The runs behind these figures are in notes/review.md.
 

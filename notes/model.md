@@ -196,6 +196,13 @@ instead of 32 and 40 on a straight DAC) and at ss_cold read a negative
 input-noise factor at range H, code 39; the grid is back on the codes that
 ran before for a straight DAC.
 
+A later version recorded the least lost current and stopped the straight ends
+below it; under the planted DAC fault it refused the found setting at ss_hot
+(range L, code 63 at 76.6 units against a ceiling there) in .ci/run on a clean
+clone of cf49dd2, and was taken back. The straight ends can therefore still
+reach a quarter beyond the last kept setting, into currents the bench left out
+(signoff/pending, top-codes-ff-hot).
+
 ## Run time
 
 1000 seeds of one corner (plus the two forced offsets) take 0.89 to 1.30 s

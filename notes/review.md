@@ -242,7 +242,8 @@ S are from the run folders' file times.
 | .ci/run on a clean clone of 663d545 with an empty HOME (the temperature-tracking bias, the drift bench and its fault), 2026-12-25 | 46 min 44 s, red: the core bench picked a top code at ff_hot where the core had lost its common mode, and the DAC fault's model run stopped there |
 | of which the lawtune sign-off's rows / its five faults | 26 min 22 s / 19 min 50 s |
 | .ci/run on a clean clone of a030614 (mismatch samples of the cal bench run the calibration alone, the core bench searches instead of sweeping, the model grid leaves out lost settings) | 31 min 15 s, red: the model's grid at ss_cold (codes 31 and 39) gave a negative input-noise factor; its rows / faults 17 min 37 s / 12 min 58 s |
-| .ci/run on a clean clone of 599530d (the model grid back on codes 0, 8, ..., 56, 63 for a straight DAC; the model's port runs alter their sources in place) | 26 min 15 s, rc 0; rows / faults 13 min 11 s / 12 min 35 s |
+| .ci/run on a clean clone of 599530d (the model grid back on codes 0, 8, ..., 56, 63 for a straight DAC; the model's port runs alter their sources in place; the core bench still searching) | 26 min 15 s, rc 0; rows / faults 13 min 11 s / 12 min 35 s |
+| .ci/run on a clean clone of cf49dd2 (the core bench back on its 128-setting sweep; the cal samples check done; the model's straight ends stopped at the least lost current) | 29 min 25 s, red: under the planted DAC fault the model refused its found setting at ss_hot, at the new ceiling; the ceiling was taken back (the model and its bench as in 599530d, with two comments and one error message); lawtune's rows and the core's sign-off (OPEN, core_q at ff_hot 1.23 pending) otherwise as listed; rows / faults 18 min 14 s / 10 min 39 s |
 
 With trtol 1 (XSPICE's setting for circuits with A devices) the cal bench
 missed the 6-minute aim for one run on one thread (6 min 26 s); with SPICE's
@@ -432,6 +433,7 @@ string and the start-up pull-up), besides the bench's 10 uA.
 The fast hot corner's top codes: the reference is highest at ff_hot, and the
 core loses its common modes above about code 40 of range L and code 48 of
 range H there (notes/top-codes-ff-hot.md, signoff/pending). No search reaches
-them; the core bench now reads only the settings the calibration's rule
-visits, and the model bench leaves them out of its grid.
+them. The core bench's row, Q at the code nearest 20 MHz in the range the
+vote picks, reads such a code at ff_hot ((L, 60), 20.06 MHz, Q 1.23) and
+misses there (signoff/pending); the model bench leaves them out of its grid.
 

@@ -20,6 +20,9 @@ times the lock.
 
 What was done: no search reaches those codes at ff_hot (the lock is at (L, 15)
 and the highest trial is (L, 32); the coarse vote picks range L there). The
+core bench's row, Q at the code nearest 20 MHz, reads one of them ((L, 60),
+20.06 MHz, Q 1.23) and misses at ff_hot; a search in that bench in place of the
+sweep was tried and dropped, since the row asks for the nearest code. The
 model bench leaves out of its grid every setting from the first whose BP or LP
 common mode lies more than 100 mV from vcm, and the model refuses a search
 that needs one (benches/model.py, working_settings). The finding stands in
