@@ -158,7 +158,7 @@ project's own rows (signoff/lawtune.toml). The table was printed by
 | startup_reference | at most 1 % | 0.002 | 0.001 | 0.003 | 0.002 | 0 |
 | drift | at most 2 % | 3.822 | 2.037 | 2.037 | 4.066 | 3.877 |
 | supply_step | at most 1 % | 0.741 | 0.616 | 0.629 | 0.648 | 0.812 |
-| core_q | at least 8, at most 12  | 9.739 | 9.333 | 10.648 | 10.785 | 9.348 |
+| core_q | at least 8, at most 12  | 9.739 | 9.333 | 10.648 | 10.785 | 1.23 |
 
 Rows in the table: fc_cal_tt, fc_cal and fc_cal_mismatch are the centre
 frequency after calibration (8 fixed mismatch samples at tt, which run the
@@ -177,7 +177,9 @@ against its settled value); drift is the worst change of fc over -40 to 85 C at
 the setting found at -40, 27 or 85 C and held, supply_step the change for a
 0.1 V supply step within 1.7 to 1.9 V (both on .ac, the drift bench); core_q is
 the drawn core's Q at the setting the calibration's rule picks from its .ac,
-from its own bench in signoff/lawtune_core.toml. At ff_hot, cmfb_pm's 89.6 deg
+from its own bench in signoff/lawtune_core.toml (this row from the run of
+cf49dd2, whose core bench is the sweep again; at ff_hot it reads a lost top
+code, signoff/pending). At ff_hot, cmfb_pm's 89.6 deg
 and loop_ring's 3.5 are read at code 63, where the core has lost its common
 mode (notes/top-codes-ff-hot.md).
 
@@ -206,8 +208,8 @@ after done (en low, 2.4 nW at tt).
 
 ## Curves
 
-The curves are drawn by doc/plots.py from the run folders of the same
-sign-off run (extracted core, DAC, comparator and bias as schematics).
+The curves are drawn by doc/plots.py from the run folders of the sign-off run
+of .ci/run on a clean clone of cf49dd2 (the same circuits as the table's run) (extracted core, DAC, comparator and bias as schematics).
 
 Response at the found setting of every corner:
 
