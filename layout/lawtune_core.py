@@ -20,51 +20,82 @@ LAYER = {
 TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
 # ---------------------------------------------------------------- floorplan
-# Rows from the bottom up. An island is one diffusion; its runs "DEVICE:fingers" share
-# source or drain columns, and "~n" is n dummy fingers sized like the nearest island (the
-# larger on a tie). A plain name is a resistor or MIM unit drawn on its own.
-# Every finger count is the schematic's nf; a resize of widths or lengths changes nothing here.
-# A matched group reads the same both ways, run by run across its islands, so that the devices
-# of a pair, a slice, a load or a CMFB quad share one centroid; a tail mirror's reference sits
-# between the halves of its tail. Each input pair shares its diffusion with its slice, whose
-# fingers take the drain columns at the ends (the slice's own source node needs columns of its own).
+# Rows from the bottom up. An island is one diffusion; its runs "DEVICE:fingers" share source or
+# drain columns. "~n" first or last in an island is n dummy fingers at that end of the same
+# diffusion, at the island's finger width and length: a dummy's gate and both its columns are on
+# the net of the column it continues (the row's rail where the island ends on a rail column), so
+# it is a shorted device that LVS drops and that draws no current. A plain name is a resistor or
+# MIM unit drawn on its own. Every finger count is the schematic's nf; a resize of widths or
+# lengths changes nothing here.
+# Every device of a matched group (MATCHED) has no finger next to a diffusion end: the dummies
+# take the ends, so both halves of a pair see the same diffusion ends. The script refuses a
+# floorplan in which the devices of a group have unequal numbers of such fingers.
+# A pair's runs read the same both ways, in one island or across an island and its mirror image,
+# so that its devices share one centroid. The dummies' net follows from the runs: the input and
+# GmIn's signal pairs end on their slice's or their own tail node, which both halves share; the
+# CMFB quads and GmIn's CMFB diodes on the diode side that no load gate reads (cx1, cx2, cxi); the
+# mirror diodes, Gm1's and Gm2's CMFB diodes and GmIn's CMFB loads on vdd. Equal halves of 18, 10 or
+# 6 fingers leave no such end: the loads end on one half's drain at one end and the other half's at
+# the other, in an island and its mirror, so bpp and bpn (or lpp and lpn) carry two dummies each.
+# The damping pair and its slice differ in finger width and take two diffusions: the pair's ends
+# are on bpp and the slice's on bpn. A tail mirror's sources are vss between its devices, so a
+# device of odd finger count ends its island on its drain; the reference and its copy sit between
+# the halves of the tail. A dummy on a net other than the rail adds its gate and outer column to
+# that net's capacitance.
 #   kind n: NMOS (or passives) inside p+ substrate taps on vss; kind p: PMOS in n-well taps on vdd.
 #   rail: the direction in which the row's rail columns run to their tap ring.
 ROWS = [
     dict(name="tails", kind="n", rail="down", islands=[
-        "~2", "XMB2:3", "XMS2A:1 XMT2:15", "XMD2:3", "XMT2:15 XMS2B:1",
-        "XMS1A:1 XMT1:15", "XMD1:3", "XMT1:15 XMS1B:1", "XMB1:3", "~2",
-        "~2", "XMTA1:7", "XMSIA:1 XMTB:15", "XMDI:3", "XMTB:15 XMSIB:1", "XMTA2:7", "XMBI:3",
-        "XMAIP:1 XMBIN:1 XMBIR:1 XMAIR:2 XMBIR:1 XMBIN:1 XMAIP:1",
-        "XMA2P:1 XMB2N:1 XMB2R:1 XMA2R:2 XMB2R:1 XMB2N:1 XMA2P:1",
-        "XMA1P:1 XMB1N:1 XMB1R:1 XMA1R:2 XMB1R:1 XMB1N:1 XMA1P:1", "~2"]),
+        "~1 XMS2A:1 XMT2:14 XMD2:3 ~1", "~1 XMB2:3 XMT2:16 XMS2B:1 ~1",
+        "~1 XMS1A:1 XMT1:14 XMD1:3 ~1", "~1 XMB1:3 XMT1:16 XMS1B:1 ~1",
+        "~1 XMTA1:7 XMTA2:7 ~1", "~1 XMSIA:1 XMTB:14 XMDI:3 ~1", "~1 XMBI:3 XMTB:16 XMSIB:1 ~1",
+        "~1 XMAIP:1 XMAIR:1 XMBIR:1 XMBIN:2 XMBIR:1 XMAIR:1 XMAIP:1 ~1",
+        "~1 XMA2P:1 XMA2R:1 XMB2R:1 XMB2N:2 XMB2R:1 XMA2R:1 XMA2P:1 ~1",
+        "~1 XMA1P:1 XMA1R:1 XMB1R:1 XMB1N:2 XMB1R:1 XMA1R:1 XMA1P:1 ~1"]),
     dict(name="pairs", kind="n", rail="down", islands=[
-        "XRMP", "XRMN", "~2", "XMG1P:1 XMG1SP:1 XMG1SN:1 XMG1N:2 XMG1SN:1 XMG1SP:1 XMG1P:1", "XSSA1:1",
-        "XMG2P:1 XMG2SP:1 XMG2SN:1 XMG2N:2 XMG2SN:1 XMG2SP:1 XMG2P:1", "XSSA2:1", "~2",
-        "XMBSP:1 XMBSN:1", "XMBP:1 XMBN:2 XMBP:1", "XMBSN:1 XMBSP:1", "XSSB:1",
-        "XSS1:2", "~2",
-        "XM1SP:1 XM1SN:2 XM1SP:1 XM1P:1 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:1 "
-        "XM1SP:1 XM1SN:2 XM1SP:1", "~2",
-        "XM2SP:1 XM2SN:2 XM2SP:1 XM2P:1 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:1 "
-        "XM2SP:1 XM2SN:2 XM2SP:1", "~2",
+        "XRMP", "XRMN",
+        "~1 XMG1P:1 XMG1SP:1 XMG1SN:1 XMG1N:2 XMG1SN:1 XMG1SP:1 XMG1P:1 ~1", "XSSA1:1",
+        "~1 XMG2P:1 XMG2SP:1 XMG2SN:1 XMG2N:2 XMG2SN:1 XMG2SP:1 XMG2P:1 ~1", "XSSA2:1",
+        "~1 XMBP:1 XMBN:2 XMBP:1 ~1", "~1 XMBSN:1 XMBSP:2 XMBSN:1 ~1", "XSSB:1",
+        "XSS1:2",
+        "~1 XM1SP:2 XM1SN:1 XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:2 "
+        "XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:1 XM1SP:2 ~1",
+        "~1 XM2SP:2 XM2SN:1 XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:2 "
+        "XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:1 XM2SP:2 ~1",
         "XSS2:2", "XCFP", "XCFN"]),
     dict(name="loads2", kind="p", rail="down", islands=[
-        "XSWP:1 XSMP:1 XSMN:1 XSWN:1", "XHS1:1 XHS2:1", "XHSB:1 XHSA1:1", "XHSA2:1",
-        "~2", "XMF2P:1 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:1", "XMPB2:4",
-        "XMF2N:1 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:1", "~2"]),
+        "XSWP:1 XSMP:1 XSMN:1 XSWN:1", "XHS1:1 XHS2:1", "XHSB:1 XHSA1:1", "XHSA2:1", "~1 XMD2C:2 XMD2X:4 XMD2C:2 ~1",
+        "~1 XMF2P:1 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:1 ~1", "~1 XMPB2:4 ~1",
+        "~1 XMF2N:1 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:1 ~1"]),
     dict(name="cmfb", kind="p", rail="down", islands=[
-        "~2", "XMC2P:1 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:1",
-        "XMD2C:2 XMD2X:4 XMD2C:2", "~2",
-        "XMFIP:1 XMFIN:2 XMFIP:2 XMFIN:1", "XMPBI:1", "XMFIN:1 XMFIP:2 XMFIN:2 XMFIP:1", "~2",
-        "XMC1P:1 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:1",
-        "XMD1C:2 XMD1X:4 XMD1C:2", "~2"]),
+        "~1 XMC2P:1 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:1 ~1",
+        "~1 XMC2N:1 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:1 ~1",
+        "~1 XMFIP:1 XMFIN:2 XMFIP:2 XMFIN:1 ~1", "~1 XMPBI:1 ~1", "~1 XMFIN:1 XMFIP:2 XMFIN:2 XMFIP:1 ~1",
+        "~1 XMC1P:1 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:1 ~1", "~1 XMD1C:2 XMD1X:4 XMD1C:2 ~1",
+        "~1 XMC1N:1 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:1 ~1"]),
     dict(name="loads1", kind="p", rail="down", islands=[
-        "~2", "XMF1P:1 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:1", "XMPB1:4",
-        "XMF1N:1 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:1", "~2",
-        "XMCIP:2 XMCIN:4 XMCIP:2", "XMDIC:1 XMDIX:2 XMDIC:1", "~2"]),
+        "~1 XMF1P:1 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:1 ~1", "~1 XMPB1:4 ~1",
+        "~1 XMF1N:1 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:1 ~1",
+        "~1 XMCIP:2 XMCIN:4 XMCIP:2 ~1", "~1 XMDIX:1 XMDIC:2 XMDIX:1 ~1"]),
     "bus",
     "array",
 ]
+
+# Matched groups: each device of a group has as many fingers next to a diffusion end as every other.
+MATCHED = {
+    "Gm1's pair and slice": "XM1P XM1N XM1SP XM1SN",
+    "Gm2's pair and slice": "XM2P XM2N XM2SP XM2SN",
+    "the damping pair and its slice": "XMBP XMBN XMBSP XMBSN",
+    "GmIn's first signal pair and slice": "XMG1P XMG1N XMG1SP XMG1SN",
+    "GmIn's second signal pair and slice": "XMG2P XMG2N XMG2SP XMG2SN",
+    "Gm1's loads": "XMF1P XMF1N XMPB1", "Gm2's loads": "XMF2P XMF2N XMPB2", "GmIn's loads": "XMFIP XMFIN XMPBI",
+    "Gm1's CMFB loads": "XMC1P XMC1N", "Gm2's CMFB loads": "XMC2P XMC2N", "GmIn's CMFB loads": "XMCIP XMCIN",
+    "Gm1's CMFB quad": "XMA1P XMA1R XMB1N XMB1R", "Gm2's CMFB quad": "XMA2P XMA2R XMB2N XMB2R",
+    "GmIn's CMFB quad": "XMAIP XMAIR XMBIN XMBIR",
+    "Gm1's CMFB diodes": "XMD1C XMD1X", "Gm2's CMFB diodes": "XMD2C XMD2X", "GmIn's CMFB diodes": "XMDIC XMDIX",
+    "Gm1's tail mirror": "XMD1 XMT1 XMB1 XMS1A XMS1B", "Gm2's tail mirror": "XMD2 XMT2 XMB2 XMS2A XMS2B",
+    "GmIn's tail mirror": "XMDI XMTB XMTA1 XMTA2 XMBI XMSIA XMSIB",
+}
 
 # MIM array: columns left to right, rows bottom up; every bottom plate is on vss. Units named
 # by prefix take the schematic's units in order (XC1P -> XC1P1, XC1P2, ...). Two rows of ten:
@@ -191,10 +222,14 @@ class Island:
     """Fingers on one diffusion, drawn with the diffusion top at y = 0."""
 
     def __init__(self, spec, devices, kind, drawn):
-        self.fingers, self.dummy = [], 0
-        for run in spec.split():
+        self.fingers, self.ends = [], [0, 0]
+        runs = spec.split()
+        for k, run in enumerate(runs):
             if run.startswith("~"):
-                self.dummy = int(run[1:])
+                if not re.fullmatch(r"~[1-9]", run) or 0 < k < len(runs) - 1:
+                    sys.exit(f"lawtune_core.py: island '{spec}': dummies ({run}) go first or last in an island, "
+                             "as ~1 to ~9")
+                self.ends[0 if k == 0 else 1] = int(run[1:])
                 continue
             name, count = run.split(":")
             dev = devices.get(name)
@@ -206,7 +241,14 @@ class Island:
                 sys.exit(f"lawtune_core.py: {name} has its body on {dev.nets[3]}; its row's well is on {RAILS[kind]}")
             self.fingers += [dev] * int(count)
             drawn[name] += int(count)
+        if not self.fingers:
+            sys.exit(f"lawtune_core.py: island '{spec}' has dummies and no device to continue")
         self.kind = kind
+
+    @property
+    def owners(self):
+        """Names along the diffusion, left to right, one a finger; '~' for a dummy."""
+        return ["~"] * self.ends[0] + [dev.name for dev in self.fingers] + ["~"] * self.ends[1]
 
     def size_from(self):
         widths = set()
@@ -218,13 +260,10 @@ class Island:
         self.wf, self.l = widths.pop()
 
     def columns(self, rail):
-        """Nets of the source/drain columns, choosing each finger's orientation."""
-        if self.dummy:
-            self.cols = [rail] * (self.dummy + 1)
-            self.gates = [rail] * self.dummy
-            self.roles = ["S"] * (self.dummy + 1)
-            return
-        first = self.fingers[0]
+        """Nets of the source/drain columns, choosing each finger's orientation (rail columns at the
+        ends where both orientations fit), then the dummies: each takes the net of the column it
+        continues, on its gate and both its columns, so that it is a shorted device."""
+        first, found = self.fingers[0], []
         for start in (first.nets[2], first.nets[0]):
             cols, roles = [start], ["S" if start == first.nets[2] else "D"]
             for dev in self.fingers:
@@ -238,11 +277,16 @@ class Island:
                 else:
                     break
             else:
-                self.cols, self.roles = cols, roles
-                self.gates = [dev.nets[1] for dev in self.fingers]
-                return
-        sys.exit("lawtune_core.py: island " + " ".join(d.name for d in self.fingers)
-                 + " cannot share its source/drain columns; break it in the floorplan")
+                found.append((-(cols[0] == rail) - (cols[-1] == rail), len(found), cols, roles))
+        if not found:
+            sys.exit("lawtune_core.py: island " + " ".join(d.name for d in self.fingers)
+                     + " cannot share its source/drain columns; break it in the floorplan")
+        _, _, cols, roles = min(found)
+        left, right = self.ends
+        self.cols = [cols[0]] * left + cols + [cols[-1]] * right
+        self.roles = ["-"] * left + roles + ["-"] * right
+        self.gates = [cols[0]] * left + [dev.nets[1] for dev in self.fingers] + [cols[-1]] * right
+        self.dummy = [True] * left + [False] * len(self.fingers) + [True] * right
 
     @property
     def count(self):
@@ -252,20 +296,24 @@ class Island:
         return (self.count + 1) * SD + self.count * self.l
 
     def plan(self, channel, rail, rail_dir):
-        """Gate bars of one net each and where their m1 stubs go, relative to the island's left edge."""
+        """Gate bars of one net each and where their m1 stubs go, relative to the island's left edge.
+        A dummy's bar has no stub: li joins it to the dummy's outer column."""
         pitch = SD + self.l
         direction = [rail_dir if net == rail else channel[net] for net in self.cols]
         up_cols = {SD // 2 + j * pitch for j, way in enumerate(direction) if way == "up"}
         groups = []
         for i, net in enumerate(self.gates):
-            if groups and groups[-1][0] == net:
+            if groups and groups[-1][0] == net and self.dummy[groups[-1][1]] == self.dummy[i]:
                 groups[-1][2] = i
             else:
                 groups.append([net, i, i])
         self.bars, self.ext = [], [0, 0]
         for gi, (net, i0, i1) in enumerate(groups):
             bx0, bx1 = SD + i0 * pitch, SD + i1 * pitch + self.l
-            if self.l >= STUB_L:
+            tie = None
+            if self.dummy[i0]:
+                stubs, tie = [], ("left" if i0 == 0 else "right")
+            elif self.l >= STUB_L:
                 stubs = [SD + i * pitch + self.l // 2 for i in range(i0, i1 + 1)]
             else:
                 inner = [SD // 2 + j * pitch for j in range(i0 + 1, i1 + 1) if SD // 2 + j * pitch not in up_cols]
@@ -283,7 +331,7 @@ class Island:
                     sys.exit(f"lawtune_core.py: a short gate in the middle of an island ({net}) has no room for its contact")
             if bx1 - bx0 < 270:
                 sys.exit(f"lawtune_core.py: gate bar of {net} is too short for a contact")
-            self.bars.append((net, i0, i1, bx0, bx1, stubs))
+            self.bars.append((net, i0, i1, bx0, bx1, stubs, tie))
         self.direction = direction
 
     def draw(self, x0, rail):
@@ -300,6 +348,7 @@ class Island:
             for k in range(nlic):
                 d.box("licon", cx - 85, ly0 + k * 340, cx + 85, ly0 + k * 340 + 170)
             li0, li1 = ly0 - 80, ly0 + (nlic - 1) * 340 + 170 + 80
+            li_top = li1
             d.box("li", cx - 85, li0, cx + 85, li1)
             nmc = max(1, (li1 - li0 - 170) // 360 + 1)
             my0 = snap((li0 + li1) / 2 - ((nmc - 1) * 360 + 170) / 2)
@@ -313,7 +362,7 @@ class Island:
         for i in range(self.count):
             gx = x0 + SD + i * pitch
             d.box("poly", gx, -wf - 130, gx + l, BAR_LICON - 100)
-        for net, i0, i1, bx0, bx1, stubs in self.bars:
+        for net, i0, i1, bx0, bx1, stubs, tie in self.bars:
             bx0, bx1 = x0 + bx0, x0 + bx1
             d.box("poly", bx0, BAR_LICON - 100, bx1, BAR_TOP)
             nb = max(1, (bx1 - bx0 - 100 - 170) // 340 + 1)
@@ -321,6 +370,11 @@ class Island:
             for k in range(nb):
                 d.box("licon", lx0 + k * 340, BAR_LICON, lx0 + k * 340 + 170, BAR_LICON + 170)
             d.box("li", lx0 - 80, BAR_LICON, lx0 + (nb - 1) * 340 + 170 + 80, BAR_LICON + 170)
+            if tie:
+                # a dummy's bar joined on li to its outer column, up from the column's own li
+                cx = x0 + SD // 2 + (0 if tie == "left" else self.count * pitch)
+                d.box("li", cx - 85, li_top, cx + 85, BAR_LICON + 170)
+                d.box("li", min(cx - 85, lx0), BAR_LICON, max(cx + 85, lx0 + (nb - 1) * 340 + 170), BAR_LICON + 170)
             for sx in stubs:
                 sx += x0
                 d.box("mcon", sx - 85, BAR_LICON, sx + 85, BAR_LICON + 170)
@@ -436,15 +490,7 @@ class Row:
             self.items.append(Resistor(dev) if dev.kind == "res" else Mim(dev))
         islands = [it for it in self.items if isinstance(it, Island)]
         for it in islands:
-            if not it.dummy:
-                it.size_from()
-        for k, it in enumerate(self.items):
-            if isinstance(it, Island) and it.dummy:
-                near = sorted((abs(j - k), -len(other.fingers), j) for j, other in enumerate(self.items)
-                              if isinstance(other, Island) and not other.dummy)
-                if not near:
-                    sys.exit(f"lawtune_core.py: dummies in row {self.name} have no device to copy")
-                it.wf, it.l = self.items[near[0][2]].wf, self.items[near[0][2]].l
+            it.size_from()
         for it in islands:
             it.columns(self.rail)
         self.assign_channels()
@@ -455,10 +501,12 @@ class Row:
         votes = defaultdict(set)
         for it in self.items:
             if isinstance(it, Island):
-                for net in it.gates:
-                    votes[net].add("up")
+                for net, dummy in zip(it.gates, it.dummy):
+                    if not dummy:
+                        votes[net].add("up")
                 for net, role in zip(it.cols, it.roles):
-                    votes[net].add("up" if role == "D" else "down")
+                    if role != "-":
+                        votes[net].add("up" if role == "D" else "down")
             elif isinstance(it, Resistor):
                 for net in it.cols:
                     votes[net].add("up")
@@ -673,16 +721,14 @@ class Riser:
         self.net, self.channels, self.rings, self.lane, self.x, self.index = net, set(), [], False, None, []
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("schematic", nargs="?", default="ip/lawtune_core.spice")
-    parser.add_argument("-o", "--output", default="build/gds/lawtune_core.gds")
-    args = parser.parse_args()
-    ports, devices = read_schematic(args.schematic)
+def floorplan(schematic, rows=ROWS):
+    """The schematic's ports and devices and the floorplan's blocks, checked against each other:
+    every device placed as often as the schematic has it, and every matched group on equal
+    diffusion ends."""
+    ports, devices = read_schematic(schematic)
     drawn = defaultdict(int)
-
-    blocks = []
-    for spec in ROWS:
+    blocks, array = [], None
+    for spec in rows:
         if spec == "array":
             array = Array(devices, drawn)
             blocks.append(spec)
@@ -690,13 +736,56 @@ def main():
             blocks.append(spec)
         else:
             blocks.append(Row(spec, devices, drawn))
-    rows = [b for b in blocks if isinstance(b, Row)]
+    if array is None or "bus" not in blocks:
+        sys.exit("lawtune_core.py: the floorplan has no MIM array or no bus")
 
     # every device placed, as often as the schematic has it
     for name, dev in devices.items():
         want = int(float(dev.params.get("nf", 1))) if dev.kind in ("n", "p") else 1
         if drawn[name] != want:
             sys.exit(f"lawtune_core.py: {name} is drawn with {drawn[name]} fingers or units, the schematic wants {want}")
+    check_matched(diffusion_ends([b for b in blocks if isinstance(b, Row)]), devices)
+    return ports, devices, blocks, array
+
+
+def diffusion_ends(rows):
+    """For each MOS device, how many of its fingers lie next to an end of their diffusion (a finger
+    alone on its diffusion counts twice)."""
+    ends = defaultdict(int)
+    for row in rows:
+        for it in row.items:
+            if isinstance(it, Island):
+                owners = it.owners
+                for name in (owners[0], owners[-1]):
+                    if name != "~":
+                        ends[name] += 1
+                for dev in it.fingers:
+                    ends[dev.name] += 0
+    return ends
+
+
+def check_matched(ends, devices):
+    """Refuse a floorplan in which the devices of a matched group have unequal diffusion ends."""
+    for group, names in MATCHED.items():
+        for name in names.split():
+            if name not in devices:
+                sys.exit(f"lawtune_core.py: matched group {group} names {name}, which the schematic does not have")
+            if name not in ends:
+                sys.exit(f"lawtune_core.py: {name} of {group} is not drawn in a MOS island")
+        counts = {name: ends[name] for name in names.split()}
+        if len(set(counts.values())) != 1:
+            listed = ", ".join(f"{name} {count}" for name, count in counts.items())
+            sys.exit(f"lawtune_core.py: {group} has unequal fingers next to a diffusion end ({listed}): "
+                     "give its islands dummies at both ends")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("schematic", nargs="?", default="ip/lawtune_core.spice")
+    parser.add_argument("-o", "--output", default="build/gds/lawtune_core.gds")
+    args = parser.parse_args()
+    ports, devices, blocks, array = floorplan(args.schematic)
+    rows = [b for b in blocks if isinstance(b, Row)]
 
     # x: rows centred on the widest item, the array centred too
     inner = max([r.content_width() for r in rows] + [array.width + 12000])
