@@ -615,3 +615,40 @@ def flip_cycle(t, dec, threshold, t_first, period, count):
         raise ValueError(f"decisions change {len(flips)} times, starting {'high' if decisions[0] else 'low'}: "
                          "expected one change from low to high")
     return flips[0]
+
+
+def same_phase(instant, period, t_end):
+    """INSTANT moved by whole periods into the period (t_end - period, t_end]: the same instant against a
+    tone of that period, in a record that ends at t_end."""
+    instant = _scalar(instant, "instant")
+    period = _scalar(period, "period")
+    t_end = _scalar(t_end, "t_end")
+    if period <= 0:
+        raise ValueError("period: not positive")
+    return instant - math.ceil((instant - t_end) / period) * period
+
+
+def matched_errors(t_start, v_start, t_held, v_held, instants, period, t_held_end, mean=False):
+    """v of a start-up record less v of a held and settled record at the same phase of the tone, one a
+    instant: each of INSTANTS in the start-up record against the held record at that instant moved by
+    whole periods into its last period, the one that ends at t_held_end (same_phase). With mean, each
+    side is the mean over the one period that ends at its instant. Both records start the tone at the
+    same phase at time zero."""
+    t_start = _time(t_start, "t_start")
+    v_start = _real(v_start, "v_start", t_start.size)
+    t_held = _time(t_held, "t_held")
+    v_held = _real(v_held, "v_held", t_held.size)
+    instants = _real(instants, "instants", minimum=1)
+    t_held_end = _scalar(t_held_end, "t_held_end")
+    if not t_held[0] <= t_held_end <= t_held[-1]:
+        raise ValueError("t_held_end: outside the held record")
+    t_start, v_start = _unique_time(t_start, v_start)
+    t_held, v_held = _unique_time(t_held, v_held)
+    errors = []
+    for instant in instants:
+        held = same_phase(instant, period, t_held_end)
+        if mean:
+            errors.append(cycle_mean(t_start, v_start, period, instant) - cycle_mean(t_held, v_held, period, held))
+        else:
+            errors.append(value_at(t_start, v_start, instant) - value_at(t_held, v_held, held))
+    return np.array(errors)
