@@ -1,5 +1,7 @@
 """layout/lawtune_core.py follows the schematic and refuses one that its floorplan does not fit."""
 
+import copy
+import importlib.util
 import re
 import subprocess
 import sys
@@ -136,3 +138,108 @@ def test_refuses_a_schematic_that_the_floorplan_does_not_fit(tmp_path, change, s
     assert run.returncode != 0
     assert says in run.stdout + run.stderr
     assert not gds.exists()
+
+
+def script_module():
+    """layout/lawtune_core.py as a module, for its placement data."""
+    spec = importlib.util.spec_from_file_location("lawtune_core_layout", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def islands(tmp_path):
+    """Each drawn diffusion's fingers, left to right, by owner ('~' a dummy), from the script's floorplan."""
+    module = script_module()
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("\n".join(core_lines()) + "\n")
+    _, _, blocks, _ = module.floorplan(str(schematic))
+    return module, [it for row in blocks if isinstance(row, module.Row) for it in row.items
+                    if isinstance(it, module.Island)]
+
+
+def gates_on_each_diffusion(gds):
+    """How many poly fingers cross each diffusion of the GDS, the whole height of it."""
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    boxes = {key: [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == key]
+             for key in ((65, 20), (66, 20))}
+    counts = []
+    for (dx0, dy0), (dx1, dy1) in boxes[(65, 20)]:
+        counts.append(sum(1 for (px0, py0), (px1, py1) in boxes[(66, 20)]
+                          if dx0 < px0 and px1 < dx1 and py0 < dy0 and dy1 < py1))
+    return sorted(counts)
+
+
+def test_matched_devices_have_no_finger_at_a_diffusion_end(tmp_path):
+    module, drawn = islands(tmp_path)
+    ends = {}
+    for it in drawn:
+        owners = it.owners
+        # dummies only at the ends of a diffusion, never alone on it
+        inner = owners[it.ends[0]:len(owners) - it.ends[1]]
+        assert "~" not in inner and inner, owners
+        for name in inner:
+            ends.setdefault(name, 0)
+        for name in (owners[0], owners[-1]):
+            if name != "~":
+                ends[name] += 1
+    assert len(module.MATCHED) == 20
+    for group, names in module.MATCHED.items():
+        counts = {name: ends[name] for name in names.split()}
+        assert set(counts.values()) == {0}, (group, counts)
+    # each dummy is shorted: its gate and both its columns on one net, so that LVS drops it
+    for it in drawn:
+        for k, dummy in enumerate(it.dummy):
+            if dummy:
+                assert it.gates[k] == it.cols[k] == it.cols[k + 1], it.owners
+    # the GDS draws these diffusions: as many of them, each with as many fingers
+    run, gds = draw(tmp_path, core_lines())
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert gates_on_each_diffusion(gds) == sorted(len(it.owners) for it in drawn)
+
+
+def patched(tmp_path, old, new):
+    """A copy of the script with one floorplan entry changed, run on the committed core."""
+    text = SCRIPT.read_text()
+    assert text.count(old) == 1, old
+    script = tmp_path / "lawtune_core.py"
+    script.write_text(text.replace(old, new))
+    (tmp_path / "core.spice").write_text("\n".join(core_lines()) + "\n")
+    gds = tmp_path / "core.gds"
+    run = subprocess.run([sys.executable, str(script), str(tmp_path / "core.spice"), "-o", str(gds)],
+                         capture_output=True, text=True, cwd=ROOT)
+    return run, gds
+
+
+@pytest.mark.parametrize("old, new, says", [
+    # GmIn's first signal pair without its right dummy: XMG1P holds that end
+    ('"~1 XMG1P:1 XMG1SP:1 XMG1SN:1 XMG1N:2 XMG1SN:1 XMG1SP:1 XMG1P:1 ~1"',
+     '"~1 XMG1P:1 XMG1SP:1 XMG1SN:1 XMG1N:2 XMG1SN:1 XMG1SP:1 XMG1P:1"',
+     "GmIn's first signal pair and slice has unequal fingers next to a diffusion end "
+     "(XMG1P 1, XMG1N 0, XMG1SP 0, XMG1SN 0)"),
+    # Gm1's pair without its left dummy: the slice's XM1SP holds that end
+    ('"~1 XM1SP:2 XM1SN:1 XM1N:1', '"XM1SP:2 XM1SN:1 XM1N:1',
+     "Gm1's pair and slice has unequal fingers next to a diffusion end (XM1P 0, XM1N 0, XM1SP 1, XM1SN 0)"),
+    # a tail island with no dummies: the reference and one CMFB source hold the ends
+    ('"~1 XMS1A:1 XMT1:14 XMD1:3 ~1"', '"XMS1A:1 XMT1:14 XMD1:3"',
+     "Gm1's tail mirror has unequal fingers next to a diffusion end (XMD1 1, XMT1 0, XMB1 0, XMS1A 1, XMS1B 0)"),
+    # a dummy inside a group is no dummy at a diffusion end
+    ('"~1 XMBP:1 XMBN:2 XMBP:1 ~1"', '"~1 XMBP:1 ~1 XMBN:2 XMBP:1 ~1"', "go first or last in an island"),
+])
+def test_refuses_a_floorplan_with_unequal_diffusion_ends(tmp_path, old, new, says):
+    run, gds = patched(tmp_path, old, new)
+    assert run.returncode != 0
+    assert says in run.stdout + run.stderr
+    assert not gds.exists()
+
+
+def test_floorplan_function_refuses_a_group_without_dummies(tmp_path):
+    module = script_module()
+    rows = copy.deepcopy(module.ROWS)
+    pairs = next(row for row in rows if isinstance(row, dict) and row["name"] == "pairs")
+    pairs["islands"] = [text.replace("~1 XMBP:1", "XMBP:1") for text in pairs["islands"]]
+    schematic = tmp_path / "core.spice"
+    schematic.write_text("\n".join(core_lines()) + "\n")
+    with pytest.raises(SystemExit) as refused:
+        module.floorplan(str(schematic), rows)
+    assert "the damping pair and its slice has unequal fingers next to a diffusion end (XMBP 1, XMBN 0" in str(refused.value)
