@@ -30,18 +30,25 @@ TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 # Every device of a matched group (MATCHED) has no finger next to a diffusion end: the dummies
 # take the ends, so both halves of a pair see the same diffusion ends. The script refuses a
 # floorplan in which the devices of a group have unequal numbers of such fingers.
-# A pair's runs read the same both ways, in one island or across an island and its mirror image,
-# so that its devices share one centroid. The dummies' net follows from the runs: the input and
-# GmIn's signal pairs end on their slice's or their own tail node, which both halves share; the
-# CMFB quads and GmIn's CMFB diodes on the diode side that no load gate reads (cx1, cx2, cxi); the
-# mirror diodes, Gm1's and Gm2's CMFB diodes and GmIn's CMFB loads on vdd. Equal halves of 18, 10 or
-# 6 fingers leave no such end: the loads end on one half's drain at one end and the other half's at
-# the other, in an island and its mirror, so bpp and bpn (or lpp and lpn) carry two dummies each.
-# The damping pair and its slice differ in finger width and take two diffusions: the pair's ends
-# are on bpp and the slice's on bpn. A tail mirror's sources are vss between its devices, so a
-# device of odd finger count ends its island on its drain; the reference and its copy sit between
-# the halves of the tail. A dummy on a net other than the rail adds its gate and outer column to
-# that net's capacitance.
+# Where an island ends on the rail, each device's fingers come in pairs around their drain columns
+# (two-finger slots), and a pair's slots then share one centroid only if their indices add up alike.
+# Gm1's and Gm2's loads (18 and 18 fingers with their mirror diode's 4) do: P and N at slot-index sums of 85,
+# the diode's slots at 9 and 11 of 20. The CMFB loads (10 and 10) and GmIn's loads (6 and 6) cannot:
+# their P and N centroids lie 1/5 and 1/3 of a slot apart (1.3 and 4.2 um). That is the price of
+# vdd ends; ends on bpp/bpn or lpp/lpn would put about 0.15 pF on a filter node per load-sized
+# dummy (0.13 to 0.17 pF for a 16.38 x 6 um PMOS with gate, source and drain at 0.6 to 1.2 V, one
+# ngspice .ac at tt in a deck outside the repository). GmIn's mirror diode, one finger of a width
+# of its own, ends on vdd and on pbi.
+# The other pairs read the same both ways, run by run, and their dummies take a net that the runs
+# give: the input and GmIn's signal pairs end on their slice's or their own tail node, which both
+# halves share; the CMFB quads and GmIn's CMFB diodes on the diode side that no load gate reads
+# (cx1, cx2, cxi); the other CMFB diodes and GmIn's CMFB loads on vdd. The damping pair and its
+# slice differ in finger width and take two diffusions: the pair's ends are on bpp and the slice's
+# on bpn (about 10 fF a dummy, from the same deck). A tail mirror's sources are vss between its devices, so a device of
+# odd finger count ends its island on its drain; the reference and its copy sit between the halves
+# of the tail. A dummy on a net other than the rail adds its gate and outer column to that net.
+# Each input pair shares its diffusion with its slice, whose source node takes both ends and the
+# middle.
 #   kind n: NMOS (or passives) inside p+ substrate taps on vss; kind p: PMOS in n-well taps on vdd.
 #   rail: the direction in which the row's rail columns run to their tap ring.
 ROWS = [
@@ -64,18 +71,16 @@ ROWS = [
         "XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:1 XM2SP:2 ~1",
         "XSS2:2", "XCFP", "XCFN"]),
     dict(name="loads2", kind="p", rail="down", islands=[
-        "XSWP:1 XSMP:1 XSMN:1 XSWN:1", "XHS1:1 XHS2:1", "XHSB:1 XHSA1:1", "XHSA2:1", "~1 XMD2C:2 XMD2X:4 XMD2C:2 ~1",
-        "~1 XMF2P:1 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:1 ~1", "~1 XMPB2:4 ~1",
-        "~1 XMF2N:1 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:1 ~1"]),
+        "XSWP:1 XSMP:1 XSMN:1 XSWN:1", "XHS1:1 XHS2:1", "XHSB:1 XHSA1:1", "XHSA2:1",
+        "~1 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:4 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMPB2:2 XMF2P:2 "
+        "XMPB2:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:2 XMF2P:2 XMF2N:4 XMF2P:2 ~1"]),
     dict(name="cmfb", kind="p", rail="down", islands=[
-        "~1 XMC2P:1 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:1 ~1",
-        "~1 XMC2N:1 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:2 XMC2P:1 ~1",
-        "~1 XMFIP:1 XMFIN:2 XMFIP:2 XMFIN:1 ~1", "~1 XMPBI:1 ~1", "~1 XMFIN:1 XMFIP:2 XMFIN:2 XMFIP:1 ~1",
-        "~1 XMC1P:1 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:1 ~1", "~1 XMD1C:2 XMD1X:4 XMD1C:2 ~1",
-        "~1 XMC1N:1 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:2 XMC1P:1 ~1"]),
+        "~1 XMC2P:2 XMC2N:2 XMC2P:2 XMC2N:4 XMC2P:2 XMC2N:2 XMC2P:4 XMC2N:2 ~1", "~1 XMD2C:2 XMD2X:4 XMD2C:2 ~1",
+        "~1 XMFIP:2 XMFIN:2 XMFIP:2 XMFIN:4 XMFIP:2 ~1", "~1 XMPBI:1 ~1",
+        "~1 XMC1P:2 XMC1N:2 XMC1P:2 XMC1N:4 XMC1P:2 XMC1N:2 XMC1P:4 XMC1N:2 ~1", "~1 XMD1C:2 XMD1X:4 XMD1C:2 ~1"]),
     dict(name="loads1", kind="p", rail="down", islands=[
-        "~1 XMF1P:1 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:1 ~1", "~1 XMPB1:4 ~1",
-        "~1 XMF1N:1 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:1 ~1",
+        "~1 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:4 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMPB1:2 XMF1P:2 "
+        "XMPB1:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:2 XMF1P:2 XMF1N:4 XMF1P:2 ~1",
         "~1 XMCIP:2 XMCIN:4 XMCIP:2 ~1", "~1 XMDIX:1 XMDIC:2 XMDIX:1 ~1"]),
     "bus",
     "array",
