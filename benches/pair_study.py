@@ -10,7 +10,7 @@ itail_in 2 parts of 14 of the DAC's sum) and vcm from a source at 2/3 of vdd; th
 comparator and 0.5 pF a side load BP. For each range the sum is bisected until
 BP's phase at 20 MHz crosses zero (the lock, small signal, calibration mode
 off); there the script prints the DAC's sum, each loop pair's overdrive and
-gm/ID, the least VDS - VDSsat of the tails and of the loads, Q and gain, the
+gm/ID, the tuning exponent (d ln fc / d ln I over a 10 % step of the tails), the least VDS - VDSsat of the tails and of the loads, Q and gain, the
 input noise at fc, IM3 of two 25 mVpp tones, and the core's supply current.
 Outside CI: notes/im3-ranking.md.
 """
@@ -93,6 +93,15 @@ save v(bpp) v(bpn)
 tran 0.1n {t_end} 0 1n
 let vbp = v(bpp) - v(bpn)
 wrdata two_tone.dat vbp
+* the tuning exponent: fc again with the tails 10 % up
+let up = 1.1 * $mid_now
+set up_now = "$&up"
+alterparam isum = $up_now
+alterparam a_tone = 0
+reset
+ac dec 400 4e6 80e6
+let vbp = v(bpp) - v(bpn)
+wrdata ac_up.dat vbp
 .endc
 .end
 """
@@ -149,23 +158,24 @@ def main(run_dir, out_dir, core_file=None):
 
 
 def report(folder, coarse, log):
-    if True:
-        values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-        isum = float(re.search(r"(?m)^isum_lock (\S+)", log).group(1))
-        margins = {k: float(v) for k, v in values.items() if k.startswith("margin_")}
-        tails = min(v for k, v in margins.items() if k.startswith("margin_xmt"))
-        loads = min(v for k, v in margins.items() if not k.startswith("margin_xmt"))
-        freq, vectors = measure.read_wrdata(os.path.join(folder, "ac.dat"), ["vbp"])
-        fc, q, gain_db = measure.bandpass(freq, vectors["vbp"])
-        freq, vectors = measure.read_wrdata(os.path.join(folder, "noise.dat"), ["inoise_spectrum"])
-        noise = measure.value_at(freq, vectors["inoise_spectrum"], fc)
-        t, vectors = measure.read_wrdata(os.path.join(folder, "two_tone.dat"), ["vbp"])
-        im3_dbc = measure.im3(t, vectors["vbp"], *im3.TONES, im3.T_TWO_TONE_START)[0]
-        pairs = " ".join(f"{k[4:]} {float(v):.3f}/{float(values['gmid_' + k[4:]]):.1f}"
-                         for k, v in values.items() if k.startswith("vov_"))
-        print(f"range {coarse}: isum {isum * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz, q {q:.2f}, gain {gain_db:.2f} dB, "
-              f"noise {noise * 1e9:.1f} nV, im3 {im3_dbc:.2f} dBc, idd {float(values['idd']) * 1e6:.0f} uA, "
-              f"tails {tails:.0f} mV, loads {loads:.0f} mV; vov/gmid {pairs}")
+    values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+    isum = float(re.search(r"(?m)^isum_lock (\S+)", log).group(1))
+    margins = {k: float(v) for k, v in values.items() if k.startswith("margin_")}
+    tails = min(v for k, v in margins.items() if k.startswith("margin_xmt"))
+    loads = min(v for k, v in margins.items() if not k.startswith("margin_xmt"))
+    freq, vectors = measure.read_wrdata(os.path.join(folder, "ac.dat"), ["vbp"])
+    fc, q, gain_db = measure.bandpass(freq, vectors["vbp"])
+    freq, vectors = measure.read_wrdata(os.path.join(folder, "ac_up.dat"), ["vbp"])
+    exponent = math.log(measure.bandpass(freq, vectors["vbp"]).fc / fc) / math.log(1.1)
+    freq, vectors = measure.read_wrdata(os.path.join(folder, "noise.dat"), ["inoise_spectrum"])
+    noise = measure.value_at(freq, vectors["inoise_spectrum"], fc)
+    t, vectors = measure.read_wrdata(os.path.join(folder, "two_tone.dat"), ["vbp"])
+    im3_dbc = measure.im3(t, vectors["vbp"], *im3.TONES, im3.T_TWO_TONE_START)[0]
+    pairs = " ".join(f"{k[4:]} {float(v):.3f}/{float(values['gmid_' + k[4:]]):.1f}"
+                     for k, v in values.items() if k.startswith("vov_"))
+    print(f"range {coarse}: isum {isum * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz, q {q:.2f}, gain {gain_db:.2f} dB, "
+          f"noise {noise * 1e9:.1f} nV, im3 {im3_dbc:.2f} dBc, idd {float(values['idd']) * 1e6:.0f} uA, "
+          f"exponent {exponent:.2f}, tails {tails:.0f} mV, loads {loads:.0f} mV; vov/gmid {pairs}")
 
 
 if __name__ == "__main__":
