@@ -95,10 +95,12 @@ esn sn icm dp 0 -0.5
 rsp sp inp 500
 rsn sn inn 500
 
-* the common modes start at vcm and the tail diodes conducting, so that each operating point converges by
-* Newton's method (from 0 V the ideal tails drive their diodes' gates far above vdd in the first steps)
-.nodeset v(bpp)={vcm:.4f} v(bpn)={vcm:.4f} v(lpp)={vcm:.4f} v(lpn)={vcm:.4f}
+* the common modes start at vcm, the tail diodes conducting and the pairs' sources a gate-source drop below
+* vcm, so that each operating point converges as a DC solution, on the extracted core too
+.nodeset v(bpp)={{2*vdd/3}} v(bpn)={{2*vdd/3}} v(lpp)={{2*vdd/3}} v(lpn)={{2*vdd/3}}
 .nodeset v(itail1)=0.65 v(itail2)=0.65 v(itail_in)=0.65
+.nodeset v(xcore.s1)={{2*vdd/3-0.8}} v(xcore.s2)={{2*vdd/3-0.8}} v(xcore.sib)={{2*vdd/3-0.8}}
+.nodeset v(xcore.sia1)={{2*vdd/3-0.8}} v(xcore.sia2)={{2*vdd/3-0.8}}
 
 .control
 set wr_singlescale
@@ -230,7 +232,8 @@ def fallbacks(log):
 
 def gmin_stepped(log):
     """How many operating points of LOG needed gmin stepping (and found a DC solution by it)."""
-    return len(re.findall(r"(?im)^Note: (?:dynamic|true|spice3) gmin stepping completed", log))
+    # not anchored: ngspice's notes (stderr) land inside its stdout lines in a shared log
+    return len(re.findall(r"(?i)(?:dynamic|true|spice3) gmin stepping completed", log))
 
 
 def checked(bench, log):
@@ -254,15 +257,15 @@ def lsb_currents(folder, header, law, kit):
     return branch, supply, reference_currents(law, branch, supply)
 
 
-def core_deck(header, netlist, lsb, dac, vdd):
-    """The search-and-read deck of the core alone at supply VDD, LSB = {coarse: amperes}."""
+def core_deck(header, netlist, lsb, dac):
+    """The search-and-read deck of the core alone, LSB = {coarse: amperes}."""
     tail = f"({dac['fixed']:g}+code+{HALF_UNITS:g}*half)*(slice*{lsb[1]:.6e}+(1-slice)*{lsb[0]:.6e})"
     search = drift.SEARCH.format(coarse_code=drift.COARSE_CODE, vote_ac=drift.VOTE_AC,
                                  bits=" ".join(str(bit) for bit in drift.BITS))
     return HEAD.format(header=header, netlist=netlist, coarse_code=drift.COARSE_CODE, tail=tail,
                        ratio_1=f"{dac['itail1']:.6g}", ratio_2=f"{dac['itail2']:.6g}",
                        ratio_in=f"{dac['itail_in']:.6g}", cap_w=COMPARATOR_CAP[0], cap_l=COMPARATOR_CAP[1],
-                       search=search, held_ac=HELD_AC, vcm=2 * vdd / 3)
+                       search=search, held_ac=HELD_AC)
 
 
 def read_found(folder, log):
@@ -285,7 +288,6 @@ def main():
     folder = bench_run.environment("core", "SIGNOFF_DIR")
     header = bench_run.environment("core", "SIGNOFF_HEADER")
     netlist = bench_run.environment("core", "SIGNOFF_NETLIST")
-    vdd = float(bench_run.environment("core", "SIGNOFF_VDD"))
     dac = dac_law(read_text(os.path.join(ROOT, "ip", "lawtune_dac.spice")))
     law, kit = bias_law(read_text(os.path.join(ROOT, "ip", "lawtune_bias.spice")))
 
@@ -296,7 +298,7 @@ def main():
     print(f"reference_l_ua = {reference[0] * 1e6:.4f}")
     print(f"reference_h_ua = {reference[1] * 1e6:.4f}")
 
-    log = checked("core", bench_run.ngspice("core", folder, "core", core_deck(header, netlist, lsb, dac, vdd)))
+    log = checked("core", bench_run.ngspice("core", folder, "core", core_deck(header, netlist, lsb, dac)))
     coarse, code, found = read_found(folder, log)
     tails = tail_currents(dac, lsb[coarse], code, 1)
     print(f"op_gmin_stepped = {gmin_stepped(log)}")

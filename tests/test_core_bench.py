@@ -126,6 +126,10 @@ def test_fallback_notes():
     clean = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nfound 0 28\n"
     assert core.fallbacks(clean) == []
     assert core.gmin_stepped(clean) == 1
+    interleaved = "DoinNote: Starting dynamic gmin stepping\ng analysis at TEMP = 27\nNote: Dynamic gmin stepping completed\n"
+    assert core.gmin_stepped(interleaved) == 1
+    assert core.fallbacks("Doing anaWarning: Dynamic gmin stepping failed\nlysis\n") == \
+        ["Doing anaWarning: Dynamic gmin stepping failed"]
     for line in ("Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
                  "Note: Starting source stepping", "Warning: source stepping failed",
                  "Note: Transient op started", "Note: Transient op finished successfully"):
@@ -206,10 +210,10 @@ def test_read_found_refused(tmp_path):
 
 def test_core_deck_holds_the_core_alone_and_the_rule():
     dac = core.dac_law(DAC)
-    deck = core.core_deck("header.spice", "cells.spice", {0: 0.78e-6, 1: 0.84e-6}, dac, 1.8)
+    deck = core.core_deck("header.spice", "cells.spice", {0: 0.78e-6, 1: 0.84e-6}, dac)
     instances = [line.split()[-1] for line in deck.split("\n") if line[:1].lower() == "x"]
     assert [name for name in instances if name.startswith("lawtune")] == ["lawtune_core"]
     assert "itail1 vdd itail1 dc {(13+code+0.46*half)*(slice*8.400000e-07+(1-slice)*7.800000e-07)*1.42857}" in deck
     assert f"alterparam code = {drift.COARSE_CODE}" in deck
     assert "foreach bit 32 16 8 4 2 1" in deck
-    assert ".nodeset v(bpp)=1.2000" in deck
+    assert ".nodeset v(bpp)={2*vdd/3}" in deck
