@@ -20,10 +20,10 @@
 XMD1  itail1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=54 L=1 nf=3 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ 45 uA from the DAC at 0.83 uA/um; 18 um fingers for the whole mirror group
 XMT1  s1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=540 L=1 nf=30 ad=78.3 as=83.52 pd=548.7 ps=585.28 $ 450 uA: VDSsat about 0.15 V at ss, -40 C, the highest code
 * input pair and its slice
-XM1P  lpn bpp s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ 5 uA/um at lock, gm/ID 7: L=2, not 3, keeps the pair's transcapacitance phase off Q
-XM1N  lpp bpn s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ matched to XM1P
-XM1SP lpn bpp s1s vss sky130_fd_pr__nfet_01v8 W=22.5 L=2 nf=4 ad=3.2625 as=4.8937 pd=23.66 ps=35.49 $ slice: half of XM1P
-XM1SN lpp bpn s1s vss sky130_fd_pr__nfet_01v8 W=22.5 L=2 nf=4 ad=3.2625 as=4.8937 pd=23.66 ps=35.49 $ matched to XM1SP
+XM1P  lpn bpp s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=16 ad=6.525 as=7.3406 pd=49.64 ps=55.845 $ 5 uA/um at lock, gm/ID 7: L=2, not 3, keeps the pair's transcapacitance phase off Q; 16 fingers of 2.8 um so that the quarter-size slice shares its diffusion
+XM1N  lpp bpn s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=16 ad=6.525 as=7.3406 pd=49.64 ps=55.845 $ matched to XM1P
+XM1SP lpn bpp s1s vss sky130_fd_pr__nfet_01v8 W=11.25 L=2 nf=4 ad=1.6312 as=2.4469 pd=12.41 ps=18.615 $ slice: a quarter of XM1P, range H at 4/5 of range L's density (IM3 at the cold range-H locks, notes/im3-ranking.md)
+XM1SN lpp bpn s1s vss sky130_fd_pr__nfet_01v8 W=11.25 L=2 nf=4 ad=1.6312 as=2.4469 pd=12.41 ps=18.615 $ matched to XM1SP
 XSS1  s1s slice s1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ about 30 ohm: carries only the common-mode share, the difference sees a virtual ground
 XHS1  s1s slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off slice's source at vdd
 * loads: 4.5/6 fixed, tracking the tail, the rest under CMFB
@@ -48,10 +48,10 @@ XMD1X cx1 cx1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.2 L=3 nf=4 ad=9.744 as=14.616
 XMD2  itail2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=40.5 L=1 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3/4 of Gm1's reference, same density; 13.5 um fingers for the whole mirror group
 XMT2  s2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=405 L=1 nf=30 ad=58.725 as=62.64 pd=413.7 ps=441.28 $ 10x XMD2
 * input pair and its slice
-XM2P  bpp lpp s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9 $ gm 3/4 of Gm1 at the same density: the split that Cf works on
-XM2N  bpn lpn s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9 $ matched to XM2P
-XM2SP bpp lpp s2s vss sky130_fd_pr__nfet_01v8 W=16.8 L=2 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ slice: half of XM2P
-XM2SN bpn lpn s2s vss sky130_fd_pr__nfet_01v8 W=16.8 L=2 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ matched to XM2SP
+XM2P  bpp lpp s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=16 ad=4.872 as=5.481 pd=38.24 ps=43.02 $ gm 3/4 of Gm1 at the same density: the split that Cf works on; 16 fingers as XM1P
+XM2N  bpn lpn s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=16 ad=4.872 as=5.481 pd=38.24 ps=43.02 $ matched to XM2P
+XM2SP bpp lpp s2s vss sky130_fd_pr__nfet_01v8 W=8.4 L=2 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34 $ slice: a quarter of XM2P
+XM2SN bpn lpn s2s vss sky130_fd_pr__nfet_01v8 W=8.4 L=2 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34 $ matched to XM2SP
 XSS2  s2s slice s2 vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XSS1, scaled to Gm2
 XHS2  s2s slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off slice's source at vdd
 * loads
@@ -80,8 +80,8 @@ XMTA2 sia2 itail_in vss vss sky130_fd_pr__nfet_01v8 W=12.6 L=1 nf=7 ad=2.088 as=
 * damping pair: gin_b about gm1/10 sets Q
 XMBP  bpp bpp sib vss sky130_fd_pr__nfet_01v8 W=5.1 L=2 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36 $ gm1/10 at the loop's density, so Q tracks over code and corner: Q 10.0 at tt
 XMBN  bpn bpn sib vss sky130_fd_pr__nfet_01v8 W=5.1 L=2 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36 $ matched to XMBP
-XMBSP bpp bpp sibs vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ slice: 0.82 of XMBP holds Q in range H
-XMBSN bpn bpn sibs vss sky130_fd_pr__nfet_01v8 W=4.2 L=2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 $ matched to XMBSP
+XMBSP bpp bpp sibs vss sky130_fd_pr__nfet_01v8 W=2.1 L=2 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36 $ slice: 0.41 of XMBP (half of the 0.82 it had beside half-size loop slices) holds Q in range H
+XMBSN bpn bpn sibs vss sky130_fd_pr__nfet_01v8 W=2.1 L=2 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36 $ matched to XMBSP
 XSSB  sibs slice sib vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSS1, scaled
 XHSB  sibs slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state holder
 * signal pair in two halves: gin_a = gin_b for unity gain

@@ -65,10 +65,10 @@ ROWS = [
         "~1 XMG2P:1 XMG2SP:1 XMG2SN:1 XMG2N:2 XMG2SN:1 XMG2SP:1 XMG2P:1 ~1", "XSSA2:1",
         "~1 XMBP:1 XMBN:2 XMBP:1 ~1", "~1 XMBSN:1 XMBSP:2 XMBSN:1 ~1", "XSSB:1",
         "XSS1:2",
-        "~1 XM1SP:2 XM1SN:1 XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:2 "
-        "XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:1 XM1SP:2 ~1",
-        "~1 XM2SP:2 XM2SN:1 XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:2 "
-        "XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:1 XM2SP:2 ~1",
+        "~1 XM1SP:2 XM1SN:1 XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:2 "
+        "XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:1 XM1SP:2 ~1",
+        "~1 XM2SP:2 XM2SN:1 XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:2 "
+        "XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:1 XM2SP:2 ~1",
         "XSS2:2", "XCFP", "XCFN"]),
     dict(name="loads2", kind="p", rail="down", islands=[
         "XSWP:1 XSMP:1 XSMN:1 XSWN:1", "XHS1:1 XHS2:1", "XHSB:1 XHSA1:1", "XHSA2:1",
@@ -794,6 +794,7 @@ def main():
 
     # x: rows centred on the widest item, the array centred too
     inner = max([r.content_width() for r in rows] + [array.width + 12000])
+    inner = -(-inner // 10) * 10    # a whole 10 nm, so that the axis and every riser mirrored about it lie on the 5 nm grid
     rx0 = 670
     width = inner + 2 * (rx0 + 170 + 1500)
     axis = width // 2
