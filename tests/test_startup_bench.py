@@ -22,9 +22,9 @@ IREF = 17e-6
 EDGES = [k * PERIOD + CLOCK_DELAY for k in startup.VOTE_EDGES]
 
 
-def clock(t):
-    # rising through vddd / 2 at k PERIOD + CLOCK_DELAY, 0.2 ns edges, half a period high
-    phase = np.mod(t - CLOCK_DELAY + 0.1e-9, PERIOD)
+def clock(t, delay=CLOCK_DELAY):
+    # rising through vddd / 2 at k PERIOD + delay, 0.2 ns edges, half a period high
+    phase = np.mod(t - delay + 0.1e-9, PERIOD)
     return VDDD * np.clip(np.minimum(phase / 0.2e-9, (PERIOD / 2 + 0.2e-9 - phase) / 0.2e-9), 0, 1)
 
 
@@ -35,9 +35,11 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run(folder, vbp=None, bp_cm=None, lp_cm=None, iref=None, clocked=True, held_amplitude=A, held_clocked=True):
+def run(folder, vbp=None, bp_cm=None, lp_cm=None, iref=None, clocked=True, held_amplitude=A, held_clocked=True,
+        held_lp_cm=None, held_clock_delay=CLOCK_DELAY):
     """tran_start.dat and tran_held.dat of a core whose held run is A sin(w t) on BP at vcm; the start-up
-    run's vectors are the held ones unless given as functions of time."""
+    run's vectors are the held ones unless given as functions of time (held_lp_cm: the held run's LP
+    common mode as a function of time)."""
     for name, t_end, start in (("tran_held.dat", cal.T_VOTE, False), ("tran_start.dat", startup.T_END, True)):
         t = np.arange(0, t_end + STEP / 2, STEP)
         columns = {"time": t,
@@ -45,8 +47,12 @@ def run(folder, vbp=None, bp_cm=None, lp_cm=None, iref=None, clocked=True, held_
                    "bp_cm": np.full_like(t, VCM + 0.004),
                    "lp_cm": np.full_like(t, VCM - 0.011),
                    "vcm": np.full_like(t, VCM),
-                   "v(xip.gclk)": clock(t) if (clocked if start else held_clocked) else np.zeros_like(t),
+                   "v(xip.gclk)": np.zeros_like(t),
                    "iref": np.full_like(t, IREF)}
+        if clocked if start else held_clocked:
+            columns["v(xip.gclk)"] = clock(t) if start else clock(t, held_clock_delay)
+        if not start and held_lp_cm is not None:
+            columns["lp_cm"] = held_lp_cm(t, columns["lp_cm"])
         if start:
             for key, function in (("vbp", vbp), ("bp_cm", bp_cm), ("lp_cm", lp_cm), ("iref", iref)):
                 if function is not None:
@@ -191,6 +197,59 @@ def test_bp_phase_error_is_read(tmp_path):
     assert result["bp_error_mv_1"] > 0
     result = run(str(tmp_path), vbp=lambda t, v: A * np.sin(W * t - 0.05))
     assert result["bp_error_mv_1"] < 0
+
+
+def test_held_run_read_in_its_last_period(tmp_path):
+    # the held run's LP common mode rising 1 mV a period, reaching its start-up value at T_VOTE: each edge
+    # reads against the held run's period that ends at the edge's phase in its last period, (T_VOTE - P
+    # + CLOCK_DELAY), whose mean lies 1.5 P - CLOCK_DELAY before T_VOTE; a period earlier would read 1 mV more
+    slope = 1e-3 / PERIOD
+    result = run(str(tmp_path), held_lp_cm=lambda t, v: v + slope * (t - cal.T_VOTE))
+    expected = 1e3 * slope * (1.5 * PERIOD - CLOCK_DELAY)
+    assert expected == pytest.approx(1.44)
+    # (the mean is of 400 points from the period's start, so it lies P / 800 early: 0.00125 mV more)
+    assert result["lp_cm_mv"] == pytest.approx(expected, abs=0.01)
+    assert result["cm_mv"] == pytest.approx(expected, abs=0.01)
+    assert result["cm_worst_lp"] == 1
+    assert result["amp_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps, worst_edge", [({2: 0.002, 6: -0.003}, 6), ({2: 0.003, 6: -0.002}, 2)])
+def test_cm_signed_worst_both_orders(tmp_path, steps, worst_edge):
+    # BP's common mode off by a step over the whole period that ends at one edge, at two edges of
+    # opposite sign: the larger in size is picked, with its sign
+    def bp_cm(t, v):
+        return v + sum(step * ((t > EDGES[edge - 1] - PERIOD) & (t <= EDGES[edge - 1]))
+                       for edge, step in steps.items())
+    result = run(str(tmp_path), bp_cm=bp_cm)
+    assert result["cm_worst_edge"] == worst_edge
+    assert result["cm_worst_lp"] == 0
+    assert result["bp_cm_mv"] == pytest.approx(1e3 * steps[worst_edge], abs=0.05)
+    assert result["cm_mv"] == pytest.approx(3, abs=0.05)
+    assert result["lp_cm_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_edge_shift_known(tmp_path):
+    # the held run's clock 1 ns later than the start-up run's: printed, while BP is still compared at
+    # the same phase of the tone (the start-up run's edges in both records)
+    result = run(str(tmp_path), held_clock_delay=CLOCK_DELAY + 1e-9)
+    assert result["edge_shift_ns"] == pytest.approx(-1.0, abs=0.01)
+    assert result["amp_pct"] == pytest.approx(0, abs=1e-6)
+    result = run(str(tmp_path), held_clock_delay=CLOCK_DELAY - 1e-9)
+    assert result["edge_shift_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [1.003, 0.997])
+def test_reference_both_signs(tmp_path, scale):
+    assert run(str(tmp_path), iref=lambda t, v: v * scale)["reference_pct"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_reference_read_at_the_first_edge(tmp_path):
+    # a 2 % step 1 ns after the first edge is not read; one 10 ns before it is read over 10 ns of the period
+    after = run(str(tmp_path), iref=lambda t, v: v * (1 + 0.02 * (t > EDGES[0] + 1e-9)))
+    assert after["reference_pct"] == pytest.approx(0, abs=1e-3)
+    before = run(str(tmp_path), iref=lambda t, v: v * (1 + 0.02 * (t > EDGES[0] - 10e-9)))
+    assert before["reference_pct"] == pytest.approx(2 * 10e-9 / PERIOD, abs=0.01)
 
 
 def test_reference_known(tmp_path):
