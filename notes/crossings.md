@@ -69,3 +69,24 @@ The resonator decays at every setting of every crossing (ring row: at most
 30). Q at the crossings spans 8.1 to 12.2 over the whole tuning range, the
 ends of which a calibration does not pick; the crossings move no block out of
 its function, so no new row is needed.
+
+## Start-up (startup bench, schematic, 2026-12-25)
+
+`python3 benches/crossings.py`, then `signoff sim build/crossings/lawtune.toml
+startup --schematic --corner
+ss_lowrc_hot,ss_lowrc_cold,ff_highrc_cold,ff_highrc_hot --samples 0 -j 2` on
+fb97f27 (the whole IP as schematics, the temperature-tracking bias; the four
+crossings that benches/crossings.py writes, not the two of the tables above). The rows compare the core at the coarse vote's eight sampling edges
+with the vote's setting held and settled, at the same phase of the tone:
+
+| crossing | cm_mv (at most 20) | amp_pct (at most 5) | reference_pct (at most 1) | DAC reference (uA) | held BP's CM against vcm (mV) |
+|---|---|---|---|---|---|
+| ss_lowrc_hot | 0.052 | 0.024 | 0.0007 | 34.44 | +19.09 |
+| ss_lowrc_cold | 0.089 | 0.036 | 0.0018 | 18.01 | -6.42 |
+| ff_highrc_cold | 2.324 | 0.100 | 0.0035 | 7.90 | +15.60 |
+| ff_highrc_hot | 0.470 | 0.047 | 0.0000 | 14.27 | +19.45 |
+
+All three rows are met at every crossing. The largest common-mode residue is
+BP's at the vote's first edge at ff_highrc_cold (-2.32 mV), where the
+reference is lowest. The CMFBs' static error against vcm (last column, read on
+the held run) no longer enters the rows.

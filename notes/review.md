@@ -437,3 +437,51 @@ them. The core bench's row, Q at the code nearest 20 MHz in the range the
 vote picks, reads such a code at ff_hot ((L, 60), 20.06 MHz, Q 1.23) and
 misses there (signoff/pending); the model bench leaves them out of its grid.
 
+## B3, the start-up rows re-based
+
+The rows now compare the core at the coarse vote's eight sampling edges (the
+comparator clock's rising edges in the start-up run, cycles 78 to 85 of the
+tone) with the vote's setting held and settled (cal's held vote), each edge
+against the held run at the same phase of the tone: BP's and LP's common modes
+(mean over the period ending at the edge) and BP itself. Each start-up edge is
+moved by whole periods into the held run's last period (to about 1.453 us of
+its 1.5 us), and the held run is read there, not at its own clock edges: in
+both records the clock's edges move by up to 0.3 ns from period to period (the
+time step, as in the open row cal-clock-timestep), and the held run's BP at tt
+(U2) reads 0.22 mV apart at 3.32 and 3.62 ns after the tone's zero crossing,
+about sixty times the start-up residue there. The shift between the two runs'
+edges is printed (edge_shift_ns) and read 0 at every run below.
+
+Runs, 2026-12-25:
+
+- U2: `signoff sim signoff/lawtune.toml startup --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on 9807218, the core
+  extracted (DAC, comparator and bias as schematics).
+- UX: the four RC crossings on the schematic, on fb97f27 (same circuits and
+  bench as 9807218), through build/crossings/ (notes/crossings.md).
+- UF: `signoff sim signoff/lawtune.toml startup --corner tt --samples 0` on a
+  copy of fb97f27 with tests/faults/startup_boost_polarity.patch applied, the
+  copy's own configuration, the core extracted.
+
+| corner | cm_mv (at most 20) | amp_pct (at most 5) | reference_pct (at most 1) | held BP's CM against vcm (mV) |
+|---|---|---|---|---|
+| tt (U2) | 0.208 | 0.014 | 0.0020 | +12.37 |
+| ss_hot (U2) | 0.359 | 0.015 | 0.0014 | +16.27 |
+| ss_cold (U2) | 0.730 | 0.062 | 0.0030 | +0.18 |
+| ff_cold (U2) | 0.147 | 0.045 | 0.0020 | +9.84 |
+| ff_hot (U2) | 0.062 | 0.009 | 0.0000 | +15.89 |
+| ss_lowrc_hot (UX) | 0.052 | 0.024 | 0.0007 | +19.09 |
+| ss_lowrc_cold (UX) | 0.089 | 0.036 | 0.0018 | -6.42 |
+| ff_highrc_cold (UX) | 2.324 | 0.100 | 0.0035 | +15.60 |
+| ff_highrc_hot (UX) | 0.470 | 0.047 | 0.0000 | +19.45 |
+
+Every row is met at the five corners and the four crossings. The CMFBs'
+static error against vcm (last column), which the old startup_cm read, is now
+printed from the held run and left out of the row. The worst common-mode
+residue is BP's at the first edge everywhere (-2.32 mV at ff_highrc_cold,
+where the reference is lowest, 7.9 uA).
+
+The planted fault (UF) reads amp_pct 46.70 % at tt: BP is 11.54 mV above the
+held run's at all eight edges (held amplitude 24.71 mV). Its common mode reads
+8.11 mV, within startup_cm, and its reference 0.002 %, so the fault is caught
+by startup_amp, as signoff/lawtune.toml lists it.
