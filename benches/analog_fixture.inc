@@ -33,7 +33,7 @@ rslice ks slice 100
 
 * the IP's analog blocks
 xbias ibias ibdac slice vcm vdd 0 lawtune_bias
-* start-up boost off, as after the reset
+* start-up boost off (boost_n high), as after the reset's release
 xdac code0 code1 code2 code3 code4 code5 half vdd ibdac itail_in itail1 itail2 vdd 0 lawtune_dac
 xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd 0 lawtune_core
 

@@ -390,10 +390,16 @@ def phase_margin(freq, z):
     the band within 20 dB of its peak, the closed-loop damping is
     zeta = a1 / (2 sqrt(a2)), and PM is that of the two-pole loop with the
     same damping, atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
-    Fails when |z| has not dropped 20 dB by the top of the sweep, on
-    a2 <= 0 or on a relative rms fit error above 10 %.
+    Fails when z's real part is negative at the lowest frequency (a negative
+    resistance across the node's capacitance: the operating point is an
+    unstable equilibrium, which a small common-mode step leaves), when |z|
+    has not dropped 20 dB by the top of the sweep, on a2 <= 0 or on a
+    relative rms fit error above 10 %.
     """
     freq, z, magnitude = _response(freq, z, "z")
+    if z[0].real < 0:
+        raise ValueError(f"z = {z[0].real:.4g} ohm (real part) at {freq[0]:.3g} Hz: negative, an unstable "
+                         "operating point")
     band = magnitude >= magnitude.max() / 10
     if band[-1]:
         raise ValueError("z still within 20 dB of its peak at the top of the sweep")

@@ -284,6 +284,20 @@ def test_phase_margin_negative_a2():
         measure.phase_margin(freq, 1 / (1 + 0.5 * s - s * s))
 
 
+def test_phase_margin_unstable_operating_point():
+    # a negative resistance across the node's capacitance, as a CM loop with positive DC feedback reads
+    freq = np.logspace(4, 9, 201)
+    s = 2j * math.pi * freq
+    with pytest.raises(ValueError, match="unstable"):
+        measure.phase_margin(freq, -1346 / (1 + s * 1346 * 10e-12))
+    # the same magnitude with the sign of a stable node is read, not refused for its sign
+    stable = 1346 / (1 + s * 1346 * 10e-12)
+    try:
+        measure.phase_margin(freq, stable)
+    except ValueError as error:
+        assert "unstable" not in str(error)
+
+
 # loop_phase_margin
 
 def return_ratio(freq, p1, p2):
