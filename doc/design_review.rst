@@ -265,8 +265,14 @@ Review of the corners, core layout and model landing
    * - E5
      - core_q's bench holds undrawn blocks.
      - serious
-     - Not answered yet.
-     - ``signoff/pending`` (lawtune_core:spec:core_q)
+     - The core bench holds lawtune_core alone: ideal tail currents at the
+       DAC's counts and the LSB of the bias's design equation at the corner,
+       vcm from a source, 0.5 pF and the comparator's input (a kit MIM
+       capacitor) a side; it finds its setting by the calibration's rule on
+       .ac (B4 of the later review) and reads Q 9.386 to 10.837 there on the
+       extracted core (``notes/review.md``, E5, E8 and B4).
+     - ``core`` bench, row ``core_q`` of ``signoff/lawtune_core.toml``
+       (SIGNOFF PASS on fb97f27)
    * - E6
      - Diffusion ends differ between the halves of matched pairs.
      - not stated
@@ -284,8 +290,14 @@ Review of the corners, core layout and model landing
      - Operating points of the cmfb, ring and core benches converge only by
        ngspice's transient fallback.
      - not stated
-     - Not answered yet.
-     - open
+     - Node sets on the CM nodes in the cmfb, ring and core benches: no run
+       log holds a gmin, source-stepping or transient note at any corner
+       (``notes/op-transient-fallback.md``). At ff_hot's code 63 the
+       equilibrium found near vcm is unstable, so cmfb_pm is not measured
+       there (``notes/cm-top-codes-unstable.md``).
+     - the run logs of ``cmfb``, ``ring`` and ``core`` at the five corners
+       (``notes/review.md``, E5, E8 and B4); ``core`` prints
+       ``op_gmin_stepped`` and refuses a fallback
    * - E9
      - fc drifts by +15.8 and -9.9 % over temperature after calibration.
      - serious

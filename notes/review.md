@@ -485,3 +485,61 @@ The planted fault (UF) reads amp_pct 46.70 % at tt: BP is 11.54 mV above the
 held run's at all eight edges (held amplitude 24.71 mV). Its common mode reads
 8.11 mV, within startup_cm, and its reference 0.002 %, so the fault is caught
 by startup_amp, as signoff/lawtune.toml lists it.
+
+## E5, E8 and B4
+
+Runs, all 2026-12-25:
+
+- K: `signoff sim signoff/lawtune_core.toml core --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on 9807218, after
+  `make layout`: the core alone, extracted (the run's netlist is Magic's
+  extraction of build/gds/lawtune_core.gds), its tails fed the DAC's currents
+  by ideal sources at the LSB that the bias's design equation gives at the
+  corner, vcm 2/3 of vdd from a source, 0.5 pF and the comparator's input (a
+  kit MIM capacitor) a side on BP.
+- KS: `signoff run signoff/lawtune_core.toml -j 2` on fb97f27 (K's circuits
+  and bench; core_q's pending row removed).
+- V: `signoff sim signoff/lawtune.toml cmfb ring --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on f24aaa8 (node sets in
+  both decks), the core extracted (DAC, comparator and bias as schematics);
+  VS: the same with `--corner ss_cold --schematic`; V0: the cmfb bench as on
+  9807218 (no node sets), five corners, the core extracted.
+
+E5 and B4: the core bench holds lawtune_core alone and finds its setting by
+the calibration's rule on .ac (the coarse vote at (H, 20), the six code bits
+MSB first with the half cell off, then the half cell on and calibration mode
+off), as the drift bench does; Q is read there (K):
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| setting found | 0, 34 | 1, 31 | 1, 30 | 0, 16 | 0, 15 |
+| fc (MHz) | 19.975 | 20.003 | 20.055 | 20.139 | 20.085 |
+| q (8 to 12) | 9.790 | 9.386 | 10.702 | 10.837 | 9.401 |
+| gain (dB) | -0.338 | -0.224 | -0.727 | -0.802 | -0.298 |
+| DAC reference, range L / H (uA) | 15.84 / 16.98 | 16.63 / 17.75 | 8.57 / 10.20 | 13.49 / 14.74 | 28.13 / 28.48 |
+
+The settings lie within two codes of the cal bench's full calibration on the
+whole circuit (run Z above, on the circuits of 599530d: 0, 34; 1, 31; 1, 32;
+0, 16; 0, 15). KS ends `SIGNOFF PASS
+lawtune_core: 6 passed; not applicable: lef, rebuilt, goals` (drc, lvs, pex,
+lock, spec with core_q on the extracted core, and the planted LVS fault).
+
+E8: with node sets on the CM nodes (BP and LP at vcm, the tail diodes at
+0.65 V, the pairs' sources 0.8 V below vcm), no run log of the cmfb, ring or
+core bench holds a gmin-stepping, source-stepping or transient-operating-point
+note at any corner (K, V, VS; the core bench counts gmin-stepped points and
+refuses fallbacks itself, op_gmin_stepped 0 at every corner). Without them
+(V0) the cmfb bench needed gmin stepping at every corner and source stepping
+at ss_cold, and the ring deck fell through to the transient operating point
+once at ss_cold (notes/op-transient-fallback.md). The boost stays off in
+these decks (boost_n at vdd, as after the reset's release). At ff_hot the
+node sets lead, at code 63 of both ranges, to an equilibrium near vcm that a
+common-mode step leaves for the lost state (CM impedance -1346 ohm at DC at
+(H, 63)); cmfb_pm cannot be read at ff_hot in V (nor in V0, where LP's loop in
+the lost state read first order), and the lawtune sign-off's cmfb_pm row
+fails there (notes/cm-top-codes-unstable.md). Phase margins elsewhere
+(V): 72.8 to 80.0 deg (tt), 74.5 to 89.5 (ss_hot), 76.5 to 81.7 (ss_cold),
+70.5 to 73.7 (ff_cold), 71.6 for BP's loop at ff_hot's lowest setting (the
+bench's script stopped at the next reading); VS 76.1 to 80.7.
+Ring Q (V): 3.61 to 12.0, the two lowest at ff_hot's code 63 of ranges L and
+H (3.61, 5.45); VS 10.12 to 11.18.

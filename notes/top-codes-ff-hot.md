@@ -29,3 +29,10 @@ that needs one (benches/model.py, working_settings). The finding stands in
 signoff/pending (top-codes-ff-hot): the DAC's span was set for a fixed
 reference and is now wider than the process spread needs, and the core's
 headroom at high current is the IM3 work's to change.
+
+Since then: the locked core_q row reads Q at the setting the calibration's
+rule finds, and the core bench searches by that rule on .ac (561856d); it
+finds (L, 15) at ff_hot, Q 9.401 on the extracted core (notes/review.md, E5).
+With node sets at vcm in the cmfb and ring decks, their operating points at
+ff_hot's code 63 are equilibria near vcm that are unstable
+(notes/cm-top-codes-unstable.md).
