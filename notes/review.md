@@ -437,3 +437,109 @@ them. The core bench's row, Q at the code nearest 20 MHz in the range the
 vote picks, reads such a code at ff_hot ((L, 60), 20.06 MHz, Q 1.23) and
 misses there (signoff/pending); the model bench leaves them out of its grid.
 
+## B3, the start-up rows re-based
+
+The rows now compare the core at the coarse vote's eight sampling edges (the
+comparator clock's rising edges in the start-up run, cycles 78 to 85 of the
+tone) with the vote's setting held and settled (cal's held vote), each edge
+against the held run at the same phase of the tone: BP's and LP's common modes
+(mean over the period ending at the edge) and BP itself. Each start-up edge is
+moved by whole periods into the held run's last period (to about 1.453 us of
+its 1.5 us), and the held run is read there, not at its own clock edges: in
+both records the clock's edges move by up to 0.3 ns from period to period (the
+time step, as in the open row cal-clock-timestep), and the held run's BP at tt
+(U2) reads 0.22 mV apart at 3.32 and 3.62 ns after the tone's zero crossing,
+about sixty times the start-up residue there. The shift between the two runs'
+edges is printed (edge_shift_ns) and read 0 at every run below.
+
+Runs, 2026-12-25:
+
+- U2: `signoff sim signoff/lawtune.toml startup --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on 9807218, the core
+  extracted (DAC, comparator and bias as schematics).
+- UX: the four RC crossings on the schematic, on fb97f27 (same circuits and
+  bench as 9807218), through build/crossings/ (notes/crossings.md).
+- UF: `signoff sim signoff/lawtune.toml startup --corner tt --samples 0` on a
+  copy of fb97f27 with tests/faults/startup_boost_polarity.patch applied, the
+  copy's own configuration, the core extracted.
+
+| corner | cm_mv (at most 20) | amp_pct (at most 5) | reference_pct (at most 1) | held BP's CM against vcm (mV) |
+|---|---|---|---|---|
+| tt (U2) | 0.208 | 0.014 | 0.0020 | +12.37 |
+| ss_hot (U2) | 0.359 | 0.015 | 0.0014 | +16.27 |
+| ss_cold (U2) | 0.730 | 0.062 | 0.0030 | +0.18 |
+| ff_cold (U2) | 0.147 | 0.045 | 0.0020 | +9.84 |
+| ff_hot (U2) | 0.062 | 0.009 | 0.0000 | +15.89 |
+| ss_lowrc_hot (UX) | 0.052 | 0.024 | 0.0007 | +19.09 |
+| ss_lowrc_cold (UX) | 0.089 | 0.036 | 0.0018 | -6.42 |
+| ff_highrc_cold (UX) | 2.324 | 0.100 | 0.0035 | +15.60 |
+| ff_highrc_hot (UX) | 0.470 | 0.047 | 0.0000 | +19.45 |
+
+Every row is met at the five corners and the four crossings. The CMFBs'
+static error against vcm (last column), which the old startup_cm read, is now
+printed from the held run and left out of the row. The worst common-mode
+residue is BP's at the first edge everywhere (-2.32 mV at ff_highrc_cold,
+where the reference is lowest, 7.9 uA).
+
+The planted fault (UF) reads amp_pct 46.70 % at tt: BP is 11.54 mV above the
+held run's at all eight edges (held amplitude 24.71 mV). Its common mode reads
+8.11 mV, within startup_cm, and its reference 0.002 %, so the fault is caught
+by startup_amp, as signoff/lawtune.toml lists it.
+
+## E5, E8 and B4
+
+Runs, all 2026-12-25:
+
+- K: `signoff sim signoff/lawtune_core.toml core --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on 9807218, after
+  `make layout`: the core alone, extracted (the run's netlist is Magic's
+  extraction of build/gds/lawtune_core.gds), its tails fed the DAC's currents
+  by ideal sources at the LSB that the bias's design equation gives at the
+  corner, vcm 2/3 of vdd from a source, 0.5 pF and the comparator's input (a
+  kit MIM capacitor) a side on BP.
+- KS: `signoff run signoff/lawtune_core.toml -j 2` on fb97f27 (K's circuits
+  and bench; core_q's pending row removed).
+- V: `signoff sim signoff/lawtune.toml cmfb ring --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on f24aaa8 (node sets in
+  both decks), the core extracted (DAC, comparator and bias as schematics);
+  VS: the same with `--corner ss_cold --schematic`; V0: the cmfb bench as on
+  9807218 (no node sets), five corners, the core extracted.
+
+E5 and B4: the core bench holds lawtune_core alone and finds its setting by
+the calibration's rule on .ac (the coarse vote at (H, 20), the six code bits
+MSB first with the half cell off, then the half cell on and calibration mode
+off), as the drift bench does; Q is read there (K):
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| setting found | 0, 34 | 1, 31 | 1, 30 | 0, 16 | 0, 15 |
+| fc (MHz) | 19.975 | 20.003 | 20.055 | 20.139 | 20.085 |
+| q (8 to 12) | 9.790 | 9.386 | 10.702 | 10.837 | 9.401 |
+| gain (dB) | -0.338 | -0.224 | -0.727 | -0.802 | -0.298 |
+| DAC reference, range L / H (uA) | 15.84 / 16.98 | 16.63 / 17.75 | 8.57 / 10.20 | 13.49 / 14.74 | 28.13 / 28.48 |
+
+The settings lie within two codes of the cal bench's full calibration on the
+whole circuit (run Z above, on the circuits of 599530d: 0, 34; 1, 31; 1, 32;
+0, 16; 0, 15). KS ends `SIGNOFF PASS
+lawtune_core: 6 passed; not applicable: lef, rebuilt, goals` (drc, lvs, pex,
+lock, spec with core_q on the extracted core, and the planted LVS fault).
+
+E8: with node sets on the CM nodes (BP and LP at vcm, the tail diodes at
+0.65 V, the pairs' sources 0.8 V below vcm), no run log of the cmfb, ring or
+core bench holds a gmin-stepping, source-stepping or transient-operating-point
+note at any corner (K, V, VS; the core bench counts gmin-stepped points and
+refuses fallbacks itself, op_gmin_stepped 0 at every corner). Without them
+(V0) the cmfb bench needed gmin stepping at every corner and source stepping
+at ss_cold, and the ring deck fell through to the transient operating point
+once at ss_cold (notes/op-transient-fallback.md). The boost stays off in
+these decks (boost_n at vdd, as after the reset's release). At ff_hot the
+node sets lead, at code 63 of both ranges, to an equilibrium near vcm that a
+common-mode step leaves for the lost state (CM impedance -1346 ohm at DC at
+(H, 63)); cmfb_pm cannot be read at ff_hot in V (nor in V0, where LP's loop in
+the lost state read first order), and the lawtune sign-off's cmfb_pm row
+fails there (notes/cm-top-codes-unstable.md). Phase margins elsewhere
+(V): 72.8 to 80.0 deg (tt), 74.5 to 89.5 (ss_hot), 76.5 to 81.7 (ss_cold),
+70.5 to 73.7 (ff_cold), 71.6 for BP's loop at ff_hot's lowest setting (the
+bench's script stopped at the next reading); VS 76.1 to 80.7.
+Ring Q (V): 3.61 to 12.0, the two lowest at ff_hot's code 63 of ranges L and
+H (3.61, 5.45); VS 10.12 to 11.18.
