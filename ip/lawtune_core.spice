@@ -1,15 +1,18 @@
 * lawtune_core: GmIn, Gm1, Gm2 with their CMFBs, C1, C2 and Cf, and the coarse slice
-* Sizes for the lock at tt, 27 C (current code about 30, slice off) unless noted; gm/ID figures
+* Sizes for the lock at tt, 27 C in range L (code about 30, slice off) unless noted; tt takes range H
+* at about code 21 since the slices shrank (notes/im3-ranking.md); gm/ID figures
 * from build/gmid (make gmid). Pairs use even finger counts so that the drawn pairs are common
 * centroid.
 *
-* Coarse slice (slice high: range H, the higher centre frequency, used at the slow and hot end).
+* Coarse slice (slice high: range H, the higher centre frequency for a current, taken at the slow corners and tt).
 * Each input pair has a slice in parallel: same gates, same drains, its own source node joined to
 * the pair's tail node by an NMOS switch. The slice adds no current: the tail is shared, so with
-* the slice on the loop pairs (slice half their width) run at 2/3 of the current density and give
-* about 1.22 times the gm. GmIn's slices are larger (damping 0.82, signal 1.0 of their pairs)
-* because the wider, lower-overdrive loop pairs raise Q by about 8 % through their excess phase
-* and gm/G; these ratios hold Q and gain within 0.5 and 0.5 dB between the settings at tt.
+* the slice on the loop pairs (slice a quarter of their width) run at 4/5 of the current density
+* and give about 1.1 times the gm. A quarter, not the half of earlier versions, because the cold
+* corners that take range H lock at its lowest overdrive, where the loop pairs set IM3
+* (notes/im3-ranking.md). GmIn's damping slice is 0.29 of its pair, near the loop slices' share,
+* so that Q holds as the code rises in range H; the signal slice is as large as its pair, because
+* the signal pair sits near weak inversion and the gain in range H needs its current.
 * With the slice off its source node is held at vdd by a weak PMOS and both its devices stay off
 * (no forward Vgs from either terminal).
 
@@ -20,9 +23,9 @@
 XMD1  itail1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=54 L=1 nf=3 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ 45 uA from the DAC at 0.83 uA/um; 18 um fingers for the whole mirror group
 XMT1  s1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=540 L=1 nf=30 ad=78.3 as=83.52 pd=548.7 ps=585.28 $ 450 uA: VDSsat about 0.15 V at ss, -40 C, the highest code
 * input pair and its slice
-XM1P  lpn bpp s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=16 ad=6.525 as=7.3406 pd=49.64 ps=55.845 $ 5 uA/um at lock, gm/ID 7: L=2, not 3, keeps the pair's transcapacitance phase off Q; 16 fingers of 2.8 um so that the quarter-size slice shares its diffusion
-XM1N  lpp bpn s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=16 ad=6.525 as=7.3406 pd=49.64 ps=55.845 $ matched to XM1P
-XM1SP lpn bpp s1s vss sky130_fd_pr__nfet_01v8 W=11.25 L=2 nf=4 ad=1.6312 as=2.4469 pd=12.41 ps=18.615 $ slice: a quarter of XM1P, range H at 4/5 of range L's density (IM3 at the cold range-H locks, notes/im3-ranking.md)
+XM1P  lpn bpp s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ 5 uA/um at lock, gm/ID 7: L=2, not 3, keeps the pair's transcapacitance phase off Q
+XM1N  lpp bpn s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ matched to XM1P
+XM1SP lpn bpp s1s vss sky130_fd_pr__nfet_01v8 W=11.25 L=2 nf=4 ad=1.6312 as=2.4469 pd=12.41 ps=18.615 $ slice: a quarter of XM1P in four 2.8 um fingers, its own diffusion; range H at about 4/5 of range L's density (IM3 at the cold range-H locks, notes/im3-ranking.md)
 XM1SN lpp bpn s1s vss sky130_fd_pr__nfet_01v8 W=11.25 L=2 nf=4 ad=1.6312 as=2.4469 pd=12.41 ps=18.615 $ matched to XM1SP
 XSS1  s1s slice s1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ about 30 ohm: carries only the common-mode share, the difference sees a virtual ground
 XHS1  s1s slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off slice's source at vdd
@@ -48,9 +51,9 @@ XMD1X cx1 cx1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.2 L=3 nf=4 ad=9.744 as=14.616
 XMD2  itail2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=40.5 L=1 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3/4 of Gm1's reference, same density; 13.5 um fingers for the whole mirror group
 XMT2  s2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=405 L=1 nf=30 ad=58.725 as=62.64 pd=413.7 ps=441.28 $ 10x XMD2
 * input pair and its slice
-XM2P  bpp lpp s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=16 ad=4.872 as=5.481 pd=38.24 ps=43.02 $ gm 3/4 of Gm1 at the same density: the split that Cf works on; 16 fingers as XM1P
-XM2N  bpn lpn s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=16 ad=4.872 as=5.481 pd=38.24 ps=43.02 $ matched to XM2P
-XM2SP bpp lpp s2s vss sky130_fd_pr__nfet_01v8 W=8.4 L=2 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34 $ slice: a quarter of XM2P
+XM2P  bpp lpp s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9 $ gm 3/4 of Gm1 at the same density: the split that Cf works on
+XM2N  bpn lpn s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9 $ matched to XM2P
+XM2SP bpp lpp s2s vss sky130_fd_pr__nfet_01v8 W=8.4 L=2 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34 $ slice: a quarter of XM2P, as XM1SP
 XM2SN bpn lpn s2s vss sky130_fd_pr__nfet_01v8 W=8.4 L=2 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34 $ matched to XM2SP
 XSS2  s2s slice s2 vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XSS1, scaled to Gm2
 XHS2  s2s slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off slice's source at vdd
@@ -80,8 +83,8 @@ XMTA2 sia2 itail_in vss vss sky130_fd_pr__nfet_01v8 W=12.6 L=1 nf=7 ad=2.088 as=
 * damping pair: gin_b about gm1/10 sets Q
 XMBP  bpp bpp sib vss sky130_fd_pr__nfet_01v8 W=5.1 L=2 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36 $ gm1/10 at the loop's density, so Q tracks over code and corner: Q 10.0 at tt
 XMBN  bpn bpn sib vss sky130_fd_pr__nfet_01v8 W=5.1 L=2 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36 $ matched to XMBP
-XMBSP bpp bpp sibs vss sky130_fd_pr__nfet_01v8 W=2.1 L=2 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36 $ slice: 0.41 of XMBP (half of the 0.82 it had beside half-size loop slices) holds Q in range H
-XMBSN bpn bpn sibs vss sky130_fd_pr__nfet_01v8 W=2.1 L=2 nf=2 ad=0.3045 as=0.609 pd=2.68 ps=5.36 $ matched to XMBSP
+XMBSP bpp bpp sibs vss sky130_fd_pr__nfet_01v8 W=1.47 L=2 nf=2 ad=0.21315 as=0.4263 pd=2.05 ps=4.1 $ slice: 0.29 of XMBP, near the loop slices' quarter so that the damping pair keeps their density in range H as the code rises (Q 8.6 at ss_hot's (H, 46) with 0.41)
+XMBSN bpn bpn sibs vss sky130_fd_pr__nfet_01v8 W=1.47 L=2 nf=2 ad=0.21315 as=0.4263 pd=2.05 ps=4.1 $ matched to XMBSP
 XSSB  sibs slice sib vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XSS1, scaled
 XHSB  sibs slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off-state holder
 * signal pair in two halves: gin_a = gin_b for unity gain

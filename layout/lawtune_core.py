@@ -47,8 +47,9 @@ TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 # on bpn (about 10 fF a dummy, from the same deck). A tail mirror's sources are vss between its devices, so a device of
 # odd finger count ends its island on its drain; the reference and its copy sit between the halves
 # of the tail. A dummy on a net other than the rail adds its gate and outer column to that net.
-# Each input pair shares its diffusion with its slice, whose source node takes both ends and the
-# middle.
+# Each input pair and its slice (a quarter of the pair, in fingers half as wide) take two
+# diffusions, each ending on its own source node: the pair's on its tail node, the slice's on its
+# switch's node.
 #   kind n: NMOS (or passives) inside p+ substrate taps on vss; kind p: PMOS in n-well taps on vdd.
 #   rail: the direction in which the row's rail columns run to their tap ring.
 ROWS = [
@@ -65,10 +66,8 @@ ROWS = [
         "~1 XMG2P:1 XMG2SP:1 XMG2SN:1 XMG2N:2 XMG2SN:1 XMG2SP:1 XMG2P:1 ~1", "XSSA2:1",
         "~1 XMBP:1 XMBN:2 XMBP:1 ~1", "~1 XMBSN:1 XMBSP:2 XMBSN:1 ~1", "XSSB:1",
         "XSS1:2",
-        "~1 XM1SP:2 XM1SN:1 XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:2 "
-        "XM1N:1 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:2 XM1P:2 XM1N:1 XM1SN:1 XM1SP:2 ~1",
-        "~1 XM2SP:2 XM2SN:1 XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:2 "
-        "XM2N:1 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:2 XM2P:2 XM2N:1 XM2SN:1 XM2SP:2 ~1",
+        "~1 XM1P:2 XM1N:2 XM1P:2 XM1N:4 XM1P:2 XM1N:2 XM1P:2 ~1", "~1 XM1SP:2 XM1SN:4 XM1SP:2 ~1",
+        "~1 XM2P:2 XM2N:2 XM2P:2 XM2N:4 XM2P:2 XM2N:2 XM2P:2 ~1", "~1 XM2SP:2 XM2SN:4 XM2SP:2 ~1",
         "XSS2:2", "XCFP", "XCFN"]),
     dict(name="loads2", kind="p", rail="down", islands=[
         "XSWP:1 XSMP:1 XSMN:1 XSWN:1", "XHS1:1 XHS2:1", "XHSB:1 XHSA1:1", "XHSA2:1",

@@ -217,8 +217,8 @@ def patched(tmp_path, old, new):
      '"~1 XMG1P:1 XMG1SP:1 XMG1SN:1 XMG1N:2 XMG1SN:1 XMG1SP:1 XMG1P:1"',
      "GmIn's first signal pair and slice has unequal fingers next to a diffusion end "
      "(XMG1P 1, XMG1N 0, XMG1SP 0, XMG1SN 0)"),
-    # Gm1's pair without its left dummy: the slice's XM1SP holds that end
-    ('"~1 XM1SP:2 XM1SN:1 XM1N:1', '"XM1SP:2 XM1SN:1 XM1N:1',
+    # Gm1's slice without its left dummy: XM1SP holds that end
+    ('"~1 XM1SP:2 XM1SN:4', '"XM1SP:2 XM1SN:4',
      "Gm1's pair and slice has unequal fingers next to a diffusion end (XM1P 0, XM1N 0, XM1SP 1, XM1SN 0)"),
     # a tail island with no dummies: the reference and one CMFB source hold the ends
     ('"~1 XMS1A:1 XMT1:14 XMD1:3 ~1"', '"XMS1A:1 XMT1:14 XMD1:3"',
