@@ -118,8 +118,8 @@ into either node come back to it. What stays open: the CMFBs' return ratio
 there is 0.26 to 0.40 at 10 kHz, so the 86 deg is the fit of a node held by
 its devices' conductances, with the cross-coupled pole inside the band, and
 the margin to the latch is that 0.74 against 1; at (L, 63) the common modes
-sit 80 and 231 mV above vcm (loop gain 0.55) and a pulse into LP downwards
-or into BP upwards ends in a second state (BP 1.443, LP 1.130 V). Cost at tt
+sit 80 and 231 mV above vcm (loop gain 0.55) and a 50 uA, 50 ns pulse out
+of LP ends in a second state (BP 1.443, LP 1.130 V). Cost at tt
 (cal, schematic): the lock moves from code 28 to 29 (fc uncalibrated 26.27 to
 25.99 MHz, the loads' drain capacitance), Q 10.012 to 9.857, gain -0.322 to
 -0.41 dB, noise 129.8 to 133.6 nV/rtHz, power 2.084 to 2.137 mW, IM3 -55.3 to
