@@ -90,3 +90,28 @@ All three rows are met at every crossing. The largest common-mode residue is
 BP's at the vote's first edge at ff_highrc_cold (-2.32 mV), where the
 reference is lowest. The CMFBs' static error against vcm (last column, read on
 the held run) no longer enters the rows.
+
+## Calibration and IM3 with the quarter-size slices (cal and im3 benches, 2026-12-25)
+
+`python3 benches/crossings.py`, then `signoff sim build/crossings/lawtune.toml
+cal --corner ss_lowrc_hot,ss_lowrc_cold,ff_highrc_cold,ff_highrc_hot --samples
+0 -j 4` on the extracted core (DAC, comparator and bias as schematics), and
+`signoff sim build/crossings/lawtune.toml im3 --schematic --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_lowrc_hot,ss_lowrc_cold,ff_highrc_cold,ff_highrc_hot
+--samples 0 -j 4` on the schematic, both on the circuits of 78e7d65 (the cell
+of notes/im3-ranking.md). IM3 is two 25 mVpp tones at 19.5 and 20.5 MHz.
+
+| crossing | found (range, code) | fc (MHz) | Q | gain (dB) | noise (nV/rtHz) | power (mW) | IM3 at the found setting (dBc) | im3 bench, schematic: range L (code) / range H (code) (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| ss_lowrc_hot | L, 11 | 19.82 | 9.46 | -0.30 | 138.9 | 2.53 | -60.8 | -57.8 (8) / -49.9 (2, outside 8 to 56) |
+| ss_lowrc_cold | L, 12 | 20.01 | 11.00 | -0.66 | 129.7 | 1.30 | -47.1 | -45.6 (9) / -37.4 (5, outside) |
+| ff_highrc_cold | H, 48 | 20.09 | 10.61 | +0.27 | 99.9 | 1.66 | **-43.2** | -46.4 (63, outside) / **-42.5** (42) |
+| ff_highrc_hot | H, 53 | 19.88 | 9.16 | +1.07 | 102.5 | 2.82 | -55.6 | -59.0 (63, outside) / -53.6 (46) |
+
+The project's IM3 target at the found setting, -46 dBc, is missed at
+ff_highrc_cold (-43.2 dBc; -41.1 dBc at (H, 39) with the half-size slices, cal
+bench on 194453d through a scratch configuration); the specification's -40 dBc is met at every
+crossing. ff_highrc_hot's lock at (H, 53) is three codes from the top of the
+codes a calibration ends on: range H now reaches less far, and the DAC's span
+is the temperature-bias work's to set. The power row holds at tt only; the
+hot crossings draw 2.53 and 2.82 mW.

@@ -25,3 +25,10 @@ Status: a miss of the design target, written down in notes/review.md; the row
 (-40 dBc) is met with 1.4 dB to spare at the worst seed. Ways to close it: a
 degenerated input pair (more linear range for the same gm), or a second
 coarse step that lifts the fast and cold corners' overdrive.
+
+Later (notes/im3-ranking.md): the loop pairs' overdrive at the cold locks
+was ranked as the dominant share, and the slices went from half to a quarter
+of their pairs, so range H runs at 4/5 of range L's density. ss_cold's
+found setting reads -44.6 dBc on the extracted core (cal bench, 78e7d65),
+still short of -46; the misses and their attempts are listed there and in
+signoff/pending.
