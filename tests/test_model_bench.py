@@ -244,7 +244,8 @@ def test_pair_offset_record_of_the_core():
     text = open(os.path.join(HERE, "..", "ip", "lawtune_core.spice")).read()
     found = bench.pair_offset_record(text, 3.356e-3)
     assert found["gm1"]["pair_sigma_v"] == pytest.approx(0.5003e-3, rel=1e-3)
-    assert found["gm1"]["slice_share"] == pytest.approx(1 / 3, rel=1e-9)
+    # its slice is a quarter of it: 11.25 / (45 + 11.25) of the width in range H
+    assert found["gm1"]["slice_share"] == pytest.approx(0.2, rel=1e-9)
 
 
 def test_pair_offset_record_refuses_a_missing_device_or_two_lengths():
