@@ -257,11 +257,15 @@ Review of the corners, core layout and model landing
    * - E4
      - IM3 at the cold corners is set by the loop pairs' low overdrive.
      - serious
-     - Not answered yet. With the bias that holds gm / C the cold corners
-       read -42.2 dBc (ss_cold, now range H, code 32) and -46.5 dBc
-       (ff_cold, range L, code 16) on the extracted core (cal bench,
-       ``notes/review.md``, run Z).
-     - open
+     - Ranked: Gm2's loop pair first, Gm1's next, GmIn's signal pair
+       third, all in phase. The slices went from half to a quarter of their
+       pairs, so range H runs the loop pairs at 4/5 of range L's density:
+       ss_cold reads -44.6 dBc at (H, 40) on the extracted core (-42.2
+       before), ff_cold -46.3 at (L, 16). The project's -46 dBc rows miss at
+       ss_cold and at ff_cold's range-H lock (-41.1 at (H, 9)) and stand in
+       ``signoff/pending`` with their attempts (``notes/im3-ranking.md``).
+     - ``im3`` bench (``im3_ranges``), ``cal`` (``im3``, ``im3_found``);
+       ``benches/im3_rank.py`` and ``benches/pair_study.py`` (design runs)
    * - E5
      - core_q's bench holds undrawn blocks.
      - serious
@@ -276,8 +280,13 @@ Review of the corners, core layout and model landing
    * - E6
      - Diffusion ends differ between the halves of matched pairs.
      - not stated
-     - Not answered yet.
-     - open
+     - A dummy finger at both ends inside every matched group's diffusion
+       (20 groups), each shorted to the net of the column it continues, so
+       that LVS drops it (``notes/layout-dummy-fingers.md``). DRC clean in
+       KLayout and Magic, LVS matched, 0.0744 mm2.
+     - ``tests/test_layout.py`` (equal diffusion-end fingers in each group;
+       floorplans with a dummy missing or misplaced refused); the core's
+       ``drc`` and ``lvs`` checks
    * - E7
      - The model's offset is the comparator's alone; pair offsets enter as
        tail current only.
@@ -311,3 +320,58 @@ Review of the corners, core layout and model landing
      - ``drift`` bench (rows ``drift``, pending, and ``supply_step``) and
        its planted fault ``tests/faults/bias_supply_resistor_to_vss.patch``;
        ``startup_reference`` row for the self-biased block's start-up
+
+Review of the start-up and temperature-bias landing
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - B1
+     - The reference spreads about 5 : 1 over the legal corners, and the
+       search trials codes whose common mode is lost.
+     - serious
+     - Not answered yet: the reference and the DAC's span belong to the
+       temperature-bias work, built on the settled pair cell (B5). ff_hot's
+       top codes hold a common-mode latch (``notes/cm-top-codes-unstable.md``).
+     - open (``signoff/pending``: top-codes-ff-hot, cmfb_pm)
+   * - B2
+     - The temperature law depends on the ibias pin.
+     - serious for a product
+     - Not answered yet (temperature-bias work).
+     - open
+   * - B3
+     - The start-up rows read the CMFB's static error, not start-up.
+     - moderate
+     - The rows compare BP and both common modes at the coarse vote's eight
+       sampling edges with the vote's setting held and settled, at the same
+       phase of the tone; met at the five corners and the four crossings,
+       the boost fault still caught (46.7 %).
+     - ``startup`` bench (``startup_cm``, ``startup_amp``,
+       ``startup_reference``), its fault; ``tests/test_startup_bench.py``
+       (``notes/review.md``, B3)
+   * - B4
+     - core_q is read at a setting the calibration never finds.
+     - serious for the sign-off
+     - The core bench finds its setting by the calibration's rule on .ac
+       and reads Q there: 9.386 to 10.837 on the extracted core alone.
+     - ``core`` bench, ``core_q`` (lawtune_core SIGNOFF PASS on fb97f27)
+   * - B5
+     - IM3 has 1.1 dB of margin at a cold crossing.
+     - serious
+     - As E4, judged at the crossings: ff_highrc_cold reads -43.2 dBc at
+       (H, 48) (-41.1 before); the other crossings -47.1 to -60.8
+       (``notes/crossings.md``).
+     - ``cal`` and ``im3`` through the crossings' scratch configuration
+       (``benches/crossings.py``)
+   * - B6
+     - The lock rests on two large shares of different physics.
+     - moderate
+     - Not answered yet (temperature-bias work).
+     - open

@@ -543,3 +543,70 @@ fails there (notes/cm-top-codes-unstable.md). Phase margins elsewhere
 bench's script stopped at the next reading); VS 76.1 to 80.7.
 Ring Q (V): 3.61 to 12.0, the two lowest at ff_hot's code 63 of ranges L and
 H (3.61, 5.45); VS 10.12 to 11.18.
+
+## E4 and B5, IM3 and the loop pairs' cell; E6, the diffusion ends
+
+Runs, all 2026-12-25 (the IM3 design runs I0 to I1, R0, R1, P0, P1, C1, O1
+and the candidates are listed in notes/im3-ranking.md):
+
+- C1: `signoff sim signoff/lawtune.toml cal --corner C --samples 0` on the
+  extracted core of 78e7d65 (the quarter slices; ss_cold, tt and ss_hot with
+  the damping slice as committed; ff_cold and ff_hot with it at 0.41 of its
+  pair, which range L does not use), and the four crossings through
+  build/crossings/lawtune.toml (notes/crossings.md).
+- I1x: `signoff sim signoff/lawtune.toml im3 --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4` on the extracted core of
+  78e7d65.
+- V1: `signoff sim signoff/lawtune.toml cmfb ring --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4`, the same circuits.
+- L1: `make layout`, `signoff run signoff/lawtune_core.toml --only drc,lvs`
+  and `python3 -m pytest -q tests/test_layout.py` on 78e7d65.
+
+E4 and B5. The ranking (R0, R1) puts Gm2's loop pair first, Gm1's second and
+GmIn's signal pair third, all in phase; the damping pair does not count. The
+loop pairs' overdrive at the coldest locks sets IM3, and range H ran them at
+2/3 of range L's density, so the cold corners that take range H read worst.
+The slices went from half to a quarter of their pairs (range H at 4/5 of
+range L's density), the damping slice to 0.29 of its pair so that Q holds as
+the code rises; range L is unchanged. Found settings and IM3 (C1, I1x):
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| setting found (C1) | 1, 21 | 1, 46 | 1, 40 | 0, 16 | 0, 15 |
+| IM3 at it, dBc (C1) | -48.1 | -56.9 | **-44.6** | -46.3 | -59.2 |
+| Q (C1) | 10.67 | 9.15 | 10.85 | 10.86 | 9.46 |
+| range L's lock: code, IM3 dBc (I1x) | 35, -56.2 | 63 (outside 8 to 56) | 63 (outside) | 16, -46.3 | 16, -58.6 |
+| range H's lock: code, IM3 dBc (I1x) | 21, -48.2 | 47, -56.6 | 40, -44.7 | **9, -41.1** | 8, -48.6 |
+
+With the half-size slices ss_cold read -42.2 dBc at (1, 32) (run Z). At the
+crossings (C1) ff_highrc_cold reads -43.2 dBc at (H, 48) (-41.1 before), the
+others -47.1 to -60.8. The specification's -40 dBc holds everywhere with at
+least 3.2 dB; the project's -46 dBc rows miss at ss_cold (im3_found) and at
+ss_cold and ff_cold's range-H lock (im3_ranges), and stand in
+signoff/pending with the attempts of notes/im3-ranking.md. Tails and loads
+stay at least 90 and 182 mV above saturation at the densest settings the
+calibration finds (O1: ss_hot (H, 46), ff_highrc_hot (H, 53), ss_lowrc_hot
+(L, 11)). Power at tt is 1.87 mW (tt now takes range H); the worst noise is
+138.3 nV/rtHz at ff_hot (range L, unchanged).
+
+The cmfb bench (V1) reads 70.3 to 85.1 deg at tt, ss_hot, ss_cold and
+ff_cold. At ff_hot the highest settings of both ranges hold a common-mode
+latch (notes/cm-top-codes-unstable.md): cmfb_pm is not measured there and
+stands in signoff/pending with three recorded attempts; ring Q (V1) 5.92 to
+11.82, 3.12 and 3.63 at ff_hot's code 63.
+
+E6. Every matched group (20, listed in layout/lawtune_core.py's MATCHED:
+each input pair and its slice, the damping and signal pairs with their
+slices, the loads, the CMFB loads, quads and diodes, the tail mirrors) has a
+dummy finger at both ends inside its own diffusion, so that no device of a
+group has a finger at a diffusion end; the floorplan check refuses a group
+with unequal diffusion-end fingers, a dummy inside a group and a dummy-only
+island, and the layout tests plant each (tests/test_layout.py, 20 passed in
+L1). A dummy is shorted to the net of the column it continues, because the
+sign-off's netgen drops only a device with every terminal on one net; the
+rail-tied version that LVS refused is in notes/layout-dummy-fingers.md. With
+the quarter slices each input pair and its slice take two diffusions (the
+slice's fingers are half as wide), each ending on its own source node. L1:
+DRC clean in the kit's KLayout deck and in Magic, LVS matched by netgen, 350.0
+x 212.7 um, 0.0744 mm2; the planted LVS fault (the slice's drain column
+crossed) still applies to the new island.
