@@ -37,7 +37,7 @@ def scaled(line, factor, fingers=None):
     width = float(match.group(1)) * factor
     if fingers is None:
         fingers = int(re.search(r"\bnf=(\d+)", line).group(1))
-    line = re.sub(r"\bnf=\d+", f"nf={fingers}", re.sub(r"\bW=[\d.]+", f"W={width:.4g}", line))
+    line = re.sub(r"\bnf=\d+", f"nf={fingers}", re.sub(r"\bW=[\d.]+", f"W={width:.6g}", line))
     for key, value in zip(("ad", "as", "pd", "ps"), geometry(width, fingers)):
         line = re.sub(rf"\b{key}=[\d.]+", f"{key}={value:.5g}", line)
     return line

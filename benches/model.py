@@ -58,7 +58,9 @@ LOOP_PAIRS = {"gm1": (("XM1P", "XM1N"), ("XM1SP", "XM1SN")), "gm2": (("XM2P", "X
 
 # current mirrors between the DAC and each pair's tail: (diode area, output area) in um^2
 DAC_MIRROR = (224 * 2, {"gm1": 320 * 2, "gm2": 240 * 2, "gin": 32 * 2})
-TAIL_MIRROR = {"gm1": (54 * 1, 540 * 1), "gm2": (40.5 * 1, 405 * 1), "gin": (5.4 * 1, 54 * 1)}
+# each tail mirror's diode and tail gate areas (W x L, um2) in ip/lawtune_core.spice (XMD1, XMT1; XMD2, XMT2;
+# XMDI, XMTB), which tests/test_model_bench.py reads back from the netlist
+TAIL_MIRROR = {"gm1": (162 * 1, 1620 * 1), "gm2": (121.5 * 1, 1215 * 1), "gin": (5.4 * 1, 54 * 1)}
 DAC_UNIT_AREA = 1 * 4
 
 # the blocks at a setting as the other benches load them (benches/analog_fixture.inc: half cell on and

@@ -20,8 +20,8 @@
 
 * ---------------------------------------------------------------- Gm1: BP -> LP
 * tail mirror, 1:10
-XMD1  itail1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=54 L=1 nf=3 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ 45 uA from the DAC at 0.83 uA/um; 18 um fingers for the whole mirror group
-XMT1  s1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=540 L=1 nf=30 ad=78.3 as=83.52 pd=548.7 ps=585.28 $ 450 uA: VDSsat about 0.15 V at ss, -40 C, the highest code
+XMD1  itail1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=162 L=1 nf=9 ad=26.1 as=26.1 pd=182.9 ps=182.9 $ 45 uA from the DAC; 18 um fingers for the whole mirror group, three times the first width so that the tail keeps out of triode at ff_hot's top codes (notes/cm-top-codes-unstable.md)
+XMT1  s1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=1620 L=1 nf=90 ad=234.9 as=240.12 pd=1646.1 ps=1682.7 $ 10x XMD1; VDSsat 0.11 V (0.16 V at the first width) at ff, 85 C, the top code, where the pair leaves its source about 0.15 V: in triode the tail would pass BP's common mode on to LP, a latch with Gm2's
 * input pair and its slice
 XM1P  lpn bpp s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ 5 uA/um at lock, gm/ID 7: L=2, not 3, keeps the pair's transcapacitance phase off Q
 XM1N  lpp bpn s1 vss sky130_fd_pr__nfet_01v8 W=45 L=2 nf=8 ad=6.525 as=8.1562 pd=47.32 ps=59.15 $ matched to XM1P
@@ -30,15 +30,15 @@ XM1SN lpp bpn s1s vss sky130_fd_pr__nfet_01v8 W=11.25 L=2 nf=4 ad=1.6312 as=2.44
 XSS1  s1s slice s1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ about 30 ohm: carries only the common-mode share, the difference sees a virtual ground
 XHS1  s1s slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off slice's source at vdd
 * loads: 4.5/6 fixed, tracking the tail, the rest under CMFB
-XMB1  pb1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=54 L=1 nf=3 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ copy of the reference
-XMPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=87.36 L=6 nf=4 ad=12.6672 as=19.0008 pd=88.52 ps=132.78 $ 45 uA at gm/ID 9: L=6 for gds, the fixed loads set gm/G on LP
-XMF1P lpp pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=393.12 L=6 nf=18 ad=57.0024 as=63.336 pd=398.34 ps=442.6 $ 4.5x XMPB1
-XMF1N lpn pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=393.12 L=6 nf=18 ad=57.0024 as=63.336 pd=398.34 ps=442.6 $ matched to XMF1P
+XMB1  pb1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=162 L=1 nf=9 ad=26.1 as=26.1 pd=182.9 ps=182.9 $ copy of the reference
+XMPB1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=87.36 L=4 nf=4 ad=12.667 as=19.001 pd=88.52 ps=132.78 $ 45 uA at tt's mid code; L=4, not 6: a lower VDSsat for the loads at ff_hot's top codes (with the tails three times as wide, notes/cm-top-codes-unstable.md), at some gds on LP
+XMF1P lpp pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=393.12 L=4 nf=18 ad=57.002 as=63.336 pd=398.34 ps=442.6 $ 4.5x XMPB1
+XMF1N lpn pb1 vdd vdd sky130_fd_pr__pfet_01v8 W=393.12 L=4 nf=18 ad=57.002 as=63.336 pd=398.34 ps=442.6 $ matched to XMF1P
 XMC1P lpp cm1 vdd vdd sky130_fd_pr__pfet_01v8 W=100.8 L=3 nf=10 ad=14.616 as=17.5392 pd=103.7 ps=124.44 $ the CMFB's share, 1.5x its diode: at LP = vcm it supplies what the fixed loads leave
 XMC1N lpn cm1 vdd vdd sky130_fd_pr__pfet_01v8 W=100.8 L=3 nf=10 ad=14.616 as=17.5392 pd=103.7 ps=124.44 $ matched to XMC1P
 * CMFB on LP: two sense pairs, each drain load a PMOS diode so both sides see the same Vds
-XMS1A sa1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=18 L=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 15 uA, scales with the code so the load split holds
-XMS1B sb1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=18 L=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as XMS1A
+XMS1A sa1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=54 L=1 nf=3 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ 15 uA, scales with the code so the load split holds
+XMS1B sb1 itail1 vss vss sky130_fd_pr__nfet_01v8 W=54 L=1 nf=3 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ as XMS1A
 XMA1P cx1 lpp sa1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gates only, no resistive load on LP
 XMA1R cm1 vcm sa1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ reference side
 XMB1N cx1 lpn sb1 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XMA1P
@@ -48,8 +48,8 @@ XMD1X cx1 cx1 vdd vdd sky130_fd_pr__pfet_01v8 W=67.2 L=3 nf=4 ad=9.744 as=14.616
 
 * ---------------------------------------------------------------- Gm2: LP -> BP, inverting
 * tail mirror, 1:10
-XMD2  itail2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=40.5 L=1 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3/4 of Gm1's reference, same density; 13.5 um fingers for the whole mirror group
-XMT2  s2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=405 L=1 nf=30 ad=58.725 as=62.64 pd=413.7 ps=441.28 $ 10x XMD2
+XMD2  itail2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=121.5 L=1 nf=9 ad=19.575 as=19.575 pd=137.9 ps=137.9 $ 3/4 of Gm1's reference, same density; 13.5 um fingers for the whole mirror group
+XMT2  s2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=1215 L=1 nf=90 ad=176.17 as=180.09 pd=1241.1 ps=1268.7 $ 10x XMD2, as XMT1
 * input pair and its slice
 XM2P  bpp lpp s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9 $ gm 3/4 of Gm1 at the same density: the split that Cf works on
 XM2N  bpn lpn s2 vss sky130_fd_pr__nfet_01v8 W=33.6 L=2 nf=8 ad=4.872 as=6.09 pd=35.92 ps=44.9 $ matched to XM2P
@@ -58,15 +58,15 @@ XM2SN bpn lpn s2s vss sky130_fd_pr__nfet_01v8 W=8.4 L=2 nf=4 ad=1.218 as=1.827 p
 XSS2  s2s slice s2 vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XSS1, scaled to Gm2
 XHS2  s2s slice vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the off slice's source at vdd
 * loads
-XMB2  pb2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=40.5 L=1 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ copy of the reference
-XMPB2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 W=65.52 L=6 nf=4 ad=9.5004 as=14.2506 pd=66.68 ps=100.02 $ as XMPB1, 3/4 of it
-XMF2P bpp pb2 vdd vdd sky130_fd_pr__pfet_01v8 W=294.84 L=6 nf=18 ad=42.7518 as=47.502 pd=300.06 ps=333.4 $ 4.5x XMPB2
-XMF2N bpn pb2 vdd vdd sky130_fd_pr__pfet_01v8 W=294.84 L=6 nf=18 ad=42.7518 as=47.502 pd=300.06 ps=333.4 $ matched to XMF2P
+XMB2  pb2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=121.5 L=1 nf=9 ad=19.575 as=19.575 pd=137.9 ps=137.9 $ copy of the reference
+XMPB2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8 W=65.52 L=4 nf=4 ad=9.5004 as=14.251 pd=66.68 ps=100.02 $ as XMPB1, 3/4 of it
+XMF2P bpp pb2 vdd vdd sky130_fd_pr__pfet_01v8 W=294.84 L=4 nf=18 ad=42.752 as=47.502 pd=300.06 ps=333.4 $ 4.5x XMPB2
+XMF2N bpn pb2 vdd vdd sky130_fd_pr__pfet_01v8 W=294.84 L=4 nf=18 ad=42.752 as=47.502 pd=300.06 ps=333.4 $ matched to XMF2P
 XMC2P bpp cm2 vdd vdd sky130_fd_pr__pfet_01v8 W=75.6 L=3 nf=10 ad=10.962 as=13.1544 pd=78.5 ps=94.2 $ under CMFB, 1.5x its diode, as XMC1P
 XMC2N bpn cm2 vdd vdd sky130_fd_pr__pfet_01v8 W=75.6 L=3 nf=10 ad=10.962 as=13.1544 pd=78.5 ps=94.2 $ matched to XMC2P
 * CMFB on BP, Gm2's share
-XMS2A sa2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=13.5 L=1 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ as XMS1A, scaled to Gm2
-XMS2B sb2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=13.5 L=1 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ as XMS2A
+XMS2A sa2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=40.5 L=1 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ as XMS1A, scaled to Gm2
+XMS2B sb2 itail2 vss vss sky130_fd_pr__nfet_01v8 W=40.5 L=1 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ as XMS2A
 XMA2P cx2 bpp sa2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gates only
 XMA2R cm2 vcm sa2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ reference side
 XMB2N cx2 bpn sb2 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XMA2P

@@ -52,10 +52,14 @@ TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 # switch's node.
 #   kind n: NMOS (or passives) inside p+ substrate taps on vss; kind p: PMOS in n-well taps on vdd.
 #   rail: the direction in which the row's rail columns run to their tap ring.
+# Gm1's and Gm2's tail mirrors (three times their first width, in 18 and 13.5 um fingers, so that no
+# n-diffusion lies 15 um or more from its tap) take a row of their own; GmIn's tails and the CMFB quads
+# the next.
 ROWS = [
     dict(name="tails", kind="n", rail="down", islands=[
-        "~1 XMS2A:1 XMT2:14 XMD2:3 ~1", "~1 XMB2:3 XMT2:16 XMS2B:1 ~1",
-        "~1 XMS1A:1 XMT1:14 XMD1:3 ~1", "~1 XMB1:3 XMT1:16 XMS1B:1 ~1",
+        "~1 XMS2A:3 XMT2:42 XMD2:9 ~1", "~1 XMB2:9 XMT2:48 XMS2B:3 ~1",
+        "~1 XMS1A:3 XMT1:42 XMD1:9 ~1", "~1 XMB1:9 XMT1:48 XMS1B:3 ~1"]),
+    dict(name="tails_in", kind="n", rail="down", islands=[
         "~1 XMTA1:7 XMTA2:7 ~1", "~1 XMSIA:1 XMTB:14 XMDI:3 ~1", "~1 XMBI:3 XMTB:16 XMSIB:1 ~1",
         "~1 XMAIP:1 XMAIR:1 XMBIR:1 XMBIN:2 XMBIR:1 XMAIR:1 XMAIP:1 ~1",
         "~1 XMA2P:1 XMA2R:1 XMB2R:1 XMB2N:2 XMB2R:1 XMA2R:1 XMA2P:1 ~1",

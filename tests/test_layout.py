@@ -221,7 +221,7 @@ def patched(tmp_path, old, new):
     ('"~1 XM1SP:2 XM1SN:4', '"XM1SP:2 XM1SN:4',
      "Gm1's pair and slice has unequal fingers next to a diffusion end (XM1P 0, XM1N 0, XM1SP 1, XM1SN 0)"),
     # a tail island with no dummies: the reference and one CMFB source hold the ends
-    ('"~1 XMS1A:1 XMT1:14 XMD1:3 ~1"', '"XMS1A:1 XMT1:14 XMD1:3"',
+    ('"~1 XMS1A:3 XMT1:42 XMD1:9 ~1"', '"XMS1A:3 XMT1:42 XMD1:9"',
      "Gm1's tail mirror has unequal fingers next to a diffusion end (XMD1 1, XMT1 0, XMB1 0, XMS1A 1, XMS1B 0)"),
     # a dummy inside a group is no dummy at a diffusion end
     ('"~1 XMBP:1 XMBN:2 XMBP:1 ~1"', '"~1 XMBP:1 ~1 XMBN:2 XMBP:1 ~1"', "go first or last in an island"),

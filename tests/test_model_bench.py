@@ -248,6 +248,13 @@ def test_pair_offset_record_of_the_core():
     assert found["gm1"]["slice_share"] == pytest.approx(0.2, rel=1e-9)
 
 
+def test_tail_mirror_areas_are_the_netlists():
+    text = open(os.path.join(HERE, "..", "ip", "lawtune_core.spice")).read()
+    for name, (diode, tail) in (("gm1", ("XMD1", "XMT1")), ("gm2", ("XMD2", "XMT2")), ("gin", ("XMDI", "XMTB"))):
+        areas = tuple(width * length for width, length in (bench.device_size(text, diode), bench.device_size(text, tail)))
+        assert areas == pytest.approx(bench.TAIL_MIRROR[name], rel=1e-9), name
+
+
 def test_pair_offset_record_refuses_a_missing_device_or_two_lengths():
     with pytest.raises(SystemExit, match="XM2SN"):
         bench.pair_offset_record(CORE_LINES.replace("XM2SN", "XM2SX"), 3.356e-3)

@@ -126,3 +126,23 @@ of LP ends in a second state (BP 1.443, LP 1.130 V). Cost at tt
 -55.9 dBc. With the fixed loads at 1.75 times the figures are alike (loop gain
 0.82 at ff_hot's (H, 63); at tt Q 9.894, noise 132.6 nV/rtHz, power 2.136 mW).
 The lasting fix is still the current at those codes (top-codes-ff-hot).
+
+Fix taken (ip/lawtune_core.spice, 2026-12-25): Gm1's and Gm2's tail mirror
+groups at three times their width (18 and 13.5 um fingers as before, 90
+fingers a tail, in a row of their own in the drawn core), and the fixed loads
+with their diodes at L = 4 instead of 6 at the same widths, a lower VDSsat
+without the area of wider loads. Two drawn versions were refused on the way:
+27 um tail fingers (Magic's LU.2: n-diffusion 15 um or more from a p-tap) and
+loads 1.75 times as wide at L = 6 in fingers narrow enough for LU.3 (the
+loads rows 416 and 457 um long, 0.105 mm2); loads at L = 4.5 left ff_hot's
+(H, 63) fit failing (error above 10 %) and ring Q 2.55 there. With L = 4, on
+the extracted core with the quarter slices (`signoff sim signoff/lawtune.toml
+cmfb ring --corner ff_hot,ss_hot --samples 0`, 2026-12-25, the tree before
+its commit): cmfb 86.9 (BP) and 87.7 deg (LP) at ff_hot's (H, 63), 71.4 and
+72.9 at (L, 0); ss_hot 74.0 to 89.0; ring Q at ff_hot 5.09 at (H, 63) and
+2.81 at (L, 63). The operating point at (H, 63) (an .op of the bench's deck)
+has BP at 1.190 V and LP at 1.263 V against vcm at 1.133 V, s1 at 0.147 V
+with XMT1's VDSsat at 0.107 V. At (L, 63) the common mode is still not held
+near vcm (ring Q 2.8), which the cmfb bench does not read; that setting and
+the common mode's distance from vcm at the top codes stay with the DAC span
+(top-codes-ff-hot, cmfb-latched-state in signoff/pending).

@@ -57,3 +57,12 @@ DRC (KLayout deck and Magic) was clean on the first run of each version. The
 final drawing: `make layout`, then
 `signoff run signoff/lawtune_core.toml --only drc,lvs`: drc and lvs pass,
 350.0 x 212.7 um (0.0744 mm2), 2026-12-25.
+
+Later drawings (same rules, figures of their own runs): with the quarter-size
+slices (notes/im3-ranking.md) each input pair and its slice take two
+diffusions, 56 dummy fingers in all against 52 above; the damping slice's
+dummies (two on bpn) are 0.735 um fingers, against the pair's 2.55 um on bpp,
+so that asymmetry is smaller than the 2.1 um fingers above gave. With Gm1's
+and Gm2's tails three times as wide (notes/cm-top-codes-unstable.md) those
+tails take a row of their own. The figures of the current drawing are in
+notes/review.md (E4, B5 and E6).

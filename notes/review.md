@@ -1,8 +1,9 @@
 # Design review items and the runs that answer them
 
 The review cases themselves are in doc/design_review.rst. This file says what
-was run for each and what it showed. Runs, all on 2026-12-24, on the tree of
-this note, the cal deck's trtol setting included (notes/cal-run-time.md); a
+was run for each and what it showed. Runs of the sections up to "R1 to R4",
+all on 2026-12-24, on the tree of those sections (the later sections name
+their own runs and commits), the cal deck's trtol setting included (notes/cal-run-time.md); a
 figure from an earlier design is marked as such where it is used:
 
 - S: the schematic at every corner, `signoff sim signoff/lawtune.toml cal cmfb
