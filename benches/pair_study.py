@@ -7,11 +7,15 @@ header.spice and cells.spice); CORE_FILE, when given, holds a lawtune_core
 subcircuit that replaces the one in cells.spice. The core alone gets its three
 tails from ideal currents in the DAC's output ratios (itail1 20, itail2 15,
 itail_in 2 parts of 14 of the DAC's sum) and vcm from a source at 2/3 of vdd; the
-comparator and 0.5 pF a side load BP. For each range the sum is bisected until
-BP's phase at 20 MHz crosses zero (the lock, small signal, calibration mode
-off); there the script prints the DAC's sum, each loop pair's overdrive and
-gm/ID, the tuning exponent (d ln fc / d ln I over a 10 % step of the tails), the least VDS - VDSsat of the tails and of the loads, Q and gain, the
-input noise at fc, IM3 of two 25 mVpp tones, and the core's supply current.
+comparator and 0.5 pF a side load BP. For each range the sum is bisected from
+4 uA to STUDY_HI (120 uA unless set) until BP's phase at 20 MHz crosses zero
+(the lock, small signal, calibration mode off); a range whose phase does not
+change sign across that bracket, or whose records cannot be read, prints its
+reason and the script exits non-zero after both ranges. At the lock the script
+prints the DAC's sum, each loop pair's overdrive and gm/ID, the tuning exponent
+(d ln fc / d ln I over a 10 % step of the tails), the least VDS - VDSsat of the
+tails and of the loads, Q and gain, the input noise at fc, IM3 of two 25 mVpp
+tones, and the core's supply current.
 Outside CI: notes/im3-ranking.md.
 """
 import math
@@ -23,6 +27,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_run  # noqa: E402
 import im3  # noqa: E402
 import lawtune_measure as measure  # noqa: E402
+
+ISUM_LOW = "4e-6"  # the bisection's lower end, amperes of the DAC's sum
 
 DECK = """* lawtune_core alone at its lock, range {coarse}
 .include {header}
@@ -62,7 +68,20 @@ cnn bpn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-set lo = 4e-6
+* BP's phase at 20 MHz at both ends of the bracket: the bisection stands only where it changes sign
+alterparam isum = {lo}
+reset
+ac lin 3 19.99e6 20.01e6
+let phase = ph(v(bpp) - v(bpn))
+let x = phase[1]
+echo phase_low = $&x
+alterparam isum = {hi}
+reset
+ac lin 3 19.99e6 20.01e6
+let phase = ph(v(bpp) - v(bpn))
+let x = phase[1]
+echo phase_high = $&x
+set lo = {lo}
 set hi = {hi}
 let count = 0
 repeat 18
@@ -127,20 +146,46 @@ def op_lines(names):
 
 
 def core_text(cells, core_file):
+    """(cells, core): CELLS with its lawtune_core replaced by CORE_FILE's when given, and that subcircuit."""
+    pattern = r"(?ims)^\.subckt lawtune_core .*?^\.ends"
     if not core_file:
-        match = re.search(r"(?ims)^\.subckt lawtune_core .*?^\.ends", cells)
+        match = re.search(pattern, cells)
+        if not match:
+            raise SystemExit("pair_study: cells.spice has no lawtune_core")
         return cells, match.group(0)
-    new = open(core_file).read()
-    match = re.search(r"(?ims)^\.subckt lawtune_core .*?^\.ends", new)
-    cells, count = re.subn(r"(?ims)^\.subckt lawtune_core .*?^\.ends[^\n]*", lambda _: match.group(0), cells)
+    match = re.search(pattern, read_text(core_file))
+    if not match:
+        raise SystemExit(f"pair_study: {core_file} has no lawtune_core")
+    cells, count = re.subn(pattern + r"[^\n]*", lambda _: match.group(0), cells)
     if count != 1:
         raise SystemExit("pair_study: cells.spice has no lawtune_core")
     return cells, match.group(0)
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise SystemExit(f"pair_study: {path}: {error.strerror}")
+
+
+def bracket_high():
+    """The bracket's upper end in amperes, as text for the deck and as a number."""
+    text = os.environ.get("STUDY_HI", "120e-6")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"pair_study: STUDY_HI = {text!r} is not a number")
+    if not value > float(ISUM_LOW):
+        raise SystemExit(f"pair_study: STUDY_HI = {text} lies not above {ISUM_LOW}")
+    return text, value
+
+
 def main(run_dir, out_dir, core_file=None):
-    cells = open(os.path.join(run_dir, "cells.spice")).read()
-    cells, core = core_text(cells, core_file)
+    cells, core = core_text(read_text(os.path.join(run_dir, "cells.spice")), core_file)
+    hi_text, hi = bracket_high()
+    unread = []
     for coarse in (0, 1):
         folder = os.path.join(out_dir, f"range{coarse}")
         os.makedirs(folder, exist_ok=True)
@@ -150,32 +195,104 @@ def main(run_dir, out_dir, core_file=None):
             handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         deck = DECK.format(coarse=coarse, header=os.path.abspath(os.path.join(run_dir, "header.spice")),
                            f_low=im3.TONES[0], f_high=im3.TONES[1], amplitude=im3.TONE_AMPLITUDE,
-                           t_end=im3.T_TWO_TONE, hi=os.environ.get("STUDY_HI", "120e-6"), vcm_ratio=os.environ.get("STUDY_VCM", "2/3"), op_lines=op_lines(devices(core)))
+                           t_end=im3.T_TWO_TONE, lo=ISUM_LOW, hi=hi_text,
+                           vcm_ratio=os.environ.get("STUDY_VCM", "2/3"), op_lines=op_lines(devices(core)))
         try:
-            report(folder, coarse, bench_run.ngspice("pair_study", folder, "study", deck))
-        except (ValueError, AttributeError, KeyError) as error:
+            print(report(folder, coarse, bench_run.ngspice("pair_study", folder, "study", deck), hi))
+        except (ValueError, SystemExit) as error:
             print(f"range {coarse}: no lock read: {error}")
+            unread.append(coarse)
+    if unread:
+        raise SystemExit(f"pair_study: no lock read in range {' and '.join(map(str, unread))}")
 
 
-def report(folder, coarse, log):
-    values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-    isum = float(re.search(r"(?m)^isum_lock (\S+)", log).group(1))
-    margins = {k: float(v) for k, v in values.items() if k.startswith("margin_")}
-    tails = min(v for k, v in margins.items() if k.startswith("margin_xmt"))
-    loads = min(v for k, v in margins.items() if not k.startswith("margin_xmt"))
+def read_log(log):
+    """(isum at the lock, BP's phase at 20 MHz at the bracket's low and high ends in radians, the log's
+    'name = value' figures as numbers) from a study log."""
+    values = {}
+    for name, text in re.findall(r"(?m)^(\w+) = (\S+)$", log):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise ValueError(f"log: {name} = {text} is not a number")
+        if not math.isfinite(values[name]):
+            raise ValueError(f"log: {name} = {text} is not finite")
+    match = re.search(r"(?m)^isum_lock (\S+)", log)
+    if not match:
+        raise ValueError("log: no isum_lock line")
+    try:
+        isum = float(match.group(1))
+    except ValueError:
+        raise ValueError(f"log: isum_lock {match.group(1)} is not a number")
+    for name in ("phase_low", "phase_high", "idd"):
+        if name not in values:
+            raise ValueError(f"log: no {name} line")
+    return isum, values.pop("phase_low"), values.pop("phase_high"), values
+
+
+def check_bracket(isum, phase_low, phase_high, low, high):
+    """Refuse a bisection whose bracket LOW..HIGH does not hold the lock: BP's phase at 20 MHz must lie below
+    zero at LOW (fc under 20 MHz) and at or above it at HIGH, as the bisection's rule reads it."""
+    if not (phase_low < 0 <= phase_high):
+        raise ValueError(f"BP's phase at 20 MHz reads {math.degrees(phase_low):.1f} deg at {low * 1e6:g} uA and "
+                         f"{math.degrees(phase_high):.1f} deg at {high * 1e6:g} uA: no sign change, the lock lies "
+                         f"outside {low * 1e6:g} .. {high * 1e6:g} uA")
+    if not low <= isum <= high:
+        raise ValueError(f"isum_lock {isum:.4g} outside the bracket {low:.4g} .. {high:.4g}")
+
+
+def least_margins(values):
+    """(tails, loads): the least VDS - VDSsat in mV of the tails (margin_xmt*) and of the other margins."""
+    margins = {k: v for k, v in values.items() if k.startswith("margin_")}
+    tails = [v for k, v in margins.items() if k.startswith("margin_xmt")]
+    loads = [v for k, v in margins.items() if not k.startswith("margin_xmt")]
+    if not tails or not loads:
+        raise ValueError("log: no margin of the tails or of the loads")
+    return min(tails), min(loads)
+
+
+def tuning_exponent(fc, fc_up, step=1.1):
+    """d ln fc / d ln I from fc at the lock and FC_UP with the tails STEP times larger."""
+    if not (fc > 0 and fc_up > 0):
+        raise ValueError("fc: not positive")
+    return math.log(fc_up / fc) / math.log(step)
+
+
+def pairs_text(values):
+    """'name vov/gmid' of each pair whose overdrive the log gives, in the log's order."""
+    out = []
+    for key, vov in values.items():
+        if key.startswith("vov_"):
+            name = key[4:]
+            if "gmid_" + name not in values:
+                raise ValueError(f"log: vov_{name} without gmid_{name}")
+            out.append(f"{name} {vov:.3f}/{values['gmid_' + name]:.1f}")
+    if not out:
+        raise ValueError("log: no pair's overdrive")
+    return " ".join(out)
+
+
+def line(coarse, isum, fc, q, gain_db, noise, im3_dbc, values, exponent):
+    tails, loads = least_margins(values)
+    return (f"range {coarse}: isum {isum * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz, q {q:.2f}, gain {gain_db:.2f} dB, "
+            f"noise {noise * 1e9:.1f} nV, im3 {im3_dbc:.2f} dBc, idd {values['idd'] * 1e6:.0f} uA, "
+            f"exponent {exponent:.2f}, tails {tails:.0f} mV, loads {loads:.0f} mV; vov/gmid {pairs_text(values)}")
+
+
+def report(folder, coarse, log, high):
+    """The range's line from its log and records in FOLDER; ValueError when any is missing or garbled or
+    the bisection's bracket 4 uA .. HIGH does not hold the lock."""
+    isum, phase_low, phase_high, values = read_log(log)
+    check_bracket(isum, phase_low, phase_high, float(ISUM_LOW), high)
     freq, vectors = measure.read_wrdata(os.path.join(folder, "ac.dat"), ["vbp"])
     fc, q, gain_db = measure.bandpass(freq, vectors["vbp"])
     freq, vectors = measure.read_wrdata(os.path.join(folder, "ac_up.dat"), ["vbp"])
-    exponent = math.log(measure.bandpass(freq, vectors["vbp"]).fc / fc) / math.log(1.1)
+    exponent = tuning_exponent(fc, measure.bandpass(freq, vectors["vbp"]).fc)
     freq, vectors = measure.read_wrdata(os.path.join(folder, "noise.dat"), ["inoise_spectrum"])
     noise = measure.value_at(freq, vectors["inoise_spectrum"], fc)
     t, vectors = measure.read_wrdata(os.path.join(folder, "two_tone.dat"), ["vbp"])
     im3_dbc = measure.im3(t, vectors["vbp"], *im3.TONES, im3.T_TWO_TONE_START)[0]
-    pairs = " ".join(f"{k[4:]} {float(v):.3f}/{float(values['gmid_' + k[4:]]):.1f}"
-                     for k, v in values.items() if k.startswith("vov_"))
-    print(f"range {coarse}: isum {isum * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz, q {q:.2f}, gain {gain_db:.2f} dB, "
-          f"noise {noise * 1e9:.1f} nV, im3 {im3_dbc:.2f} dBc, idd {float(values['idd']) * 1e6:.0f} uA, "
-          f"exponent {exponent:.2f}, tails {tails:.0f} mV, loads {loads:.0f} mV; vov/gmid {pairs}")
+    return line(coarse, isum, fc, q, gain_db, noise, im3_dbc, values, exponent)
 
 
 if __name__ == "__main__":
