@@ -11,15 +11,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench_run  # noqa: E402
 import drift  # noqa: E402
 import lawtune_measure as measure  # noqa: E402
+from lawtune_measure import checked, fallbacks, gmin_stepped  # noqa: E402,F401  (the op reading)
 
 ROOT = drift.ROOT
 BENCH_CURRENT = 10e-6   # the IP's bias input (ibias), as the whole-IP benches give it
 HALF_UNITS = 0.46       # ip/lawtune_dac.spice: the half cell's two series units in weak inversion
 COMPARATOR_CAP = (11, 11)  # MIM W, L: 0.25 pF, the comparator's idle gate load (XV1: 7.5 x 4 um at 8.3 fF/um2)
 BRANCH_SWEEP = (0.2e-6, 40e-6, 0.05e-6)
-
-# ngspice's notes of an operating point that Newton's method missed and a fallback rescued or lost
-FALLBACK = re.compile(r"(?im)^.*(gmin stepping failed|source stepping|transient op|transient operating point).*$")
 
 # the bias's design equation, with its kit values from a .dc of the five kit devices it names.
 # Range L: I_ref = (a_A + a_B) I_b - (s_A + s_B) I_bench - s_V I_v; range H: I_ref = a_A I_b - s_A I_bench - s_V I_v.
@@ -221,27 +219,6 @@ def tail_currents(dac, lsb, code, half):
         raise ValueError(f"code {code}, half {half}: not a setting")
     units = dac["fixed"] + code + HALF_UNITS * half
     return {port: units * lsb * dac[port] for port in ("itail1", "itail2", "itail_in")}
-
-
-def fallbacks(log):
-    """The lines of an ngspice LOG that tell of an operating point not found by Newton's method or gmin stepping."""
-    if not log.strip():
-        raise ValueError("empty ngspice log")
-    return [match.group(0).strip() for match in FALLBACK.finditer(log)]
-
-
-def gmin_stepped(log):
-    """How many operating points of LOG needed gmin stepping (and found a DC solution by it)."""
-    # not anchored: ngspice's notes (stderr) land inside its stdout lines in a shared log
-    return len(re.findall(r"(?i)(?:dynamic|true|spice3) gmin stepping completed", log))
-
-
-def checked(bench, log):
-    """LOG, once it holds no fallback note; a run whose operating point a fallback gave cannot count."""
-    notes = fallbacks(log)
-    if notes:
-        raise SystemExit(f"{bench}: an operating point converged only by a fallback: {notes[0]}")
-    return log
 
 
 def lsb_currents(folder, header, law, kit):

@@ -1,5 +1,7 @@
 """Measurements on lawtune simulation results (numpy only)."""
 import math
+import os
+import re
 from collections.abc import Mapping
 from typing import NamedTuple
 
@@ -7,6 +9,15 @@ import numpy as np
 
 NOT_DECAYING = 1e6
 HALF_POWER_DB = 10 * math.log10(2)
+
+# ngspice's notes of an operating point that Newton's method alone did not find: gmin stepping (dynamic, true or
+# spice3's), source stepping and the transient operating point, with their steps' lines
+OP_NOTE = re.compile(r"(?im)^.*(gmin step|trying gmin|source step|supplies reduced|transient op).*$")
+# of those, the notes of a fallback beyond a completed gmin stepping, or of none that completed
+FALLBACK = re.compile(r"(?i)gmin stepping failed|source stepping|transient op")
+# where each analysis of a batch run starts, and the line that it prints once it has finished
+ANALYSIS_START = re.compile(r"Doing analysis at TEMP")
+ANALYSIS_END = re.compile(r"No\. of Data Rows")
 
 
 class BandPass(NamedTuple):
@@ -658,3 +669,110 @@ def matched_errors(t_start, v_start, t_held, v_held, instants, period, t_held_en
         else:
             errors.append(value_at(t_start, v_start, instant) - value_at(t_held, v_held, held))
     return np.array(errors)
+
+
+# ngspice logs
+
+def run_log(folder):
+    """The text of the ngspice log run.log in FOLDER (the deck's output, stdout and stderr, as signoff keeps it)."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+
+
+def op_notes(log):
+    """The lines of an ngspice LOG that tell of an operating point not found by Newton's method alone."""
+    if not log.strip():
+        raise ValueError("empty ngspice log")
+    return _note_lines(log)
+
+
+def _note_lines(text):
+    # whole lines, the note anywhere in them: ngspice's notes (stderr) can land inside its stdout lines
+    return [match.group(0).strip() for match in OP_NOTE.finditer(text)]
+
+
+def fallbacks(log):
+    """The lines of an ngspice LOG that tell of an operating point not found by Newton's method or gmin stepping."""
+    return [line for line in op_notes(log) if FALLBACK.search(line)]
+
+
+def gmin_stepped(log):
+    """How many operating points of LOG needed gmin stepping (and found a DC solution by it)."""
+    # not anchored: ngspice's notes (stderr) land inside its stdout lines in a shared log
+    return len(re.findall(r"(?i)(?:dynamic|true|spice3) gmin stepping completed", log))
+
+
+def checked(bench, log):
+    """LOG, once it holds no fallback note; a run whose operating point a fallback gave cannot count."""
+    notes = fallbacks(log)
+    if notes:
+        raise SystemExit(f"{bench}: an operating point converged only by a fallback: {notes[0]}")
+    return log
+
+
+def _op_rung(notes):
+    """The last way to an operating point that NOTES tell of."""
+    text = " ".join(notes).lower()
+    if "transient op" in text:
+        return "ngspice's transient operating point"
+    if "source step" in text or "supplies reduced" in text:
+        return "source stepping"
+    return "gmin stepping"
+
+
+def op_refusals(log, count):
+    """For each of the COUNT analyses of an ngspice batch LOG, in the order run: None where its operating point
+    is a DC solution found by Newton's method alone, else why it cannot count.
+
+    An analysis's part of the log runs from its 'Doing analysis at TEMP' line to the next one's. It is refused
+    when that part holds a note of gmin stepping, source stepping or the transient operating point (op_notes),
+    or no 'No. of Data Rows' line (the analysis did not finish). Fails on an empty log, on a log of another
+    number of analyses, and on such a note before the first analysis.
+    """
+    if count < 1:
+        raise ValueError(f"count {count}: expected at least one analysis")
+    if not log.strip():
+        raise ValueError("empty ngspice log")
+    starts = [match.start() for match in ANALYSIS_START.finditer(log)]
+    if len(starts) != count:
+        raise ValueError(f"{len(starts)} analyses in the ngspice log, expected {count}")
+    early = _note_lines(log[:starts[0]])
+    if early:
+        raise ValueError(f"an operating-point note before the first analysis: {early[0]}")
+    refusals = []
+    for start, end in zip(starts, [*starts[1:], len(log)]):
+        part = log[start:end]
+        notes = _note_lines(part)
+        if notes:
+            refusals.append(f"operating point by {_op_rung(notes)} ({'; '.join(notes)})")
+        elif not ANALYSIS_END.search(part):
+            refusals.append("the analysis did not finish (no 'No. of Data Rows' line)")
+        else:
+            refusals.append(None)
+    return refusals
+
+
+def read_cases(names, refusals, read):
+    """({name: reading}, [refusal]) of the cases NAMES, each read by READ(name) whatever the others gave.
+
+    REFUSALS holds each case's operating-point refusal or None, in the order of NAMES (op_refusals); a case
+    is refused when its operating point is, or when READ raises ValueError; each refusal names its case.
+    """
+    if len(refusals) != len(names):
+        raise ValueError(f"{len(refusals)} operating points for {len(names)} cases")
+    readings, refused = {}, []
+    for name, refusal in zip(names, refusals):
+        try:
+            value = read(name)
+        except ValueError as error:
+            refused.append(f"{name}: {error}" + (f"; {refusal}" if refusal else ""))
+            continue
+        if refusal:
+            refused.append(f"{name}: {refusal}")
+        else:
+            readings[name] = value
+    return readings, refused

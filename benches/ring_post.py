@@ -1,22 +1,42 @@
-"""Q of the free ring-down at each setting, from ring.sp's records."""
+"""Q of the free ring-down at each setting, from ring.sp's records and its ngspice log.
+
+Every setting is read before anything fails: each one whose operating point is a DC solution found by
+Newton's method alone and whose Q reads is printed; then the post exits non-zero naming every refused setting
+(an operating point by gmin stepping, source stepping or ngspice's transient operating point, a record that
+does not read).
+"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import lawtune_measure as measure
+import lawtune_measure as measure  # noqa: E402
 
-SETTINGS = ((0, 0), (0, 63), (1, 0), (1, 32), (1, 63))  # (coarse, code)
+SETTINGS = ((0, 0), (0, 63), (1, 0), (1, 32), (1, 63))  # (coarse, code): ring.sp's analyses, in the order run
 T_START = 60e-9
 T_END = 800e-9  # about five decay times at Q = 10: far above the solver's floor
 
 
 def main(folder):
-    for coarse, code in SETTINGS:
+    try:
+        refusals = measure.op_refusals(measure.run_log(folder), len(SETTINGS))
+    except ValueError as error:
+        raise SystemExit(f"ring: {error}")
+
+    cases = {f"coarse{coarse}_code{code}": (coarse, code) for coarse, code in SETTINGS}
+
+    def read(name):
+        coarse, code = cases[name]
         t, vectors = measure.read_wrdata(os.path.join(folder, f"ring_setting{100 * coarse + code}"), ["vbp"])
         keep = t <= T_END
-        q = measure.ring_q(t[keep], vectors["vbp"][keep], T_START)
-        print(f"q_ring_coarse{coarse}_code{code} = {q:.4g}")
+        return measure.ring_q(t[keep], vectors["vbp"][keep], T_START)
+
+    names = list(cases)
+    readings, refused = measure.read_cases(names, refusals, read)
+    for name, q in readings.items():
+        print(f"q_ring_{name} = {q:.4g}")
         print(f"q_ring = {q:.4g}")
+    if refused:
+        raise SystemExit(f"ring: {len(refused)} of {len(names)} settings refused:\n  " + "\n  ".join(refused))
 
 
 if __name__ == "__main__":

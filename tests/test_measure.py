@@ -290,12 +290,17 @@ def test_phase_margin_unstable_operating_point():
     s = 2j * math.pi * freq
     with pytest.raises(ValueError, match="unstable"):
         measure.phase_margin(freq, -1346 / (1 + s * 1346 * 10e-12))
-    # the same magnitude with the sign of a stable node is read, not refused for its sign
-    stable = 1346 / (1 + s * 1346 * 10e-12)
-    try:
-        measure.phase_margin(freq, stable)
-    except ValueError as error:
-        assert "unstable" not in str(error)
+    # a stable node of the same DC resistance, its loop two-pole: z = R / (1 + 2 zeta s / wn + (s / wn)^2) is the
+    # closed loop of T = wn^2 / (s (s + 2 zeta wn)), whose margin is found here by bisection on |T| = 1
+    wn = 1 / (1346 * 10e-12)
+    for zeta in (0.3, 0.6):
+        low, high = 1e-3, 1e3
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(1 / (1j * middle * (1j * middle + 2 * zeta))) > 1 else (low, middle)
+        known = 180 + math.degrees(np.angle(1 / (1j * low * (1j * low + 2 * zeta))))
+        stable = 1346 / (1 + 2 * zeta * s / wn + (s / wn) ** 2)
+        assert measure.phase_margin(freq, stable) == pytest.approx(known, abs=1)
 
 
 # loop_phase_margin
