@@ -1,9 +1,9 @@
 """Phase margin of the BP and LP common-mode loops, from cmfb.sp's records and its ngspice log.
 
-Every case is read before anything fails: each one whose operating point is a DC solution found by Newton's
-method alone and whose margin reads is printed; then the post exits non-zero naming every refused case (an
-operating point by gmin stepping, source stepping or ngspice's transient operating point, a record that does
-not read, a CM impedance negative at DC).
+Every case is read before anything fails: each one whose operating point is a DC solution (by Newton's method,
+or by gmin or source stepping, whose count is printed as op_stepped) and whose margin reads is printed; then
+the post exits non-zero naming every refused case (an operating point that only ngspice's transient fallback
+found, as the design review's E8 has it; a record that does not read; a CM impedance negative at DC).
 """
 import os
 import sys
@@ -18,7 +18,9 @@ CASES = tuple((loop, code) for code in CODES for loop in LOOPS)  # cmfb.sp's ana
 
 def main(folder):
     try:
-        refusals = measure.op_refusals(measure.run_log(folder), len(CASES))
+        log = measure.run_log(folder)
+        refusals = measure.op_refusals(log, len(CASES), measure.TRANSIENT_OP)
+        stepped = measure.op_stepped(log, len(CASES))
     except ValueError as error:
         raise SystemExit(f"cmfb: {error}")
 
@@ -27,6 +29,7 @@ def main(folder):
         return measure.phase_margin(freq, vectors["zcm"])
 
     names = [f"{loop} code{code}" for loop, code in CASES]
+    print(f"op_stepped = {stepped}")
     readings, refused = measure.read_cases(names, refusals, read)
     for name, pm in readings.items():
         print(f"pm_{name.replace(' ', '_')}_deg = {pm:.4g}")

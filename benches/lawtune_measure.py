@@ -724,14 +724,19 @@ def _op_rung(notes):
     return "gmin stepping"
 
 
-def op_refusals(log, count):
+# the design review's E8: an operating point that only ngspice's transient fallback found is no DC solution
+TRANSIENT_OP = re.compile(r"(?i)transient op")
+
+
+def op_refusals(log, count, refuse=OP_NOTE):
     """For each of the COUNT analyses of an ngspice batch LOG, in the order run: None where its operating point
-    is a DC solution found by Newton's method alone, else why it cannot count.
+    counts as a DC solution, else why it cannot count.
 
     An analysis's part of the log runs from its 'Doing analysis at TEMP' line to the next one's. It is refused
-    when that part holds a note of gmin stepping, source stepping or the transient operating point (op_notes),
-    or no 'No. of Data Rows' line (the analysis did not finish). Fails on an empty log, on a log of another
-    number of analyses, and on such a note before the first analysis.
+    when that part holds a note of gmin stepping, source stepping or the transient operating point (op_notes)
+    of which one matches REFUSE (by default any of them: Newton's method alone), or no 'No. of Data Rows'
+    line (the analysis did not finish). Fails on an empty log, on a log of another number of analyses, and on
+    such a note before the first analysis.
     """
     if count < 1:
         raise ValueError(f"count {count}: expected at least one analysis")
@@ -747,7 +752,7 @@ def op_refusals(log, count):
     for start, end in zip(starts, [*starts[1:], len(log)]):
         part = log[start:end]
         notes = _note_lines(part)
-        if notes:
+        if any(refuse.search(note) for note in notes):
             refusals.append(f"operating point by {_op_rung(notes)} ({'; '.join(notes)})")
         elif not ANALYSIS_END.search(part):
             refusals.append("the analysis did not finish (no 'No. of Data Rows' line)")
@@ -776,3 +781,11 @@ def read_cases(names, refusals, read):
         else:
             readings[name] = value
     return readings, refused
+
+
+def op_stepped(log, count):
+    """How many of the COUNT analyses of an ngspice batch LOG found their operating point by gmin or source
+    stepping (a DC solution, though not by Newton's method alone); the log read as op_refusals reads it."""
+    strict = op_refusals(log, count)
+    transient = op_refusals(log, count, TRANSIENT_OP)
+    return sum(1 for a, b in zip(strict, transient) if a is not None and b is None)

@@ -1,9 +1,9 @@
 """Q of the free ring-down at each setting, from ring.sp's records and its ngspice log.
 
-Every setting is read before anything fails: each one whose operating point is a DC solution found by
-Newton's method alone and whose Q reads is printed; then the post exits non-zero naming every refused setting
-(an operating point by gmin stepping, source stepping or ngspice's transient operating point, a record that
-does not read).
+Every setting is read before anything fails: each one whose operating point is a DC solution (by Newton's
+method, or by gmin or source stepping, whose count is printed as op_stepped) and whose Q reads is printed;
+then the post exits non-zero naming every refused setting (an operating point that only ngspice's transient
+fallback found, as the design review's E8 has it; a record that does not read).
 """
 import os
 import sys
@@ -18,7 +18,9 @@ T_END = 800e-9  # about five decay times at Q = 10: far above the solver's floor
 
 def main(folder):
     try:
-        refusals = measure.op_refusals(measure.run_log(folder), len(SETTINGS))
+        log = measure.run_log(folder)
+        refusals = measure.op_refusals(log, len(SETTINGS), measure.TRANSIENT_OP)
+        stepped = measure.op_stepped(log, len(SETTINGS))
     except ValueError as error:
         raise SystemExit(f"ring: {error}")
 
@@ -31,6 +33,7 @@ def main(folder):
         return measure.ring_q(t[keep], vectors["vbp"][keep], T_START)
 
     names = list(cases)
+    print(f"op_stepped = {stepped}")
     readings, refused = measure.read_cases(names, refusals, read)
     for name, q in readings.items():
         print(f"q_ring_{name} = {q:.4g}")

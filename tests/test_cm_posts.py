@@ -92,7 +92,8 @@ def test_unreadable_log_fails(log, count):
 
 
 def test_core_reading_kept():
-    # the core bench counts a completed gmin stepping and refuses only what goes beyond it; the CM posts refuse both
+    # the core bench counts a completed gmin stepping and refuses only what goes beyond it; op_refusals by default
+    # refuses both, and with TRANSIENT_OP (the CM posts) only the transient fallback
     log = run_log([analysis(DYNAMIC)])
     assert measure.fallbacks(log) == [] and measure.gmin_stepped(log) == 1
     assert measure.op_refusals(log, 1)[0].startswith("operating point by gmin stepping")
@@ -138,12 +139,22 @@ def cmfb_folder(tmp_path, notes=None, negative=()):
 
 
 def figures(text):
-    return [(line.split(" = ")[0], float(line.split(" = ")[1])) for line in text.splitlines()]
+    """The printed figures, without the op_stepped count (stepped(text) reads it)."""
+    return [(line.split(" = ")[0], float(line.split(" = ")[1])) for line in text.splitlines()
+            if not line.startswith("op_stepped = ")]
+
+
+def stepped(text):
+    counts = [int(line.split(" = ")[1]) for line in text.splitlines() if line.startswith("op_stepped = ")]
+    assert len(counts) == 1, text
+    return counts[0]
 
 
 def test_cmfb_all_read(tmp_path, capsys):
     cmfb_post.main(cmfb_folder(tmp_path))
-    read = figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    assert stepped(out) == 0
+    read = figures(out)
     assert [name for name, _ in read[::2]] == [f"pm_{name.replace(' ', '_')}_deg" for name in CMFB_ORDER]
     for (_, pm), (aggregate, value), name in zip(read[::2], read[1::2], CMFB_ORDER):
         assert pm == pytest.approx(two_pole_pm(ZETAS[name]), abs=1)
@@ -152,13 +163,16 @@ def test_cmfb_all_read(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, last", [("op", "negative"), ("negative", "op")])
 def test_cmfb_reads_all_then_fails(tmp_path, capsys, first, last):
-    # a case refused first and one refused last, for each of the two reasons in both orders
+    # a case refused first and one refused last, for each of the two reasons in both orders; a case between
+    # them whose operating point source stepping found is read and counted (a DC solution, E8)
     reasons = {"bp code0": first, "lp code63": last}
-    folder = cmfb_folder(tmp_path, notes={name: SOURCE for name, why in reasons.items() if why == "op"},
-                         negative=[name for name, why in reasons.items() if why == "negative"])
+    notes = {name: TRANSIENT for name, why in reasons.items() if why == "op"} | {"lp code0": SOURCE}
+    folder = cmfb_folder(tmp_path, notes=notes, negative=[name for name, why in reasons.items() if why == "negative"])
     with pytest.raises(SystemExit) as failure:
         cmfb_post.main(folder)
-    read = dict(figures(capsys.readouterr().out))
+    out = capsys.readouterr().out
+    assert stepped(out) == 1
+    read = dict(figures(out))
     assert set(read) == {"pm_lp_code0_deg", "pm_bp_code63_deg", "pm_deg"}
     assert read["pm_lp_code0_deg"] == pytest.approx(two_pole_pm(0.45), abs=1)
     assert read["pm_bp_code63_deg"] == pytest.approx(two_pole_pm(0.6), abs=1)
@@ -167,7 +181,7 @@ def test_cmfb_reads_all_then_fails(tmp_path, capsys, first, last):
     lines = {line.strip().split(":")[0]: line for line in message.splitlines()[1:]}
     assert set(lines) == set(reasons)
     for name, why in reasons.items():
-        assert ("source stepping" if why == "op" else "unstable") in lines[name]
+        assert ("transient operating point" if why == "op" else "unstable") in lines[name]
 
 
 def test_cmfb_missing_log_fails(tmp_path):
@@ -206,7 +220,9 @@ def ring_folder(tmp_path, notes=None):
 
 def test_ring_all_read(tmp_path, capsys):
     ring_post.main(ring_folder(tmp_path))
-    read = figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    assert stepped(out) == 0
+    read = figures(out)
     assert [name for name, _ in read[::2]] == [f"q_ring_{name}" for name in RING_ORDER]
     for (_, q), (aggregate, value), known in zip(read[::2], read[1::2], RING_ORDER.values()):
         assert q == pytest.approx(known, rel=0.02)
@@ -214,15 +230,20 @@ def test_ring_all_read(tmp_path, capsys):
 
 
 def test_ring_reads_all_then_fails(tmp_path, capsys):
-    folder = ring_folder(tmp_path, notes={"coarse0_code0": DYNAMIC, "coarse1_code63": TRANSIENT})
+    # refused first and last (the transient fallback); gmin and source stepping between them read and counted
+    folder = ring_folder(tmp_path, notes={"coarse0_code0": TRANSIENT, "coarse0_code63": DYNAMIC,
+                                          "coarse1_code0": TRUE_GMIN, "coarse1_code32": SOURCE,
+                                          "coarse1_code63": TRANSIENT})
     with pytest.raises(SystemExit) as failure:
         ring_post.main(folder)
-    read = dict(figures(capsys.readouterr().out))
+    out = capsys.readouterr().out
+    assert stepped(out) == 3
+    read = dict(figures(out))
     assert sorted(read) == ["q_ring", "q_ring_coarse0_code63", "q_ring_coarse1_code0", "q_ring_coarse1_code32"]
     assert read["q_ring_coarse1_code0"] == pytest.approx(10.0, rel=0.02)
     message = str(failure.value.code)
     assert "2 of 5 settings refused" in message
-    assert "coarse0_code0: operating point by gmin stepping" in message
+    assert "coarse0_code0: operating point by ngspice's transient operating point" in message
     assert "coarse1_code63: operating point by ngspice's transient operating point" in message
 
 
@@ -235,6 +256,17 @@ def test_ring_missing_log_fails(tmp_path):
 
 def test_cmfb_note_follows_the_run_order(tmp_path, capsys):
     # the second analysis run is LP at code 0 (cmfb.sp loops over the codes, BP then LP at each)
-    with pytest.raises(SystemExit, match=r"1 of 4 cases refused:\n  lp code0: operating point by gmin stepping"):
-        cmfb_post.main(cmfb_folder(tmp_path, notes={"lp code0": DYNAMIC}))
-    assert "pm_bp_code63_deg" in dict(figures(capsys.readouterr().out))
+    with pytest.raises(SystemExit, match=r"1 of 4 cases refused:\n  lp code0: operating point by ngspice's transient"):
+        cmfb_post.main(cmfb_folder(tmp_path, notes={"lp code0": TRANSIENT, "bp code63": DYNAMIC}))
+    out = capsys.readouterr().out
+    assert stepped(out) == 1
+    assert "pm_bp_code63_deg" in dict(figures(out))
+
+
+@pytest.mark.parametrize("notes, refused, counted", [((), False, 0), (DYNAMIC, False, 1), (TRUE_GMIN, False, 1),
+                                                     (SOURCE, False, 1), (TRANSIENT, True, 0)])
+def test_transient_rule(notes, refused, counted):
+    log = run_log([analysis(), analysis(notes)])
+    refusals = measure.op_refusals(log, 2, measure.TRANSIENT_OP)
+    assert refusals[0] is None and (refusals[1] is not None) == refused
+    assert measure.op_stepped(log, 2) == counted

@@ -115,6 +115,12 @@ single-diffusion version with all fingers at that width (16-finger pairs)
 lowered the pairs' gm per current at every corner and was refused for its
 hot-corner codes and Q.
 
+The slices' fingers (2.8 and 2.1 um) are half as wide as their pairs', and
+the damping slice's (0.735 um) under a third of its pair's: narrow fingers
+give less gm per current (the 16-finger trial), so "a quarter" and "4/5 of
+the density" are width ratios, not measured gm shares, and the model bench's
+slice share (0.2) is the same width ratio.
+
 What stays: the fast cold corner in range L (ff_cold, (L, 13) on the
 schematic) is not helped by any density change in range H. Its overdrive is
 set by range L's width, which the hot crossing's search bounds (K1 to K3).
