@@ -260,10 +260,11 @@ Review of the corners, core layout and model landing
      - Ranked: Gm2's loop pair first, Gm1's next, GmIn's signal pair
        third, all in phase. The slices went from half to a quarter of their
        pairs, so range H runs the loop pairs at 4/5 of range L's density:
-       ss_cold reads -44.6 dBc at (H, 40) on the extracted core (-42.2
-       before), ff_cold -46.3 at (L, 16). The project's -46 dBc rows miss at
-       ss_cold and at ff_cold's range-H lock (-41.1 at (H, 9)) and stand in
-       ``signoff/pending`` with their attempts (``notes/im3-ranking.md``).
+       ss_cold reads -44.02 dBc at (H, 40) on the extracted core (-42.16
+       before), ff_cold -45.13 at (L, 16). The project's -46 dBc rows miss at
+       ss_cold and ff_cold, and at ff_cold's range-H lock (-39.74 at (H, 9)),
+       and stand in ``signoff/pending`` with their attempts
+       (``notes/im3-ranking.md``, ``notes/review.md``, run Y).
      - ``im3`` bench (``im3_ranges``), ``cal`` (``im3``, ``im3_found``);
        ``benches/im3_rank.py`` and ``benches/pair_study.py`` (design runs)
    * - E5
@@ -302,8 +303,11 @@ Review of the corners, core layout and model landing
      - Node sets on the CM nodes in the cmfb, ring and core benches: no run
        log holds a gmin, source-stepping or transient note at any corner
        (``notes/op-transient-fallback.md``). At ff_hot's code 63 the
-       equilibrium found near vcm is unstable, so cmfb_pm is not measured
-       there (``notes/cm-top-codes-unstable.md``).
+       equilibrium near vcm was a latch; Gm1's and Gm2's tails three times
+       as wide and the loads at L = 4 hold it (86.9 deg,
+       ``notes/cm-top-codes-unstable.md``). With them a few points at the hot
+       corners need gmin stepping (a DC solution, counted as op_stepped);
+       the cmfb and ring posts refuse the transient fallback.
      - the run logs of ``cmfb``, ``ring`` and ``core`` at the five corners
        (``notes/review.md``, E5, E8 and B4); ``core`` prints
        ``op_gmin_stepped`` and refuses a fallback
@@ -367,7 +371,9 @@ Review of the start-up and temperature-bias landing
      - serious
      - As E4, judged at the crossings: ff_highrc_cold reads -43.2 dBc at
        (H, 48) (-41.1 before); the other crossings -47.1 to -60.8
-       (``notes/crossings.md``).
+       (``notes/crossings.md``, the quarter slices with the first tails).
+       ff_cold's range-H lock reads -39.74 dBc at (H, 9), below the
+       specification's -40, though a part of that process takes range L.
      - ``cal`` and ``im3`` through the crossings' scratch configuration
        (``benches/crossings.py``)
    * - B6

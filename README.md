@@ -33,9 +33,11 @@ signoff/pending.
 ```
 
 The drawn core (layout/lawtune_core.png, drawn by layout/lawtune_core.py,
-350 x 214 um, 0.0745 mm2): C1 and C2 as two rows of ten 30 x 30 um MIM units
-with the P and N sides on common centroids, above five rows of devices (PMOS
-loads and CMFBs, then the NMOS pairs with their slices, then the tails).
+350.0 x 217.0 um, 0.0757 mm2 by signoff's measure): C1 and C2 as two rows of ten 30 x 30 um MIM units
+with the P and N sides on common centroids, above six rows of devices (PMOS
+loads and CMFBs, then the NMOS pairs with their slices, GmIn's tails and the
+CMFB quads, then Gm1's and Gm2's tails), every matched group with a dummy
+finger at both ends of its diffusion.
 
 ![lawtune_core layout](layout/lawtune_core.png)
 
@@ -67,67 +69,87 @@ offset).
 At power-up the DAC runs GmIn at four times its current while rst_n is low,
 so that every bias node of the core settles within about 1.7 us; rst_n may be
 released 2 us after the supplies and ibias are good (doc/datasheet.md), and
-the start-up bench reads the core at the coarse vote's first sample.
+the start-up bench reads the core at the coarse vote's eight sampling edges
+against the vote's setting held and settled.
 
 ## Results
 
-All figures below come from the run of `.ci/run` on a clean clone of 599530d with an empty HOME, made
-on 2026-12-25 (26 min 15 s on this machine's 8 cores, rc 0); the core row comes from the run on a clean clone of cf49dd2 (the core bench back on every setting's .ac; notes/review.md): the sign-off of
-signoff/lawtune.toml (SIGNOFF OPEN: the drift row stands in signoff/pending),
-whose cal, startup, drift, model, cmfb and ring benches run on the
-**extracted** core (drawn by layout/lawtune_core.py, extracted by Magic) with
-the DAC, comparator and bias as schematics, and of signoff/lawtune_core.toml
-(SIGNOFF OPEN, core_q below). signoff labels these rows "met on the
-schematic" because those three blocks are not drawn. Cal bench unless the row
-says otherwise; corners are those of signoff/lawtune.limits.toml.
-doc/datasheet.md holds the same run's table of every row and its curves.
+All figures below come from the sign-off run of `.ci/run` on a clean clone of
+d72b7df with a HOME that held only what an earlier run's tools had written
+(.klayout, .local, .rustup), made on 2026-12-25 (37 min 43 s on this
+machine's 8 cores, shared during the run with design runs of this change;
+the run before it, on 594ac70, took 25 min 10 s): the sign-off of
+signoff/lawtune.toml (SIGNOFF OPEN on its own rows drift, im3_found and
+im3_ranges, which stand in signoff/pending; its five planted faults caught)
+and of signoff/lawtune_core.toml (SIGNOFF PASS, its planted LVS fault
+caught). The transistor rows ran on the
+**extracted** core (drawn by layout/lawtune_core.py, extracted by Magic)
+with the DAC, comparator and bias as schematics; signoff labels these rows
+"met on the schematic" because those three blocks are not drawn. core_q is
+the core alone, extracted, from its own bench. The table was printed by
+`python3 doc/plots.py BUILD_SIGNOFF --table` from the run's values.csv files;
+corners are those of signoff/lawtune.limits.toml.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| coarse setting and code found |  | 0, 34 | 1, 31 | 1, 32 | 0, 16 | 0, 15 |
-| fc after calibration (MHz) | 19.4 to 20.6 | 19.87 | 19.89 | 20.14 | 19.96 | 19.87 |
-| fc before calibration, reset setting (MHz) | reported | 24.91 | 20.09 | 20.14 | 31.09 | 29.82 |
-| calibration time from the release of rst_n (us) | at most 10 | 9.376 | 9.376 | 9.376 | 9.376 | 9.376 |
-| Q | 8 to 12 | 9.75 | 9.37 | 10.65 | 10.79 | 9.39 |
-| gain at fc (dB) | -3 to 3 | -0.40 | -0.29 | -0.81 | -0.89 | -0.36 |
-| input noise at fc (nV/rtHz, .noise with the setting held) | at most 160 (stretch 120) | 124.5 | 119.8 | 110.8 | 129.7 | 138.2 |
-| IM3, 2 x 25 mVpp (dBc) | at most -40 | -56.8 | -53.8 | -42.2 | -46.5 | -59.3 |
-| power on vdd (mW) | at most 2.7, tt | 2.36 |  |  |  |  |
-| start-up: BP's and LP's CM against vcm at the coarse vote's first sample, the worse (mV, startup bench) | at most 20 (own row) | 12.6 | 16.7 | 3.2 | 10.0 | 16.0 |
-| start-up: BP's tone against its settled amplitude there (%, startup bench) | at most 5 (own row) | 0.015 | 0.068 | 0.119 | 0.043 | 0.005 |
-| start-up: the bias's output, the DAC's reference, against its settled value there (%, startup bench) | at most 1 (own row) | 0.002 | 0.001 | 0.003 | 0.002 | 0.000 |
-| coarse vote: BP at its first of eight samples / the same setting settled (mV) |  | 21.61 / 21.64 | -14.07 / -14.05 | -8.99 / -8.97 | 6.29 / 6.29 | 8.61 / 8.60 |
-| systematic shares of the lock offset, summed (%) | target +-0.5 | -0.09 | +0.30 | +1.05 | +1.18 | -0.10 |
-| CM loop phase margin, worst of BP and LP at the lowest and highest settings (deg, cmfb bench, two-pole fit) | at least 45 | 73.7 | 75.5 | 77.7 | 71.1 | 72.3 |
-| free ring-down Q, worst of five settings (ring bench) | at most 30 | 11.00 | 10.41 | 11.14 | 11.90 | 10.81 |
-| drift: worst change of fc over -40 to 85 C at the setting found at -40, 27 or 85 C (%, drift bench) | at most 2 (own row) | 3.82 | 2.04 | 2.04 | 4.07 | 3.88 |
-| drift: change of fc for a 0.1 V supply step within 1.7 to 1.9 V (%, drift bench) | at most 1 (own row) | 0.74 | 0.62 | 0.63 | 0.65 | 0.81 |
-| core alone: Q at the code nearest 20 MHz in the range the coarse vote picks (core bench, lawtune_core.toml) | 8 to 12 | 9.74 | 9.33 | 10.65 | 10.79 | **1.23** |
-| model: coarse setting and code found |  | 0, 34 | 1, 32 | 1, 33 | 0, 16 | 0, 15 |
-| model: worst calibrated fc error, 1000 seeds and +-3 sigma offsets (%) | at most 3 | 0.90 | 1.32 | 2.09 | 1.76 | 1.15 |
-| model against the transistors' calibrated fc (%) | at most 1.5, tt | 0.00 |  |  |  |  |
+| fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8629 |  |  |  |  |
+| fc_cal | at least 19.4, at most 20.6 MHz | 19.8629 | 19.8964 | 20.0526 | 20.146 | 19.8486 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7593 to 20.0313 (8 mismatch samples) |  |  |  |  |
+| cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
+| fc_uncal | reported MHz | 22.6995 | 18.2074 | 18.5021 | 28.5827 | 27.2355 |
+| q | at least 8, at most 12  | 10.847 | 9.385 | 10.988 | 11.104 | 9.616 |
+| gain | at least -3, at most 3 dB | 1.041 | 1.325 | 0.695 | -0.638 | -0.225 |
+| noise | at most 160 nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
+| im3 | at most -40 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| power | at most 2.7 mW | 1.8272 |  |  |  |  |
+| cmfb_pm | at least 45 deg | 72.4 to 80.43 (4 values) | 74.04 to 89.04 (4 values) | 75.71 to 82.92 (4 values) | 70.81 to 73.78 (4 values) | 71.44 to 87.74 (4 values) |
+| loop_ring | at most 30  | 9.36 to 11.37 (5 values) | 8.066 to 10.79 (5 values) | 10.24 to 11.44 (5 values) | 10.51 to 12.18 (5 values) | 2.808 to 11.13 (5 values) |
+| model_agree | at most 1.5 % | 0.001 |  |  |  |  |
+| model_cal | at most 3 % | 0.917 | 0.87 | 1.803 | 1.468 | 1.214 |
+| logic_bench | at most 0  | 0 |  |  |  |  |
+| logic_reset | at most 0  | 0 |  |  |  |  |
+| flow_violations | at most 0  | 0 |  |  |  |  |
+| flow_setup | at least 0 ns | 6.3536 |  |  |  |  |
+| flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
+| startup_cm | at most 20 mV | 0.234 | 0.3867 | 1.1824 | 0.1663 | 0.0682 |
+| startup_amp | at most 5 % | 0.1253 | 0.0659 | 0.108 | 0.0322 | 0.0041 |
+| startup_reference | at most 1 % | 0.002 | 0.0014 | 0.0029 | 0.002 | 0 |
+| drift | at most 2 % | 2.272 | 4.688 | 4.688 | 4.41 | 4.392 |
+| supply_step | at most 1 % | 0.642 | 0.604 | 0.702 | 0.726 | 0.687 |
+| im3_found | at most -46 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| im3_ranges | at most -46 dBc | -47.2 | -56.49 | -44.06 | -39.74 | -58.58 |
+| core_q | at least 8, at most 12  | 10.818 | 9.344 | 10.974 | 11.083 | 9.561 |
 
-The bias now holds fc over temperature after the calibration with a
-constant-gm reference (notes/bias-drift.md): the drift row, at most 2 %, is
-missed at every corner (2.04 % at the slow corners, 3.82 % at tt, up to
-4.07 % at the fast ones, against about 25 to 31 % with the fixed reference of
-before) and stands in signoff/pending with its three attempts; the supply-step
-row is met. fc after calibration with mismatch (8 fixed seeds at tt, extracted
-core, the calibration and its found setting's .ac alone) spans 19.80 to 19.99
-MHz. Every corner takes the range that its settled reading of the coarse
-vote's setting gives: the vote reads a settled core. The cold corners' IM3
-(-42.2 dBc at ss_cold, now in range H, and -46.5 dBc at ff_cold) is the row
-with the least margin. Power at tt is 2.36 mW in range L at code 34. The lock
-offset's shares miss their +-0.5 % target at ss_cold and ff_cold (+1.05 and
-+1.18 %, signoff/pending). At ff_hot the reference is highest and the core
-loses its common modes at the top codes (above about code 40 of range L), which
-no search reaches (notes/top-codes-ff-hot.md, signoff/pending). The core row
-is met at every corner but stands in signoff/pending, because its bench uses
-the undrawn DAC, comparator and bias; at ff_hot it misses, because the code
-nearest 20 MHz there is a lost top code ((L, 60), 20.06 MHz, Q 1.23), not the
-calibration's (L, 15). The core's area is 350 x 214 um,
-0.0745 mm2 (DRC clean in the kit's KLayout deck and in Magic, LVS matched by
-netgen). The runs behind these figures are in notes/review.md.
+The calibration found (coarse bit, code): tt 1, 20; ss_hot 1, 44; ss_cold 1,
+40; ff_cold 0, 16; ff_hot 0, 14 (the model the same range and at most one
+code apart). tt now takes range H: the loop pairs' slices are a quarter of
+their pairs (notes/im3-ranking.md), so range H reaches lower, and tt's lock
+sits at the coarse vote's held code; seven of the eight mismatch samples at
+tt take range H (codes 20 to 22) and one range L (code 31). Power at tt is
+1.83 mW (range H, code 20); ss_hot draws 2.97 mW at (H, 44).
+
+IM3 at the found setting meets the specification's -40 dBc at every corner
+and misses the project's -46 dBc at ss_cold (-44.02 dBc, range H) and
+ff_cold (-45.13, range L); at ff_cold's range-H lock, which a part of that
+process does not take, it reads -39.74 dBc (im3_ranges). The ranking of the
+shares, the candidates, their costs and the three recorded attempts are in
+notes/im3-ranking.md; the crossings' figures in notes/crossings.md.
+
+Gm1's and Gm2's tails are three times as wide as before and their fixed
+loads at L = 4: at ff_hot's highest setting the core's common-mode
+equilibrium was a latch through tails in triode
+(notes/cm-top-codes-unstable.md); the cmfb bench now reads 86.9 and 87.7 deg
+there. The drift row is missed at every corner (2.27 % at tt, 4.69 % at the
+slow corners, up to 4.41 % at the fast ones, against 2 %): the bias's
+per-range trim was set for the old range-H density, and the reference is the
+temperature-bias work's. The lock offset's systematic shares miss their
++-0.5 % target at ss_cold (+0.80 %) and ff_cold (+1.29 %). Range H's locks
+sit near the top of the codes a calibration ends on at the hot slow end
+((H, 44) at ss_hot, (H, 51) at ff with high R and C at 85 C). Each of these
+stands in signoff/pending with its figures. The core's area is 350.0 x 217.0
+um, 0.0757 mm2 (75662 um2, signoff's figure; DRC clean in the kit's KLayout deck and in Magic, LVS matched
+by netgen). The runs behind these figures are in notes/review.md.
 
 The model (model/lawtune_model.py, notes/model.md) takes its parameters from
 block runs at the corner in the model bench: the core's port admittances and

@@ -73,9 +73,10 @@ state (BP at ground, LP at vdd) that the core alone would leave only slowly is
 thus passed through on GmIn's full current, not on a few percent of surplus.
 At the release the boost turns off and the search loads the coarse vote's
 setting; that step settles within the first 36 clock cycles, before the
-vote's first sample. The start-up bench reads BP's and LP's common mode and
-BP's tone at that sample at every corner (rows startup_cm and startup_amp
-below).
+vote's first sample. The start-up bench reads BP and BP's and LP's common
+modes at each of the vote's eight sampling edges against the vote's setting
+held and settled, at the same phase of the tone (rows startup_cm and
+startup_amp below).
 
 The bias block is self-biased (a beta multiplier): a start-up pull-down turns
 it on whenever its diode node sits low and turns itself off once it runs. The
@@ -89,11 +90,13 @@ times from -40 to 85 C in range L and 1.8 times in range H at tt (10.2, 15.7,
 20.4 uA and 11.6, 16.8, 21.3 uA at -40, 27, 85 C; operating points of the
 bias block alone into the DAC's diode, design runs), so that the loop pairs' gm,
 and with it fc, holds at the setting the calibration found. What is left, at
-the setting found at -40, 27 or 85 C and held over -40 to 85 C, is a bow of
-up to 3.82 % at tt, 2.04 % at the slow corners and 4.07 % at the fast ones
-(drift bench, below), against the 2 % that the project's drift row asks; the
-row is not met and stands in signoff/pending. A 0.1 V step of the supply
-within 1.7 to 1.9 V moves fc by at most 0.81 % (row supply_step, met). A
+the setting found at -40, 27 or 85 C and held over -40 to 85 C, is up to
+2.27 % at tt, 4.69 % at the slow corners and 4.41 % at the fast ones (drift
+bench, below), against the 2 % that the project's drift row asks; the row is
+not met and stands in signoff/pending (the bias's per-range trim was set for
+range H at 2/3 of range L's density, and the quarter-size slices give 4/5).
+A 0.1 V step of the supply within 1.7 to 1.9 V moves fc by at most 0.73 %
+(row supply_step, met). A
 pulse on rst_n runs the calibration again, from the reset setting; an
 application whose die temperature moves by more than a few tens of degrees
 after power-up, and that needs fc within 2 %, should pulse it.
@@ -117,86 +120,90 @@ simulated without them.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of 599530d with an empty HOME, made
-on 2026-12-25 (26 min 15 s on this machine's 8 cores), which ran
-`signoff run` on signoff/lawtune.toml (SIGNOFF OPEN: the drift row stands in
-signoff/pending) and on signoff/lawtune_core.toml (SIGNOFF OPEN: core_q stands
-in signoff/pending because its bench uses undrawn blocks). The transistor rows
-ran on the **extracted** core, drawn by layout/lawtune_core.py and extracted by
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone
+of d72b7df, made on 2026-12-25 (37 min 43 s on this machine's 8 cores, shared
+with design runs),
+which ran `signoff run` on signoff/lawtune.toml (SIGNOFF OPEN on the
+project's own rows drift, im3_found and im3_ranges, which stand in
+signoff/pending) and on signoff/lawtune_core.toml. The transistor rows ran on
+the **extracted** core, drawn by layout/lawtune_core.py and extracted by
 Magic, with the DAC, comparator and bias as schematics; signoff's own table
-marks them "schematic" because those three blocks are not drawn. model_agree
-and model_cal come from the model on block runs of the same kind; the logic
-and flow rows from the RTL and the stock OpenROAD flow (no corners).
-startup_cm, startup_amp, startup_reference, drift and supply_step are the
+marks them "schematic" because those three blocks are not drawn. core_q is
+the drawn core alone, from its own bench. model_agree and model_cal come from
+the model on block runs of the same kind; the logic and flow rows from the
+RTL and the stock OpenROAD flow (no corners). startup_cm, startup_amp,
+startup_reference, drift, supply_step, im3_found and im3_ranges are the
 project's own rows (signoff/lawtune.toml). The table was printed by
-`python3 doc/plots.py build/signoff --table` from the run's values.csv files.
+`python3 doc/plots.py BUILD_SIGNOFF --table` from the run's values.csv files.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8676 |  |  |  |  |
-| fc_cal | at least 19.4, at most 20.6 MHz | 19.8676 | 19.8894 | 20.1399 | 19.9638 | 19.8716 |
-| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.799 to 19.9884 (8 mismatch samples) |  |  |  |  |
+| fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8629 |  |  |  |  |
+| fc_cal | at least 19.4, at most 20.6 MHz | 19.8629 | 19.8964 | 20.0526 | 20.146 | 19.8486 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7593 to 20.0313 (8 mismatch samples) |  |  |  |  |
 | cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
-| fc_uncal | reported MHz | 24.9113 | 20.0948 | 20.1399 | 31.0944 | 29.8216 |
-| q | at least 8, at most 12  | 9.753 | 9.367 | 10.648 | 10.785 | 9.395 |
-| gain | at least -3, at most 3 dB | -0.398 | -0.289 | -0.807 | -0.894 | -0.357 |
-| noise | at most 160 nV/rtHz | 124.52 | 119.75 | 110.84 | 129.74 | 138.24 |
-| noise_stretch | at most 120 (stretch) nV/rtHz | 124.52 | 119.75 | 110.84 | 129.74 | 138.24 |
-| im3 | at most -40 dBc | -56.81 | -53.76 | -42.16 | -46.54 | -59.31 |
-| power | at most 2.7 mW | 2.3649 |  |  |  |  |
-| cmfb_pm | at least 45 deg | 73.71 to 80.67 (4 values) | 75.46 to 88.73 (4 values) | 77.65 to 82.32 (4 values) | 71.06 to 74.3 (4 values) | 72.35 to 89.62 (4 values) |
-| loop_ring | at most 30  | 9.199 to 11 (5 values) | 5.899 to 10.41 (5 values) | 10.06 to 11.14 (5 values) | 10.3 to 11.9 (5 values) | 3.53 to 10.81 (5 values) |
+| fc_uncal | reported MHz | 22.6995 | 18.2074 | 18.5021 | 28.5827 | 27.2355 |
+| q | at least 8, at most 12  | 10.847 | 9.385 | 10.988 | 11.104 | 9.616 |
+| gain | at least -3, at most 3 dB | 1.041 | 1.325 | 0.695 | -0.638 | -0.225 |
+| noise | at most 160 nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
+| im3 | at most -40 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| power | at most 2.7 mW | 1.8272 |  |  |  |  |
+| cmfb_pm | at least 45 deg | 72.4 to 80.43 (4 values) | 74.04 to 89.04 (4 values) | 75.71 to 82.92 (4 values) | 70.81 to 73.78 (4 values) | 71.44 to 87.74 (4 values) |
+| loop_ring | at most 30  | 9.36 to 11.37 (5 values) | 8.066 to 10.79 (5 values) | 10.24 to 11.44 (5 values) | 10.51 to 12.18 (5 values) | 2.808 to 11.13 (5 values) |
 | model_agree | at most 1.5 % | 0.001 |  |  |  |  |
-| model_cal | at most 3 % | 0.902 | 1.32 | 2.093 | 1.762 | 1.151 |
+| model_cal | at most 3 % | 0.917 | 0.87 | 1.803 | 1.468 | 1.214 |
 | logic_bench | at most 0  | 0 |  |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |  |
 | flow_setup | at least 0 ns | 6.3536 |  |  |  |  |
 | flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
-| startup_cm | at most 20 mV | 12.62 | 16.72 | 3.22 | 10.02 | 15.96 |
-| startup_amp | at most 5 % | 0.015 | 0.068 | 0.119 | 0.043 | 0.005 |
-| startup_reference | at most 1 % | 0.002 | 0.001 | 0.003 | 0.002 | 0 |
-| drift | at most 2 % | 3.822 | 2.037 | 2.037 | 4.066 | 3.877 |
-| supply_step | at most 1 % | 0.741 | 0.616 | 0.629 | 0.648 | 0.812 |
-| core_q | at least 8, at most 12  | 9.739 | 9.333 | 10.648 | 10.785 | 1.23 |
+| startup_cm | at most 20 mV | 0.234 | 0.3867 | 1.1824 | 0.1663 | 0.0682 |
+| startup_amp | at most 5 % | 0.1253 | 0.0659 | 0.108 | 0.0322 | 0.0041 |
+| startup_reference | at most 1 % | 0.002 | 0.0014 | 0.0029 | 0.002 | 0 |
+| drift | at most 2 % | 2.272 | 4.688 | 4.688 | 4.41 | 4.392 |
+| supply_step | at most 1 % | 0.642 | 0.604 | 0.702 | 0.726 | 0.687 |
+| im3_found | at most -46 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| im3_ranges | at most -46 dBc | -47.2 | -56.49 | -44.06 | -39.74 | -58.58 |
+| core_q | at least 8, at most 12  | 10.818 | 9.344 | 10.974 | 11.083 | 9.561 |
 
 Rows in the table: fc_cal_tt, fc_cal and fc_cal_mismatch are the centre
 frequency after calibration (8 fixed mismatch samples at tt, which run the
 calibration and its found setting's .ac alone); cal_time runs from the release
 of rst_n to done; fc_uncal is the reset setting's centre frequency before
-calibration; noise is input-referred at fc; im3 is for two 25 mVpp tones at
-19.5 and 20.5 MHz; power is on vdd at tt, without the logic; cmfb_pm is the
-common-mode loops' phase margin at the lowest and highest settings; loop_ring
-is the Q of a free ring-down at five settings; model_cal is the worst
-calibrated error of the model's 1000 seeds and its forced +3 and -3 sigma
-offsets (comparator and loop pairs together); startup_cm, startup_amp and
-startup_reference read the core and the bias at the coarse vote's first sample
-after power-up (the worse of BP's and LP's common mode against vcm, BP's tone
-against its settled amplitude at the vote's setting, and the DAC's reference
-against its settled value); drift is the worst change of fc over -40 to 85 C at
-the setting found at -40, 27 or 85 C and held, supply_step the change for a
-0.1 V supply step within 1.7 to 1.9 V (both on .ac, the drift bench); core_q is
-the drawn core's Q at the setting the calibration's rule picks from its .ac,
-from its own bench in signoff/lawtune_core.toml (this row from the run of
-cf49dd2, whose core bench is the sweep again; at ff_hot it reads a lost top
-code, signoff/pending). At ff_hot, cmfb_pm's 89.6 deg
-and loop_ring's 3.5 are read at code 63, where the core has lost its common
-mode (notes/top-codes-ff-hot.md).
+calibration; noise is input-referred at fc; im3 and im3_found are for two 25
+mVpp tones at 19.5 and 20.5 MHz at the found setting, im3_ranges the worse of
+each coarse range's lock within codes 8 to 56, found by the calibration's
+rule on .ac with that range held; power is on vdd at tt, without the logic;
+cmfb_pm is the common-mode loops' phase margin at the lowest and highest
+settings; loop_ring is the Q of a free ring-down at five settings; model_cal
+is the worst calibrated error of the model's 1000 seeds and its forced +3 and
+-3 sigma offsets (comparator and loop pairs together); startup_cm,
+startup_amp and startup_reference compare the core and the bias at the coarse
+vote's eight sampling edges after power-up with the vote's setting held and
+settled, at the same phase of the tone (the worst common-mode difference of
+BP and LP, BP's difference in % of its settled amplitude, and the DAC's
+reference at the first edge); drift is the worst change of fc over -40 to 85
+C at the setting found at -40, 27 or 85 C and held, supply_step the change
+for a 0.1 V supply step within 1.7 to 1.9 V (both on .ac, the drift bench);
+core_q is the drawn core's Q at the setting the calibration's rule finds from
+its .ac. At ff_hot loop_ring's 2.8 is read at (L, 63), where the core does
+not hold its common mode; no search reaches that code there
+(notes/top-codes-ff-hot.md).
 
-The calibration found these settings (coarse bit, code): tt 0, 34; ss_hot 1,
-31; ss_cold 1, 32; ff_cold 0, 16; ff_hot 0, 15, each the range that the coarse
-vote's setting reads when settled. The model found the same at tt, ff_cold and
-ff_hot, and 1, 32 at ss_hot and 1, 33 at ss_cold: the same range and one code
-apart.
+The calibration found these settings (coarse bit, code): tt 1, 20; ss_hot 1,
+44; ss_cold 1, 40; ff_cold 0, 16; ff_hot 0, 14. The model found the same
+range, and the code within one, at every corner. Of the eight mismatch
+samples at tt, seven take range H (codes 20 to 22) and one range L (code
+31): tt's lock lies at the coarse vote's held code.
 
 ## Area and power
 
 | item | figure | source |
 |---|---|---|
-| core area, drawn | 0.0745 mm2 (74522 um2, 350 x 214 um) | signoff's bounding box of the drawn core |
-| supply power at tt, 1.8 V, 27 C, on vdd, range L at code 34 (the setting found) | 2.36 mW | cal bench, averaged over whole tone cycles after done |
-| supply power at tt in range H at code 18, with the fixed reference of before | 1.52 mW | a design run of the analog blocks held at that setting, earlier design (notes/review.md) |
-| supply power at the other corners after calibration | 2.32 (ss_hot), 1.33 (ss_cold), 1.38 (ff_cold), 2.38 mW (ff_hot) | cal bench, the same run |
+| core area, drawn | 0.0757 mm2 (75662 um2; 350.0 x 217.0 um) | signoff's figure lawtune_core.area_um2 in the run above, and the layout script's bounding box |
+| supply power at tt, 1.8 V, 27 C, on vdd, range H at code 20 (the setting found) | 1.83 mW | cal bench, averaged over whole tone cycles after done, the run above |
+| supply power at the other corners after calibration | 2.97 (ss_hot, (H, 44)), 1.55 (ss_cold), 1.38 (ff_cold), 2.31 mW (ff_hot) | cal bench, the same run |
 | the bias block's own current on vdd at tt, 27 C (multiplier, its output of which 15.7 uA is the DAC's reference, supply copy, vcm string, start-up pull-up) | 45 uA, besides the bench's 10 uA | an operating point of the block alone into the DAC's diode, design run |
 | comparator while calibrating, en high | 31.6 uW at tt, 22.7 uW at ss_cold, 42 uW at ff_cold | benches/comp.sp and the comparator share runs (notes/comp-preamp.md), schematic |
 

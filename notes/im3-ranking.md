@@ -151,3 +151,15 @@ pair at a cost in power and noise.
   needs range L's overdrive raised at ff_cold without the hot crossing's
   search losing its common mode, which is the DAC span's and reference's
   work, and the signal pair's share (level with Gm1's, R1) cut as well.
+
+## With the common-mode fix
+
+Gm1's and Gm2's tails went to three times their width and the fixed loads to
+L = 4, to hold the common mode at ff_hot's top codes
+(notes/cm-top-codes-unstable.md). In the sign-off run of .ci/run on a clean
+clone of d72b7df (run Y of notes/review.md, extracted core) Q rose a little
+(ff_cold 11.10 against 10.86, tt 10.85 against 10.67) and IM3 with it: -44.02
+dBc at ss_cold (H, 40), -45.13 at ff_cold (L, 16), -48.66 at tt (H, 20); the
+im3 bench reads -39.74 dBc at ff_cold's range-H lock (H, 9). Noise at ff_hot
+rose to 143.6 nV/rtHz (the shorter loads' own noise), power at tt is 1.83 mW.
+These are the figures that signoff/pending carries.

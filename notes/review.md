@@ -547,21 +547,19 @@ H (3.61, 5.45); VS 10.12 to 11.18.
 
 ## E4 and B5, IM3 and the loop pairs' cell; E6, the diffusion ends
 
-Runs, all 2026-12-25 (the IM3 design runs I0 to I1, R0, R1, P0, P1, C1, O1
-and the candidates are listed in notes/im3-ranking.md):
+Runs, all 2026-12-25 (the IM3 design runs I0, I1, R0, R1, P0, P1, O1 and the
+candidates are listed in notes/im3-ranking.md):
 
+- Y: the sign-off run of `.ci/run` on a clean clone of d72b7df (the quarter
+  slices, Gm1's and Gm2's tails three times as wide, the fixed loads at
+  L = 4): cal, im3, cmfb, ring, startup, drift and the core bench on the
+  extracted core (DAC, comparator and bias as schematics).
 - C1: `signoff sim signoff/lawtune.toml cal --corner C --samples 0` on the
-  extracted core of 78e7d65 (the quarter slices; ss_cold, tt and ss_hot with
-  the damping slice as committed; ff_cold and ff_hot with it at 0.41 of its
-  pair, which range L does not use), and the four crossings through
-  build/crossings/lawtune.toml (notes/crossings.md).
-- I1x: `signoff sim signoff/lawtune.toml im3 --corner
-  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4` on the extracted core of
-  78e7d65.
-- V1: `signoff sim signoff/lawtune.toml cmfb ring --corner
-  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4`, the same circuits.
+  extracted core of 78e7d65 (the quarter slices with the first tails and
+  loads), and the crossings through build/crossings/lawtune.toml
+  (notes/crossings.md).
 - L1: `make layout`, `signoff run signoff/lawtune_core.toml --only drc,lvs`
-  and `python3 -m pytest -q tests/test_layout.py` on 78e7d65.
+  and `python3 -m pytest -q tests/test_layout.py` on the drawing of d72b7df.
 
 E4 and B5. The ranking (R0, R1) puts Gm2's loop pair first, Gm1's second and
 GmIn's signal pair third, all in phase; the damping pair does not count. The
@@ -569,32 +567,43 @@ loop pairs' overdrive at the coldest locks sets IM3, and range H ran them at
 2/3 of range L's density, so the cold corners that take range H read worst.
 The slices went from half to a quarter of their pairs (range H at 4/5 of
 range L's density), the damping slice to 0.29 of its pair so that Q holds as
-the code rises; range L is unchanged. Found settings and IM3 (C1, I1x):
+the code rises; range L is unchanged. Found settings and IM3 (Y):
 
 | | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| setting found (C1) | 1, 21 | 1, 46 | 1, 40 | 0, 16 | 0, 15 |
-| IM3 at it, dBc (C1) | -48.1 | -56.9 | **-44.6** | -46.3 | -59.2 |
-| Q (C1) | 10.67 | 9.15 | 10.85 | 10.86 | 9.46 |
-| range L's lock: code, IM3 dBc (I1x) | 35, -56.2 | 63 (outside 8 to 56) | 63 (outside) | 16, -46.3 | 16, -58.6 |
-| range H's lock: code, IM3 dBc (I1x) | 21, -48.2 | 47, -56.6 | 40, -44.7 | **9, -41.1** | 8, -48.6 |
+| setting found | 1, 20 | 1, 44 | 1, 40 | 0, 16 | 0, 14 |
+| IM3 at it, dBc | -48.66 | -56.81 | **-44.02** | **-45.13** | -59.15 |
+| Q | 10.85 | 9.39 | 10.99 | 11.10 | 9.62 |
+| range L's lock: code, IM3 dBc (im3 bench) | 34, -56.29 | 63 (outside 8 to 56) | 63 (outside) | 16, -45.17 | 15, -58.58 |
+| range H's lock: code, IM3 dBc (im3 bench) | 21, -47.20 | 45, -56.49 | 40, -44.06 | **9, -39.74** | 7 (outside) |
 
-With the half-size slices ss_cold read -42.2 dBc at (1, 32) (run Z). At the
-crossings (C1) ff_highrc_cold reads -43.2 dBc at (H, 48) (-41.1 before), the
-others -47.1 to -60.8. The specification's -40 dBc holds everywhere with at
-least 3.2 dB; the project's -46 dBc rows miss at ss_cold (im3_found) and at
-ss_cold and ff_cold's range-H lock (im3_ranges), and stand in
-signoff/pending with the attempts of notes/im3-ranking.md. Tails and loads
-stay at least 90 and 182 mV above saturation at the densest settings the
-calibration finds (O1: ss_hot (H, 46), ff_highrc_hot (H, 53), ss_lowrc_hot
-(L, 11)). Power at tt is 1.87 mW (tt now takes range H); the worst noise is
-138.3 nV/rtHz at ff_hot (range L, unchanged).
+With the half-size slices ss_cold read -42.16 dBc at (1, 32) (run Z); with
+the quarter slices and the first tails and loads (C1) -44.6 at (1, 40), and
+ff_cold -46.3 at (0, 16), whose Q was 10.86 there against 11.10 in Y: the
+wider tails and the shorter loads, which hold the common mode at ff_hot's
+top codes (below), raised Q a little, and IM3 with it. At the crossings (C1)
+ff_highrc_cold reads -43.2 dBc at (H, 48) (-41.1 before), the others -47.1 to
+-60.8. The specification's -40 dBc holds at every found setting with at
+least 4.0 dB; ff_cold's range-H lock, which a part of that process does not
+take, reads -39.74 dBc. The project's -46 dBc rows miss at ss_cold and
+ff_cold (im3_found) and at ss_cold and ff_cold's two locks (im3_ranges), and
+stand in signoff/pending with the attempts of notes/im3-ranking.md. Tails
+and loads stay at least 90 and 182 mV above saturation at the densest
+settings the calibration found with the first tails (O1); the tails are now
+wider. Power at tt is 1.83 mW (tt takes range H); the worst noise is 143.6
+nV/rtHz at ff_hot (range L; 138.3 with L = 6 loads).
 
-The cmfb bench (V1) reads 70.3 to 85.1 deg at tt, ss_hot, ss_cold and
-ff_cold. At ff_hot the highest settings of both ranges hold a common-mode
-latch (notes/cm-top-codes-unstable.md): cmfb_pm is not measured there and
-stands in signoff/pending with three recorded attempts; ring Q (V1) 5.92 to
-11.82, 3.12 and 3.63 at ff_hot's code 63.
+The common mode at ff_hot's highest settings (found while re-running E8's
+benches): the equilibrium near vcm at (H, 63) was a latch through tails in
+triode (notes/cm-top-codes-unstable.md). Gm1's and Gm2's tails three times as
+wide and the fixed loads at L = 4 hold it: the cmfb bench reads 86.9 and
+87.7 deg there in Y (70.8 to 89.0 deg at every corner and setting), from an
+equilibrium with LP 130 mV above vcm; (L, 63) at ff_hot still does not hold
+its common mode (ring Q 2.81), and no search reaches it. The cmfb and ring
+posts refuse an operating point that only ngspice's transient fallback found
+(E8) and print how many gmin or source stepping found (op_stepped: 2 at
+ff_hot in cmfb and ring, 1 at ss_hot in ring, none elsewhere, read on Y's run
+folders).
 
 E6. Every matched group (20, listed in layout/lawtune_core.py's MATCHED:
 each input pair and its slice, the damping and signal pairs with their
@@ -608,6 +617,7 @@ sign-off's netgen drops only a device with every terminal on one net; the
 rail-tied version that LVS refused is in notes/layout-dummy-fingers.md. With
 the quarter slices each input pair and its slice take two diffusions (the
 slice's fingers are half as wide), each ending on its own source node. L1:
-DRC clean in the kit's KLayout deck and in Magic, LVS matched by netgen, 350.0
-x 212.7 um, 0.0744 mm2; the planted LVS fault (the slice's drain column
-crossed) still applies to the new island.
+DRC clean in the kit's KLayout deck and in Magic, LVS matched by netgen,
+350.0 x 217.0 um (75662 um2 by signoff's figure in Y). The planted LVS fault
+(the slice's drain column crossed) was caught in Y's fault check of
+signoff/lawtune_core.toml (SIGNOFF PASS).
