@@ -8,7 +8,9 @@
 * steepen it: the bench's constant 10 uA (XMSUBA in both ranges, XMSUB in range L only), and a
 * current through a resistor from vdd (XMSV), which cancels the multiplier's own rise with vdd (the
 * reference moves about -0.2 % a 0.1 V step at tt; the core's own +0.7 to 0.8 % of fc stays). The
-* loop pairs run at 2/3 of their density in range H, so each range has its own slope.
+* loop pairs ran at 2/3 of their density in range H when these trims were set, so each range has its own
+* slope; with the quarter-size slices range H runs at 4/5, and the range-H trim no longer fits its law
+* (drift 4.69 % at the slow corners, signoff/pending).
 * Sizes were chosen by the design runs of notes/bias-drift.md. What is left is a bow of about 3 % in
 * fc over -40 to 85 C at the fast and typical corners (the pairs, in moderate inversion, need a
 * current that grows faster than linearly with temperature; this sum is linear in it).
@@ -34,8 +36,8 @@ XP2 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16
 
 * output in range L (slice low): 2.75 + 0.19 copies of the branch less three subtracted currents, 15.7 uA
 * into the DAC at tt, 27 C (10.2 at -40 C, 20.4 at 85 C). In
-* range H the slices run the loop pairs at 2/3 of the density, nearer weak inversion, where gm needs a
-* current that rises less with temperature: XP3B and most of the constant part are switched out,
+* range H the slices ran the loop pairs at 2/3 of the density (4/5 with the quarter slices), nearer weak
+* inversion, where gm needs a current that rises less with temperature: XP3B and most of the constant part are switched out,
 * 16.8 uA at tt, 27 C (11.6 at -40 C, 21.3 at 85 C).
 XP3A ibdac p1 vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=2 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 $ 2.75 copies, both ranges; 8 um fingers as XP1
 XP3B ibdac p1 sl vdd sky130_fd_pr__pfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.19 copy, range L only: a trim, not a matched finger

@@ -23,3 +23,9 @@ L about 2.94 copies less 5/16 of the bench's and the supply part
 with 2.25 copies, and with the final sizes the sign-off run of .ci/run on a
 clean clone of 599530d gave 2.04 % at ss_hot and ss_cold (range H) and 3.82
 to 4.07 % in range L (notes/bias-drift.md, notes/review.md).
+
+Later (notes/im3-ranking.md): the slices became a quarter of their pairs, so
+range H runs at 4/5 of range L's density; the range-H trim above was not
+redone, and the drift bench reads 4.69 % at the slow corners (sign-off run
+of .ci/run on d72b7df, signoff/pending). The reference is rebuilt for the
+final pair by the temperature-bias work.

@@ -108,6 +108,16 @@ of notes/im3-ranking.md). IM3 is two 25 mVpp tones at 19.5 and 20.5 MHz.
 | ff_highrc_cold | H, 48 | 20.09 | 10.61 | +0.27 | 99.9 | 1.66 | **-43.2** | -46.4 (63, outside) / **-42.5** (42) |
 | ff_highrc_hot | H, 53 | 19.88 | 9.16 | +1.07 | 102.5 | 2.82 | -55.6 | -59.0 (63, outside) / -53.6 (46) |
 
+On the schematic ss_lowrc_cold's range-L lock (L, 9) reads -45.6 dBc, a miss
+of the -46 dBc that the project asks at each range's lock (the calibration
+there ends at (L, 12) on the extracted core, -47.1 dBc). These crossing
+figures are of 78e7d65, before Gm1's and Gm2's tails went to three times
+their width and the loads to L = 4, which raised Q by about 2 % at the
+corners (notes/im3-ranking.md); they were not re-run on the final circuits
+except ff_highrc_hot ((H, 51), Q 9.31, IM3 -55.6 dBc, 2.75 mW) and
+ss_lowrc_hot ((L, 10), Q 9.67, noise 144.4 nV/rtHz, IM3 -60.6 dBc, 2.45 mW),
+cal bench on the extracted core of d72b7df's circuits, 2026-12-25.
+
 The project's IM3 target at the found setting, -46 dBc, is missed at
 ff_highrc_cold (-43.2 dBc; -41.1 dBc at (H, 39) with the half-size slices, cal
 bench on 194453d through a scratch configuration); the specification's -40 dBc is met at every

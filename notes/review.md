@@ -308,6 +308,8 @@ comparator clocked (run X2, mV):
 | settled | 16.33 | -9.40 | 21.34 | 6.00 | 18.99 |
 | range taken, range the settled reading gives | L, L | H, H | L, L | L, L | L, L |
 
+(With the quarter-size slices, later, tt's lock moved to the vote's held code and seven of the eight tt
+samples take range H: see E4 and B5 below. What follows is the design of that section.)
 Every corner takes the range its settled reading gives. tt no longer sits at
 the coarse vote's boundary: 16 mV is more than five times the 3-sigma offset
 that the model draws for the comparator and Gm1 together (1.0 mV sigma).
