@@ -215,8 +215,11 @@ after done (en low, 2.4 nW at tt).
 
 ## Curves
 
-The curves are drawn by doc/plots.py from the run folders of the sign-off run
-of .ci/run on a clean clone of cf49dd2 (the same circuits as the table's run) (extracted core, DAC, comparator and bias as schematics).
+The curves are drawn by doc/plots.py from the run folders of the table's
+sign-off run (.ci/run on a clean clone of d72b7df; extracted core, DAC,
+comparator and bias as schematics), the tuning curves from
+`signoff sim signoff/lawtune.toml sweep --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--samples 0` on the same circuits, 2026-12-25.
 
 Response at the found setting of every corner:
 
@@ -225,7 +228,8 @@ Response at the found setting of every corner:
 Centre frequency against code for both coarse settings (sweep bench, every
 setting's .ac on the extracted core, `signoff sim signoff/lawtune.toml sweep` at
 the five corners on the same tree; gaps where the core has lost its common
-mode, at the top codes at ff_hot):
+mode, at the top codes at ff_hot; range H (dashed) now reaches less far
+above range L than with the half-size slices):
 
 ![tuning](tuning.png)
 
