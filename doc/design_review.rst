@@ -275,7 +275,8 @@ Review of the corners, core layout and model landing
        vcm from a source, 0.5 pF and the comparator's input (a kit MIM
        capacitor) a side; it finds its setting by the calibration's rule on
        .ac (B4 of the later review) and reads Q 9.386 to 10.837 there on the
-       extracted core (``notes/review.md``, E5, E8 and B4).
+       extracted core (``notes/review.md``, E5, E8 and B4), 9.344 to 11.083
+       with the quarter slices and the wider tails (run Y).
      - ``core`` bench, row ``core_q`` of ``signoff/lawtune_core.toml``
        (SIGNOFF PASS on fb97f27)
    * - E6
