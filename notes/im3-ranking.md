@@ -163,3 +163,12 @@ dBc at ss_cold (H, 40), -45.13 at ff_cold (L, 16), -48.66 at tt (H, 20); the
 im3 bench reads -39.74 dBc at ff_cold's range-H lock (H, 9). Noise at ff_hot
 rose to 143.6 nV/rtHz (the shorter loads' own noise), power at tt is 1.83 mW.
 These are the figures that signoff/pending carries.
+
+Aims against the run above: power at tt 1.83 mW (aim 2.5, met); noise at most
+143.6 nV/rtHz at the five corners and 144.4 at ss_lowrc_hot (aim 145, met);
+gain within -0.64 to +1.33 dB (aim 1.5, met); CM phase margin at least 70.8
+deg (aim 55, met); Q 9.39 to 11.10, so the aim of 9 to 11 is missed at
+ff_cold (11.10; the row is 8 to 12): the wider tails and shorter loads that
+hold ff_hot's top codes raised it from 10.86, and lowering it with a wider
+damping pair would lower Q in both ranges everywhere, which was not tried.
+IM3 at most -50 dBc at every corner: missed, as listed above.
