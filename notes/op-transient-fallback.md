@@ -22,3 +22,13 @@ stepping or transient note at any of the five corners on the extracted core,
 nor at ss_cold on the schematic (the runs are listed in notes/review.md, E8).
 At ff_hot's top codes the node sets lead to an equilibrium that is unstable
 (notes/cm-top-codes-unstable.md).
+
+Later, with Gm1's and Gm2's tails three times as wide (notes/cm-top-codes-unstable.md):
+the same node sets leave a few operating points to gmin stepping at the hot
+corners (ring at ss_hot's and ff_hot's (H, 0), cmfb at ff_hot's (L, 0)), a DC
+solution still, which the cmfb and ring posts count (op_stepped) and accept;
+they refuse only ngspice's transient fallback, as E8 asks. Node sets tuned to
+the wider tails' diodes (0.52 or 0.58 V instead of 0.65 V) moved the
+stepping to ss_cold and ff_cold instead, or found the other equilibrium at
+ff_hot's (H, 63) (design runs on copies of the run folders' decks,
+2026-12-25), and were not kept.
