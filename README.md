@@ -88,7 +88,11 @@ with the DAC, comparator and bias as schematics; signoff labels these rows
 "met on the schematic" because those three blocks are not drawn. core_q is
 the core alone, extracted, from its own bench. The table was printed by
 `python3 doc/plots.py BUILD_SIGNOFF --table` from the run's values.csv files;
-corners are those of signoff/lawtune.limits.toml.
+corners are those of signoff/lawtune.limits.toml. The run of `.ci/run` on a
+clean clone of 5b1b1a3 (the same circuits and benches, the CM posts' E8 rule
+and documents since) with an empty HOME printed the same table, green (rc 0),
+in 35 min 44 s alone on the 8 cores: over the 30 minutes that CI is to take
+(signoff/pending, ci-time).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
