@@ -32,9 +32,11 @@ every input pair for the slow and hot end of the range.
 
 ![the drawn core](../layout/lawtune_core.png)
 
-The drawn core (layout/lawtune_core.py) measures 350 x 214 um, 0.0745 mm2:
-C1 and C2 as two rows of ten 30 x 30 um MIM units above the PMOS loads, the
-CMFBs, the NMOS pairs with their slices and the tails. The DAC, comparator,
+The drawn core (layout/lawtune_core.py) measures 350.0 x 217.0 um, 0.0757 mm2
+by signoff's figure: C1 and C2 as two rows of ten 30 x 30 um MIM units above
+the PMOS loads, the CMFBs, the NMOS pairs with their slices, GmIn's tails
+with the CMFB quads, and Gm1's and Gm2's tails; every matched group has a
+dummy finger at both ends of its diffusion. The DAC, comparator,
 bias and the SAR are not drawn.
 
 ## Pins
