@@ -146,3 +146,11 @@ with XMT1's VDSsat at 0.107 V. At (L, 63) the common mode is still not held
 near vcm (ring Q 2.8), which the cmfb bench does not read; that setting and
 the common mode's distance from vcm at the top codes stay with the DAC span
 (top-codes-ff-hot, cmfb-latched-state in signoff/pending).
+
+Tails at two times instead of three (with the loads at L = 4), for a shorter
+CI (the three-times tails extract as 90-finger devices; signoff/pending,
+ci-time): `python3 benches/cell_candidate.py T2 'XMT[12]=0.666667:60'
+'XM[DB][12]=0.666667:6' 'XMS[12][AB]=0.666667:2'`, then cmfb and ring on the
+schematic at ff_hot and ss_hot, 2026-12-25: ff_hot's (H, 63) is a latch again
+(CM impedance -10.8 kohm at 10 kHz) and ss_hot's (H, 63) fit fails (a2 below
+zero, a first-order response). Not taken.
