@@ -29,13 +29,8 @@ def main(folder):
         return measure.phase_margin(freq, vectors["zcm"])
 
     names = [f"{loop} code{code}" for loop, code in CASES]
-    print(f"op_stepped = {stepped}")
-    readings, refused = measure.read_cases(names, refusals, read)
-    for name, pm in readings.items():
-        print(f"pm_{name.replace(' ', '_')}_deg = {pm:.4g}")
-        print(f"pm_deg = {pm:.4g}")
-    if refused:
-        raise SystemExit(f"cmfb: {len(refused)} of {len(names)} cases refused:\n  " + "\n  ".join(refused))
+    measure.report_cases("cmfb", "cases", names, refusals, read, lambda name: f"pm_{name.replace(' ', '_')}_deg",
+                         "pm_deg", stepped)
 
 
 if __name__ == "__main__":

@@ -253,20 +253,12 @@ def read_found(folder, log):
     return coarse, code, measure.bandpass(freq, vectors["vbp"])
 
 
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise SystemExit(f"core: {path}: {error.strerror}")
-
-
 def main():
     folder = bench_run.environment("core", "SIGNOFF_DIR")
     header = bench_run.environment("core", "SIGNOFF_HEADER")
     netlist = bench_run.environment("core", "SIGNOFF_NETLIST")
-    dac = dac_law(read_text(os.path.join(ROOT, "ip", "lawtune_dac.spice")))
-    law, kit = bias_law(read_text(os.path.join(ROOT, "ip", "lawtune_bias.spice")))
+    dac = dac_law(measure.read_text("core", os.path.join(ROOT, "ip", "lawtune_dac.spice")))
+    law, kit = bias_law(measure.read_text("core", os.path.join(ROOT, "ip", "lawtune_bias.spice")))
 
     branch, supply, reference = lsb_currents(folder, header, law, kit)
     lsb = {coarse: current / dac["reference"] for coarse, current in reference.items()}

@@ -203,14 +203,6 @@ def analyse(out_dir):
     return rank(t, rec, z)
 
 
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise SystemExit(f"im3_rank: {path}: {error.strerror}")
-
-
 def found_code(text, coarse, log_path):
     """The code that the im3 bench's log TEXT gives for range COARSE."""
     match = re.search(rf"(?m)^code_range{coarse} = (\d+)$", text)
@@ -224,7 +216,7 @@ def simulate(run_dir, coarse, code, out_dir):
     with open(os.path.join(out_dir, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     # the bench's deck names its header and netlist in RUN_DIR by absolute paths
-    source = read_text(os.path.join(run_dir, f"im3_{coarse}.sp"))
+    source = measure.read_text("im3_rank", os.path.join(run_dir, f"im3_{coarse}.sp"))
     saves, lets, vectors = [], [], []
     for block, (_, _, devices) in BLOCKS.items():
         saves += [device(name) for name, _ in devices]
@@ -257,7 +249,7 @@ def report(code, out_dir):
 
 def main(run_dir, coarse, out_dir):
     log_path = os.path.join(run_dir, "command.log")
-    code = found_code(read_text(log_path), coarse, log_path)
+    code = found_code(measure.read_text("im3_rank", log_path), coarse, log_path)
     simulate(run_dir, coarse, code, out_dir)
     report(code, out_dir)
 

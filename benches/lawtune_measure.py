@@ -789,3 +789,24 @@ def op_stepped(log, count):
     strict = op_refusals(log, count)
     transient = op_refusals(log, count, TRANSIENT_OP)
     return sum(1 for a, b in zip(strict, transient) if a is not None and b is None)
+
+
+def read_text(bench, path):
+    """The text of the file PATH; a file that cannot be read ends BENCH with the reason."""
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise SystemExit(f"{bench}: {path}: {error.strerror}")
+
+
+def report_cases(bench, unit, names, refusals, read, figure, aggregate, stepped):
+    """Print op_stepped (STEPPED), then each case of NAMES that reads (read_cases) as FIGURE(name) and as
+    AGGREGATE; then end BENCH naming every refused case, counted in UNIT (a plural noun)."""
+    print(f"op_stepped = {stepped}")
+    readings, refused = read_cases(names, refusals, read)
+    for name, value in readings.items():
+        print(f"{figure(name)} = {value:.4g}")
+        print(f"{aggregate} = {value:.4g}")
+    if refused:
+        raise SystemExit(f"{bench}: {len(refused)} of {len(names)} {unit} refused:\n  " + "\n  ".join(refused))

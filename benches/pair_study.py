@@ -153,21 +153,13 @@ def core_text(cells, core_file):
         if not match:
             raise SystemExit("pair_study: cells.spice has no lawtune_core")
         return cells, match.group(0)
-    match = re.search(pattern, read_text(core_file))
+    match = re.search(pattern, measure.read_text("pair_study", core_file))
     if not match:
         raise SystemExit(f"pair_study: {core_file} has no lawtune_core")
     cells, count = re.subn(pattern + r"[^\n]*", lambda _: match.group(0), cells)
     if count != 1:
         raise SystemExit("pair_study: cells.spice has no lawtune_core")
     return cells, match.group(0)
-
-
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise SystemExit(f"pair_study: {path}: {error.strerror}")
 
 
 def bracket_high():
@@ -183,7 +175,7 @@ def bracket_high():
 
 
 def main(run_dir, out_dir, core_file=None):
-    cells, core = core_text(read_text(os.path.join(run_dir, "cells.spice")), core_file)
+    cells, core = core_text(measure.read_text("pair_study", os.path.join(run_dir, "cells.spice")), core_file)
     hi_text, hi = bracket_high()
     unread = []
     for coarse in (0, 1):

@@ -33,13 +33,7 @@ def main(folder):
         return measure.ring_q(t[keep], vectors["vbp"][keep], T_START)
 
     names = list(cases)
-    print(f"op_stepped = {stepped}")
-    readings, refused = measure.read_cases(names, refusals, read)
-    for name, q in readings.items():
-        print(f"q_ring_{name} = {q:.4g}")
-        print(f"q_ring = {q:.4g}")
-    if refused:
-        raise SystemExit(f"ring: {len(refused)} of {len(names)} settings refused:\n  " + "\n  ".join(refused))
+    measure.report_cases("ring", "settings", names, refusals, read, lambda name: f"q_ring_{name}", "q_ring", stepped)
 
 
 if __name__ == "__main__":

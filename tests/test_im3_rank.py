@@ -10,6 +10,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata_writer import write_wrdata  # noqa: E402
 import im3  # noqa: E402
 import im3_rank  # noqa: E402
 
@@ -178,19 +180,6 @@ def test_closure_tolerance_holds_the_recorded_runs():
     assert im3_rank.CLOSURE_DB < 20 * math.log10(2)
 
 
-def write_wrdata(path, scale, vectors):
-    names, columns = [scale[0]], [scale[1]]
-    for name, values in vectors.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack(columns), fmt="%.10e")
 
 
 def write_run(folder, rec):

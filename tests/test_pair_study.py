@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata_writer import write_wrdata  # noqa: E402
 import im3  # noqa: E402
 import pair_study  # noqa: E402
 
@@ -116,19 +118,6 @@ def test_garbled_figures_fail():
         pair_study.pairs_text({"idd": 1e-3})
 
 
-def write_wrdata(path, scale, vectors):
-    names, columns = [scale[0]], [scale[1]]
-    for name, values in vectors.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
 
 
 def biquad(freq, fc, q, gain):
