@@ -2,24 +2,30 @@
 
 Design runs for E4 and B5 of the review, 2026-12-25. "Schematic" runs use the
 core's netlist with estimated junction areas; "extracted" runs the drawn core
-(Magic), the DAC, comparator and bias as schematics. Figures of earlier
-candidates come from their runs at the time, not repeated.
+(Magic), the DAC, comparator and bias as schematics. Two sessions' runs
+stand here: I0, R0 (old cell), P0, K1 to K6 and the degeneration and
+larger-tail sizings ran in an earlier session of the same day and were not
+repeated in the one that took the cell (their scratch candidates were not
+kept, so they are marked "earlier session" where used); I1, I1x, R1 (both
+rows), P1, C1, O1, S3, K25 and the 16-finger trial ran in the session that
+took the cell. Candidates were written by benches/cell_candidate.py or,
+before it was committed, by a scratch writer of the same rules.
 
 Runs:
 
-- I0: `signoff sim build/crossings/lawtune.toml im3 --schematic --corner
+- I0 (earlier session): `signoff sim build/crossings/lawtune.toml im3 --schematic --corner
   tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_lowrc_hot,ss_lowrc_cold,ff_highrc_cold,ff_highrc_hot
   --samples 0` on the circuits of 5d5632e (the cell as it was: slices half
   their pairs). The im3 bench finds each range's lock by the calibration's
   rule on .ac with that range held, then runs two 25 mVpp tones there.
-- K1 to K6: the same bench on candidates written by
+- K1 to K6 (earlier session): the same bench on candidates written by
   `python3 benches/cell_candidate.py NAME 'REGEX=FACTOR[:NF]'` from the
   same circuits (the rules are given with each candidate below).
-- R0, R1: `python3 benches/im3_rank.py RUN_DIR COARSE OUT` on I0's ss_cold
+- R0 (earlier session), R1: `python3 benches/im3_rank.py RUN_DIR COARSE OUT` on I0's ss_cold
   (range H) and ff_cold (range L) folders, on the 16-finger trial's ss_cold
   folder and on I1's (range H): each pair's own distortion current at
   2 f1 - f2 and 2 f2 - f1, carried to BP.
-- P0, P1: `python3 benches/pair_study.py RUN_DIR OUT [CORE]`: the core alone
+- P0 (earlier session), P1: `python3 benches/pair_study.py RUN_DIR OUT [CORE]`: the core alone
   with ideal tails bisected to its lock in each range (overdrive, Q, gain,
   noise, tuning exponent, tail and load margins, IM3, supply current).
 - I1: I0's command on the cell as it now stands (the circuits of 78e7d65);
@@ -69,8 +75,8 @@ overdrive spreads about 2.3 : 1 within a range (mobility and threshold).
 | K1, loop and damping pairs 0.9 wide (`'XM[12][PN]=0.9' 'XM[12]S[PN]=0.9' 'XMB[PN]=0.9' 'XMBS[PN]=0.9'`) | ss_cold H -42.6, ff_cold L -45.9 | about +10 % tail current at every lock; at ss with low R and C at 85 C the search's first trial (L, 32) loses its common mode (BP phase -5 deg, 0.15 of its amplitude), so the range-L search runs to code 63: refused |
 | K2, the same at 0.85 | ss_cold H -44.3, ff_cold L -46.4 | as K1, and about +17 % current; tails at ss_hot about 50 mV from triode |
 | K3, 0.9 and slices 0.8 | ss_cold H -43.9, ff_cold L -45.6 | as K1 |
-| degenerated loop pairs (three sizings, resistors in the design run only) | 1 to 2 dB at the same overdrive | about +15 % current for the same gm, the degeneration resistors' noise, a lower tuning exponent |
-| narrower pairs with larger tails and vcm at 0.7 vdd (two sizings) | ss_cold H -44.1 to -44.8 | power at tt 2.9 mW or more: breaks the 2.7 mW row |
+| degenerated loop pairs (three sizings, resistors in the design run only; earlier session, decks not kept) | 1 to 2 dB at the same overdrive | about +15 % current for the same gm, the degeneration resistors' noise, a lower tuning exponent |
+| narrower pairs with larger tails and vcm at 0.7 vdd (two sizings; earlier session, decks not kept) | ss_cold H -44.1 to -44.8 | power at tt 2.9 mW or more: breaks the 2.7 mW row |
 | K4, slices 0.4 of their pairs (damping slice alike) | ss_cold H -43.1, ff_highrc_cold H -41.5 | none at tt (tt takes range L) |
 | K5, slices 0.3 | ss_cold H -43.7, ff_highrc_cold H -42.9, ff_cold L -43.8 | none at tt; range H's codes rise (ss_hot (H, 36)) |
 | K6, slices 0.2 | ss_cold H -44.0, ff_highrc_cold H -43.4 | ff_cold's range-H lock moves into the codes a calibration ends on, at (H, 8), -38.0 |
