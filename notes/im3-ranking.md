@@ -18,9 +18,10 @@ Runs:
   --samples 0` on the circuits of 5d5632e (the cell as it was: slices half
   their pairs). The im3 bench finds each range's lock by the calibration's
   rule on .ac with that range held, then runs two 25 mVpp tones there.
-- K1 to K6 (earlier session): the same bench on candidates written by
-  `python3 benches/cell_candidate.py NAME 'REGEX=FACTOR[:NF]'` from the
-  same circuits (the rules are given with each candidate below).
+- K1 to K6 (earlier session): the same bench on candidates written by a
+  scratch writer of the rules that `python3 benches/cell_candidate.py NAME
+  'REGEX=FACTOR[:NF]'` now applies, from the same circuits (the rules are
+  given with each candidate below).
 - R0 (earlier session), R1: `python3 benches/im3_rank.py RUN_DIR COARSE OUT` on I0's ss_cold
   (range H) and ff_cold (range L) folders, on the 16-finger trial's ss_cold
   folder and on I1's (range H): each pair's own distortion current at
