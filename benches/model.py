@@ -58,9 +58,8 @@ LOOP_PAIRS = {"gm1": (("XM1P", "XM1N"), ("XM1SP", "XM1SN")), "gm2": (("XM2P", "X
 
 # current mirrors between the DAC and each pair's tail: (diode area, output area) in um^2
 DAC_MIRROR = (224 * 2, {"gm1": 320 * 2, "gm2": 240 * 2, "gin": 32 * 2})
-# each tail mirror's diode and tail gate areas (W x L, um2) in ip/lawtune_core.spice (XMD1, XMT1; XMD2, XMT2;
-# XMDI, XMTB), which tests/test_model_bench.py reads back from the netlist
-TAIL_MIRROR = {"gm1": (162 * 1, 1620 * 1), "gm2": (121.5 * 1, 1215 * 1), "gin": (5.4 * 1, 54 * 1)}
+# each tail mirror's diode and tail in ip/lawtune_core.spice, whose gate areas set the mirror's sigma
+TAIL_MIRROR = {"gm1": ("XMD1", "XMT1"), "gm2": ("XMD2", "XMT2"), "gin": ("XMDI", "XMTB")}
 DAC_UNIT_AREA = 1 * 4
 
 # the blocks at a setting as the other benches load them (benches/analog_fixture.inc: half cell on and
@@ -408,14 +407,23 @@ def pair_offset_record(text, a_n):
     return record
 
 
+def tail_mirror_areas(text):
+    """Each tail mirror's diode and tail gate areas (W x L, um2) in a core netlist TEXT."""
+    return {name: tuple(math.prod(device_size(text, device)) for device in devices)
+            for name, devices in TAIL_MIRROR.items()}
+
+
 def mismatch_record(rows, unit_gmid, matching):
     a_n, a_p = matching["nfet_01v8"], matching["pfet_01v8"]
     gmid_sum = gm_over_id(rows, 0, 6, -1)  # PMOS diode: its gate falls as the current rises
     gmid_tail = {"gm1": gm_over_id(rows, 0, 3, 1), "gm2": gm_over_id(rows, 1, 4, 1), "gin": gm_over_id(rows, 2, 5, 1)}
+    with open(os.path.join(ROOT, "ip", "lawtune_core.spice")) as handle:
+        core = handle.read()
+    areas = tail_mirror_areas(core)
     record = {}
     for name in ("gm1", "gm2", "gin"):
         dac_part = gmid_sum * a_p * math.sqrt(1 / DAC_MIRROR[0] + 1 / DAC_MIRROR[1][name])
-        diode, tail = TAIL_MIRROR[name]
+        diode, tail = areas[name]
         tail_part = gmid_tail[name] * a_n * math.sqrt(1 / diode + 1 / tail)
         record[f"{name}_sigma"] = math.hypot(dac_part, tail_part)
     record["dac_unit_sigma"] = unit_gmid * a_n / math.sqrt(DAC_UNIT_AREA)
@@ -423,8 +431,7 @@ def mismatch_record(rows, unit_gmid, matching):
     strongarm = a_n * math.sqrt(2 / COMP_STRONGARM_AREA) / COMP_PREAMP_GAIN
     latch = COMP_LATCH_SHARE * a_n * math.sqrt(2 / COMP_LATCH_AREA) / COMP_PREAMP_GAIN
     record["offset_sigma_v"] = math.sqrt(pair ** 2 + strongarm ** 2 + latch ** 2)
-    with open(os.path.join(ROOT, "ip", "lawtune_core.spice")) as handle:
-        record["pair_offsets"] = pair_offset_record(handle.read(), a_n)
+    record["pair_offsets"] = pair_offset_record(core, a_n)
     return record
 
 

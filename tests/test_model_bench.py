@@ -248,11 +248,15 @@ def test_pair_offset_record_of_the_core():
     assert found["gm1"]["slice_share"] == pytest.approx(0.2, rel=1e-9)
 
 
-def test_tail_mirror_areas_are_the_netlists():
+def test_tail_mirror_areas_of_the_core():
+    # XMD1 162 x 1 um and XMT1 1620 x 1 um; Gm2's three quarters of them; GmIn's 5.4 and 54 um at L = 1
     text = open(os.path.join(HERE, "..", "ip", "lawtune_core.spice")).read()
-    for name, (diode, tail) in (("gm1", ("XMD1", "XMT1")), ("gm2", ("XMD2", "XMT2")), ("gin", ("XMDI", "XMTB"))):
-        areas = tuple(width * length for width, length in (bench.device_size(text, diode), bench.device_size(text, tail)))
-        assert areas == pytest.approx(bench.TAIL_MIRROR[name], rel=1e-9), name
+    areas = bench.tail_mirror_areas(text)
+    assert areas["gm1"] == pytest.approx((162, 1620), rel=1e-9)
+    assert areas["gm2"] == pytest.approx((121.5, 1215), rel=1e-9)
+    assert areas["gin"] == pytest.approx((5.4, 54), rel=1e-9)
+    with pytest.raises(SystemExit, match="XMT2"):
+        bench.tail_mirror_areas(text.replace("XMT2 ", "XMT9 "))
 
 
 def test_pair_offset_record_refuses_a_missing_device_or_two_lengths():
