@@ -125,3 +125,32 @@ crossing. ff_highrc_hot's lock at (H, 53) is three codes from the top of the
 codes a calibration ends on: range H now reaches less far, and the DAC's span
 is the temperature-bias work's to set. The power row holds at tt only; the
 hot crossings draw 2.53 and 2.82 mW.
+
+## The final circuits at the crossings (cal, startup, cmfb, ring and drift, 2026-12-25)
+
+`python3 benches/crossings.py`, then `signoff sim build/crossings/lawtune.toml
+cal startup cmfb ring drift --corner
+ss_lowrc_hot,ss_lowrc_cold,ff_highrc_cold,ff_highrc_hot --samples 0 -j 3` on
+the extracted core of 0e52f03 (the quarter slices, Gm1's and Gm2's tails three
+times as wide, the loads at L = 4; DAC, comparator and bias as schematics).
+These figures replace the sections above for the circuits as they stand.
+
+| crossing | found (range, code) | fc (MHz) | Q | IM3 (dBc) | power (mW) | startup cm (mV) / amp (%) / reference (%) | cmfb pm, lowest / highest setting (deg) | ring Q, five settings | drift at 27 C (%) / supply step (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_lowrc_hot | L, 10 | 19.75 | 9.67 | -60.59 | 2.45 | 0.064 / 0.018 / 0.0007 | 71.7, 73.5 / **refused: CM impedance -3281 and -2597 ohm at DC** | 3.72 to 11.23 | 3.61 / 0.84 |
+| ss_lowrc_cold | L, 12 | 20.10 | 11.19 | -46.26 | 1.30 | 0.145 / 0.037 / 0.0017 | 73.3, 74.1 / **refused: two-pole fit fails (first-order response)** | 10.28 to 12.36 | 3.61 / 0.95 |
+| ff_highrc_cold | H, 48 | 20.20 | 10.81 | **-42.29** | 1.66 | 5.87 / 0.455 / 0.0032 | 73.7, 75.0 / 73.3, 75.5 | 10.28 to 11.28 | 2.86 / 0.48 |
+| ff_highrc_hot | H, 51 | 19.86 | 9.31 | -55.60 | 2.75 | 0.615 / 0.106 / 0.0000 | 73.9, 75.7 / 78.5, 82.6 | 8.62 to 10.63 | 2.82 / 0.49 |
+
+What fails there, not mended in this change and listed in signoff/pending
+(crossings-top-codes): at ss with low R and C, the highest setting (H, 63)
+does not hold its common mode near vcm, as ff_hot's did before the wider
+tails: at 85 C the equilibrium the node sets find is a latch (negative CM
+impedance, ring Q 3.72 there), at -40 C the loop's response is first order.
+The reference is highest at the hot crossing (34 uA), so the top code carries
+the most current of any corner or crossing; no search reaches (H, 63) there
+(the lock is (L, 10)). IM3 at ff_highrc_cold's found setting, -42.29 dBc,
+misses the project's -46 (im3_found's row reads the five corners only; the
+specification's -40 is met). The drift row misses at the crossings as at the
+corners (signoff/pending, drift). The start-up rows and ring Q meet their
+limits at every crossing.
