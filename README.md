@@ -46,7 +46,7 @@ finger at both ends of its diffusion.
 | lawtune_core | ip/lawtune_core.spice | GmIn (two pairs into one load, the second half of the signal pair switched to the input midpoint during calibration), Gm1, Gm2, three continuous-time CMFBs, C1, C2, Cf; a slice beside every input pair that the coarse bit switches into the pair's tail |
 | lawtune_dac | ip/lawtune_dac.spice | 6-bit binary current DAC of 1 um x 4 um units (13 fixed), half-LSB cell, one PMOS mirror to the three tail references; while boost_n is low (rst_n low) GmIn's reference is four times its value, the start-up path |
 | lawtune_comp | ip/lawtune_comp.spice | continuous-time preamplifier switched by en (cal_en), with a gate-load trim that keeps BP's load the same with en low, in front of a StrongARM latch with a NAND SR latch |
-| lawtune_bias | ip/lawtune_bias.spice | the DAC's reference: a constant-gm beta multiplier with its start-up, less copies of the bench's 10 uA (per coarse range) and of a supply-dependent current, so that fc holds over temperature after one calibration; CM reference (2/3 of vdd) |
+| lawtune_bias | ip/lawtune_bias.spice | the DAC's reference: a constant-gm beta multiplier with its start-up, less copies of the bench's 10 uA (per coarse range) and of a supply-dependent current, so that fc drifts less over temperature after one calibration (drift under Results); CM reference (2/3 of vdd) |
 | lawtune | ip/lawtune.spice | the whole IP: the blocks above, kit sky130_fd_sc_hd clock buffer, delay gates, clock gate and drivers, the SAR through d_cosim |
 | lawtune_sar | rtl/lawtune_sar.sv | the coarse bit voted first at code 20, then the six code bits MSB first, 8-sample majority per bit, dec taken on the falling clock edge, 188 cycles to done |
 
