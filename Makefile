@@ -2,14 +2,20 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all cosim gmid cal test clean
+.PHONY: all cosim kitcells gmid cal test clean
 
-all: cosim
+all: cosim kitcells
 
 cosim: $(BUILD)/cosim/lawtune_sar_cosim.so
 
 $(BUILD)/cosim/lawtune_sar_cosim.so: rtl/lawtune_sar.sv rtl/lawtune_sar_cosim.sv rtl/build_cosim.sh
 	sh rtl/build_cosim.sh $(BUILD)/cosim
+
+# the kit's standard cells as laid out: Magic extracts the kit's own layouts (junctions, capacitance)
+kitcells: $(BUILD)/kitcells/sky130_fd_sc_hd_laid_out.spice
+
+$(BUILD)/kitcells/sky130_fd_sc_hd_laid_out.spice: layout/kit_cells.py
+	$(PYTHON) layout/kit_cells.py -o $@
 
 gmid:
 	$(PYTHON) gmid/sweep.py $(BUILD)/gmid

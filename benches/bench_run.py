@@ -4,6 +4,10 @@ import os
 import re
 import subprocess
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the kit's standard cells as laid out (junction areas and capacitance), written by `make kitcells`
+KIT_CELLS = os.path.join(ROOT, "build", "kitcells", "sky130_fd_sc_hd_laid_out.spice")
+
 
 def environment(bench, name):
     """The value of variable NAME; a bench cannot run without it."""
@@ -11,6 +15,13 @@ def environment(bench, name):
     if not value:
         raise SystemExit(f"{bench}: {name} is not set")
     return value
+
+
+def kit_cells(bench):
+    """The path of the kit's standard cells as laid out; a bench cannot run without them."""
+    if not os.path.exists(KIT_CELLS):
+        raise SystemExit(f"{bench}: {KIT_CELLS} is missing (make kitcells)")
+    return KIT_CELLS
 
 
 def ngspice(bench, folder, name, text):

@@ -12,7 +12,6 @@ import lawtune_measure as measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COSIM = os.path.join(ROOT, "build", "cosim", "lawtune_sar_cosim.so")
-STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 F_TONE = 20e6
 # supplies good at 100 ns; the datasheet lets rst_n go 2 us later (doc/datasheet.md, start-up)
@@ -352,12 +351,10 @@ def found(folder, name):
 
 def deck_text(text, title, **fields):
     """The whole IP's deck TEXT (HEAD and a control block) at the corner that signoff sets."""
-    if not os.path.exists(STD_CELLS):
-        raise SystemExit(f"cal: {STD_CELLS} is missing (PDK_ROOT)")
     if not os.path.exists(COSIM):
         raise SystemExit(f"cal: {COSIM} is missing (make cosim)")
     return text.format(title=title, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       root=ROOT, cosim=COSIM, cells=STD_CELLS, t_release=T_RELEASE, f_tone=F_TONE,
+                       root=ROOT, cosim=COSIM, cells=bench_run.kit_cells("cal"), t_release=T_RELEASE, f_tone=F_TONE,
                        clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n", **fields)
 
 
@@ -377,25 +374,32 @@ def trial_edges(trial):
     return range(first, first + VOTES)
 
 
-def finished_us(folder, vddd):
-    """The calibration's time from the release of rst_n to done in us, from tran_cal.dat; a calibration
-    that never raises done fails."""
-    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)"])
-    return measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
+def power_after_done(t, vectors, cal_time_us):
+    """Mean power on vdd in mW over the whole tone cycles from 0.3 us after done to the run's end, from
+    the calibration run's idd and v(vdd) (tran_cal.dat)."""
+    t_done = T_RELEASE + cal_time_us * 1e-6
+    cycles = int((T_CAL_END - t_done - 0.3e-6) * F_TONE)
+    if cycles < 4:
+        raise SystemExit("cal: fewer than 4 tone cycles after done for the power average")
+    return measure.average_power(t, vectors["idd"], vectors["v(vdd)"], T_CAL_END - cycles / F_TONE, T_CAL_END)
 
 
 def lock():
-    """The calibration and the found setting's .ac only: its time to done, code, coarse and fc."""
+    """The calibration and the found setting's .ac only: its time to done, code, coarse, fc and the power
+    after done (the range a part takes sets its current)."""
     folder = environment("SIGNOFF_DIR")
     deck = deck_text(HEAD + CONTROL_LOCK, "calibration", t_cal_end=T_CAL_END, threshold=LOGIC_THRESHOLD,
                      ac_cal=AC_HELD.format(name="ac_cal"))
     bench_run.ngspice("cal", folder, "cal", deck)
-    cal_time_us = finished_us(folder, float(environment("SIGNOFF_VDDD")))
+    vddd = float(environment("SIGNOFF_VDDD"))
+    t, vectors = measure.read_wrdata(os.path.join(folder, "tran_cal.dat"), ["v(done)", "idd", "v(vdd)"])
+    cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
     fc, _, _ = fc_of(folder, "ac_cal.dat")
     print(f"cal_time_us = {cal_time_us:.4f}")
     print(f"code = {found(folder, 'code')}")
     print(f"coarse = {found(folder, 'coarse')}")
     print(f"fc_mhz = {fc / 1e6:.4f}")
+    print(f"power_mw = {power_after_done(t, vectors, cal_time_us):.4f}")
 
 
 def mismatch_sample(header):
@@ -450,11 +454,7 @@ def main():
                    key=abs) for trial in (0, 1)]
     vote = [measure.value_at(t, vectors["vbp"], edge / F_TONE + instant) for edge in trial_edges(0)]
     cal_time_us = measure.cal_time(t, vectors["v(done)"], T_RELEASE, vddd / 2)
-    t_done = T_RELEASE + cal_time_us * 1e-6
-    cycles = int((T_CAL_END - t_done - 0.3e-6) * F_TONE)
-    if cycles < 4:
-        raise SystemExit("cal: fewer than 4 tone cycles after done for the power average")
-    power_mw = measure.average_power(t, vectors["idd"], vectors["v(vdd)"], T_CAL_END - cycles / F_TONE, T_CAL_END)
+    power_mw = power_after_done(t, vectors, cal_time_us)
 
     freq, vectors = measure.read_wrdata(os.path.join(folder, "noise_cal.dat"), ["inoise_spectrum"])
     noise = measure.value_at(freq, vectors["inoise_spectrum"], fc)

@@ -16,8 +16,6 @@ import lawtune_measure as measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMP = os.path.join(ROOT, "ip", "lawtune_comp.spice")
-STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                         "sky130_fd_sc_hd.spice")
 F_TONE = 20e6
 T_STOP = 2.0e-6       # ten decay times at Q 10.5, then the last ten cycles
 CYCLES = 10
@@ -184,8 +182,7 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
     run_dir, out_dir = (os.path.abspath(path) for path in sys.argv[1:])
-    if not os.path.exists(STD_CELLS):
-        raise SystemExit(f"comp_share: {STD_CELLS} is missing (PDK_ROOT)")
+    std_cells = bench_run.kit_cells("comp_share")
     with open(COMP) as handle:
         comp = handle.read()
     try:
@@ -198,7 +195,7 @@ def main():
             instance(cells, "lawtune_core"),
             instance(cells, "lawtune_comp", {"vdd": "vdd_comp", "inp": "bpp", "inn": "bpn"}),
         ])
-        deck = DECK.format(header=header_of(run_sp), std_cells=STD_CELLS, f_tone=F_TONE, t_stop=T_STOP,
+        deck = DECK.format(header=header_of(run_sp), std_cells=std_cells, f_tone=F_TONE, t_stop=T_STOP,
                            instances=instances)
     except ValueError as error:
         raise SystemExit(f"comp_share: {error}")

@@ -19,7 +19,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import lawtune_model as model  # noqa: E402
 
-STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 FIXTURE = os.path.join(ROOT, "benches", "analog_fixture.inc")
 KIT_MATCHING = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
 
@@ -560,7 +559,9 @@ def sampling_record(folder, vddd):
         k = index[0]
         crossing = t[k] + (level - dec[k]) * (t[k + 1] - t[k]) / (dec[k + 1] - dec[k])
         delays.append(crossing - edge)
-    return {"delay_s": gated - pin, "comparator_delay_s": float(np.mean(delays))}
+    # each edge's phase is folded into half a period about the tone's crossings, so the gated clock's
+    # delay after the pin is folded back into one period
+    return {"delay_s": (gated - pin) % period, "comparator_delay_s": float(np.mean(delays))}
 
 
 # the lock offset's shares in the model, each in % of 20 MHz with its sign, as the cal bench takes them:
@@ -618,8 +619,7 @@ def main():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vddd = float(environment("SIGNOFF_VDDD"))
     kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
-    if not os.path.exists(STD_CELLS):
-        raise SystemExit(f"model bench: {STD_CELLS} is missing (PDK_ROOT)")
+    cells = bench_run.kit_cells("model bench")
 
     # at the typical corner the transistors calibrate beside the block runs, on a second thread
     started = start_transistor_calibration(folder) if environment("SIGNOFF_CORNER") == "tt" else None
@@ -640,7 +640,7 @@ def main():
     for (coarse, code), worse in left_out.items():
         print(f"grid_left_out_coarse{coarse}_code{code}_cm_mv = {1e3 * worse:.1f}")
     settings = [core_setting(folder, coarse, code, grid_units[coarse, code], kelvin) for coarse, code in sorted(kept)]
-    ngspice(folder, "clock", CLOCK_DECK.format(header=header, netlist=netlist, cells=STD_CELLS, clock_path=clock_path()))
+    ngspice(folder, "clock", CLOCK_DECK.format(header=header, netlist=netlist, cells=cells, clock_path=clock_path()))
 
     # the first search's placeholder phases sit at the coarse vote's setting, or at the highest range H
     # setting of the grid below it where the grid stops earlier

@@ -118,21 +118,32 @@ def test_mismatch_sample_bad_header(text):
         cal.mismatch_sample(text)
 
 
-def done_run(folder, rises_at):
-    t = np.arange(0, cal.T_CAL_END, 5e-9)
-    done = 1.8 * (t >= rises_at) if rises_at is not None else 0 * t
-    write(os.path.join(folder, "tran_cal.dat"), {"time": t, "v(done)": done})
+def supply_run(before_ma, after_ma, done_us):
+    # 1.8 V; the supply delivers BEFORE_MA until 0.3 us after done and AFTER_MA from then on
+    t = np.arange(0, cal.T_CAL_END + 1e-12, 1e-9)
+    switch = cal.T_RELEASE + done_us * 1e-6 + 0.3e-6
+    idd = -1e-3 * np.where(t < switch, before_ma, after_ma)
+    return t, {"idd": idd, "v(vdd)": np.full_like(t, 1.8)}
 
 
-def test_finished_us_known(tmp_path):
-    done_run(str(tmp_path), cal.T_RELEASE + 9.376e-6)
-    assert cal.finished_us(str(tmp_path), 1.8) == pytest.approx(9.376, abs=0.01)
+@pytest.mark.parametrize("before, after", [(2.0, 1.0), (1.0, 2.0)])
+def test_power_after_done_known(before, after):
+    t, vectors = supply_run(before, after, 9.376)
+    assert cal.power_after_done(t, vectors, 9.376) == pytest.approx(1.8 * after, rel=1e-3)
 
 
-def test_finished_us_never_done_fails(tmp_path):
-    done_run(str(tmp_path), None)
+def test_power_after_done_too_late_fails():
+    # done 9.8 us after the release leaves fewer than 4 tone cycles before the run ends
+    t, vectors = supply_run(1.0, 1.0, 9.8)
+    with pytest.raises(SystemExit, match="fewer than 4"):
+        cal.power_after_done(t, vectors, 9.8)
+
+
+def test_power_after_done_short_record_fails():
+    t, vectors = supply_run(1.0, 1.0, 9.376)
+    keep = t < cal.T_CAL_END - 1e-6
     with pytest.raises(ValueError):
-        cal.finished_us(str(tmp_path), 1.8)
+        cal.power_after_done(t[keep], {name: values[keep] for name, values in vectors.items()}, 9.376)
 
 
 def test_mismatch_sample_switch_split_over_lines_fails():

@@ -162,7 +162,8 @@ def clock_record(folder, gate_delay, decision_delay, decide=True):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-@pytest.mark.parametrize("gate, decision", [(1.3e-9, 2.5e-9), (2.5e-9, 1.3e-9)])
+# the last pair puts the comparator's clock over half a period after the tone's crossing at 20 ns
+@pytest.mark.parametrize("gate, decision", [(1.3e-9, 2.5e-9), (2.5e-9, 1.3e-9), (5.1e-9, 1.3e-9)])
 def test_sampling_record(tmp_path, gate, decision):
     clock_record(str(tmp_path), gate, decision)
     found = bench.sampling_record(str(tmp_path), 1.8)
