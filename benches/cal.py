@@ -135,8 +135,11 @@ CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
 * KLU: the same waveforms within 0.1 mV, about 15 % faster on the extracted core; ngspice's
-* noise analysis needs the sparse solver
+* noise analysis needs the sparse solver. With the kit cells as laid out KLU's default pivot
+* threshold (pivrel 1e-3) doubles the Newton iterations; at 1e-2 BP is the sparse solver's within
+* 2 uV over the first 3.6 us at tt, in 0.7 of its time
 option klu
+option pivrel=1e-2
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when A devices (the SAR's d_cosim and
 * its bridges) are present; the analog parts keep SPICE's default time-step control here
 set xtrtol=7

@@ -248,7 +248,7 @@ Review of the corners, core layout and model landing
        tt, filed nowhere and missing from the model.
      - serious
      - A continuous-time preamplifier switched by en, with a gate-load trim,
-       in front of a smaller StrongARM; eight delay gates re-centre the
+       in front of a smaller StrongARM; five delay gates re-centre the
        comparator's sampling time (``notes/comp-preamp.md``,
        ``notes/lock-offset-comparator-sampling.md``).
      - ``cal`` prints ``offset_comparator_pct`` (load and sampling time) and

@@ -1,7 +1,7 @@
 * lawtune: the whole IP, analog blocks, kit cells on vddd and the SAR co-simulated
 * The deck includes the kit's sky130_fd_sc_hd SPICE library and defines the d_cosim model
-* lawtune_sar_model (build/cosim/lawtune_sar_cosim.so). The kit's cell netlists carry no
-* junction areas.
+* lawtune_sar_model (build/cosim/lawtune_sar_cosim.so). The benches include the kit cells as laid
+* out (build/kitcells, make kitcells): the kit's cell netlists carry no junction areas or wiring.
 
 .subckt lawtune inp inn bpp bpn clk rst_n ibias done vdd vddd vss
 
@@ -12,21 +12,19 @@ xcore inp inn bpp bpn lpp lpn itail_in itail1 itail2 vcm calh calhb slice vdd vs
 xcomp gclk cal_en_buf bpp bpn dec decb vdd vss lawtune_comp
 
 * clock buffer, delay and gate
-* The eight delay gates (the comparator's clock about 3.3 ns after the tone's crossing at tt)
-* make it sample later: a late sample locks low, which offsets the comparator's own early sample
-* (about 1.7 ns before its clock's edge, its preamplifier's lag), the input path's lag, the
-* loop's compression at the calibration amplitude and the half cell (the cal bench prints each
-* share).
+* The five delay gates (the comparator's clock about 3.4 ns after the tone's crossing at tt, 2.4 to
+* 3.4 ns over the corners, with the kit cells as laid out) make it sample later: a late sample locks
+* low, which offsets the comparator's own early sample (about 1.7 ns before its clock's edge, its
+* preamplifier's lag), the input path's lag, the loop's compression at the calibration amplitude and
+* the half cell (the cal bench prints each share). Each gate adds about 0.59 ns at tt as laid out
+* (0.38 ns in the kit's netlist, which has no junctions or wiring): the count is set on the layout.
 xclkbuf clk vss vss vddd vddd clkb sky130_fd_sc_hd__clkbuf_4
 xdly1 clkb vss vss vddd vddd clkd1 sky130_fd_sc_hd__dlygate4sd3_1
 xdly2 clkd1 vss vss vddd vddd clkd2 sky130_fd_sc_hd__dlygate4sd3_1
 xdly3 clkd2 vss vss vddd vddd clkd3 sky130_fd_sc_hd__dlygate4sd3_1
 xdly4 clkd3 vss vss vddd vddd clkd4 sky130_fd_sc_hd__dlygate4sd3_1
 xdly5 clkd4 vss vss vddd vddd clkd5 sky130_fd_sc_hd__dlygate4sd3_1
-xdly6 clkd5 vss vss vddd vddd clkd6 sky130_fd_sc_hd__dlygate4sd3_1
-xdly7 clkd6 vss vss vddd vddd clkd7 sky130_fd_sc_hd__dlygate4sd3_1
-xdly8 clkd7 vss vss vddd vddd clkd8 sky130_fd_sc_hd__dlygate4sd3_1
-xgate clkd8 cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
+xgate clkd5 cal_en_buf vss vss vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
 
 * logic boundary
 * Bridges switch at 0.85 V with 10 ps: the kit cells around them give the real edges and delays.

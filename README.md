@@ -27,7 +27,7 @@ signoff/pending.
                                 +--> bpp/bpn (next stage, 0.5 pF)
                                 +--> preamplifier (en) + StrongARM + SR latch --> dec
  clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
-                        +--> eight delay gates --> clock gate (cal_en) --> comparator clock
+                        +--> five delay gates --> clock gate (cal_en) --> comparator clock
  ibias (10 uA) --> bias --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails of GmIn, Gm1, Gm2
  rst_n --> buffer --> boost_n: GmIn's reference x4 while in reset (start-up)
 ```

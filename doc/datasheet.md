@@ -25,7 +25,7 @@ every input pair for the slow and hot end of the range.
                                 +--> bpp/bpn (next stage, 0.5 pF)
                                 +--> preamplifier (en) + StrongARM + SR latch --> dec
  clk --> clock buffer --+--> SAR (SystemVerilog, falling edge) --> coarse, code[5:0], half, cal_en, done
-                        +--> eight delay gates --> clock gate (cal_en) --> comparator clock
+                        +--> five delay gates --> clock gate (cal_en) --> comparator clock
  ibias (10 uA) --> bias (constant-gm, trimmed per range) --> 6-bit DAC + half-LSB cell --> one PMOS mirror --> tails
  rst_n --> buffer --> boost_n: GmIn's reference x4 while in reset (start-up)
 ```

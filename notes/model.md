@@ -44,7 +44,7 @@ writes record.json in its run folder:
 | gin_a, its pole, gin_a in calibration mode | the source's drive through 500 ohm a side, referred to a current at BP |
 | n_loop, n_in | .noise at BP and at LP, less the source resistance, solved for the two node currents |
 | DAC units, the half cell | operating points of the DAC and bias at every code and with the half cell on, into copies of the core's three reference diodes |
-| sampling delay | the clock path of ip/lawtune.spice (buffer, eight delay gates, clock gate) into the comparator |
+| sampling delay | the clock path of ip/lawtune.spice (buffer, delay gates, clock gate, the kit cells as laid out) into the comparator |
 | compression (k_df) | BP's phase at 20 MHz in calibration mode at the tone's amplitude, comparator idle, against its .ac phase, at the setting that the model finds without it and without phi_comp |
 | phi_comp, the comparator's clocked input | BP's phase at 20 MHz in the same run with the comparator clocked and enabled against idle, plus w0 times where the comparator samples after its clock's edge (cal.aperture, the comparator alone): the fixture's comp_on drives its clock from vddd through 100 ohm with 0.2 ns edges, crossing half of vddd the sampling delay after the tone's rising zero crossing, and en high; the bench checks both runs' clock, enable and edge time |
 

@@ -1,0 +1,55 @@
+# The comparator's clock with the kit cells as laid out
+
+## Failure
+
+The calibration locked 0.7 to 2.1 % low once the top level's kit cells
+(clkbuf_4, the delay gates, dlclkp_1, the buf_2 and inv_2 drivers) were
+simulated as laid out, that is with the junctions and capacitance of the
+kit's own cell layouts extracted: a part at ff_hot with mismatch ended at
+19.395 MHz, below the 3 % limit, and every nominal corner one code (tt one
+range) lower than with the kit's cell netlists.
+
+## Cause
+
+The lock's clock share was counted on the kit's SPICE netlists of the cells,
+which carry no junction areas and no wiring. The comparator's clock arrived
+later than the budget assumed. Clock deck of the model bench (0.05 ns step,
+the comparator and its 15 fF wire as load), scratch run
+`signoff sim build/scratch/lawtune.toml clockpath` on c409511, 2026-12-26,
+delay after the clk pin in ns:
+
+| delay gates, cells | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 8, kit netlists | 3.398 | 2.870 | 2.505 | 2.483 | 3.260 |
+| 8, as laid out | 5.115 | 4.384 | 3.929 | 3.647 | 4.861 |
+| 5, as laid out | 3.361 | 2.962 | 2.693 | 2.419 | 3.202 |
+
+A delay gate adds about 0.58 ns at tt as laid out against 0.39 ns in the
+netlist. The lock moves by about -0.63 % of fc a nanosecond, so 1.6 to 1.7 ns
+more at tt and ff_hot moved every lock down by about 1 %.
+
+The benches had included the kit's cell netlists (the cal bench, the model
+bench's clock deck, the comparator share runs), and mismatch ran at tt
+alone, where margin was left.
+
+## Fix
+
+- layout/kit_cells.py (`make kitcells`) extracts the kit's own layouts of the
+  six cells that the IP and its benches use with Magic (junction areas and
+  perimeters, every capacitance, as the core is extracted), in the kit
+  library's port order; the cal, start-up and model benches include that file
+  in place of the kit's netlists.
+- The clock path has five delay gates in place of eight: as laid out they give
+  the delay that eight gave in the netlists, within -0.06 to +0.19 ns at the
+  five corners (the table), so the lock-offset budget stands as it was.
+- New rows in signoff/lawtune.toml: clock_delay (the model bench's clock deck,
+  2 to 4 ns; eight gates as laid out read 5.115, 4.384 and 4.861 ns at tt,
+  ss_hot and ff_hot, over it) and fc_cal_mismatch_ff_hot (five fixed mismatch
+  samples at ff_hot).
+- The cal and start-up decks set KLU's pivot threshold to 1e-2: with the
+  extracted cells' coupling capacitors KLU's default (1e-3) took 17110 Newton
+  iterations where the sparse solver took 7348 over the first 0.8 us at tt,
+  and at 1e-2 it takes 7350; BP agrees with the sparse solver's within 2 uV
+  over 3.6 us.
+
+## Runs
