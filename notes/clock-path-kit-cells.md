@@ -14,9 +14,10 @@ range) lower than with the kit's cell netlists.
 The lock's clock share was counted on the kit's SPICE netlists of the cells,
 which carry no junction areas and no wiring. The comparator's clock arrived
 later than the budget assumed. Clock deck of the model bench (0.05 ns step,
-the comparator and its 15 fF wire as load), scratch run
-`signoff sim build/scratch/lawtune.toml clockpath` on c409511, 2026-12-26,
-delay after the clk pin in ns:
+the comparator and its 15 fF wire as load), design run
+`python3 benches/clock_gates.py --config build/clock_gates` then
+`signoff sim build/clock_gates/lawtune.toml clock_gates --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`,
+2026-12-26, delay after the clk pin in ns:
 
 | delay gates, cells | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
