@@ -382,3 +382,10 @@ Review of the start-up and temperature-bias landing
      - moderate
      - Not answered yet (temperature-bias work).
      - open
+   * - K1
+     - The kit cells as laid out clock the comparator 3.6 to 5.1 ns late;
+       ff_hot parts lock below 19.4 MHz.
+     - serious
+     - Benches extract the kit's cell layouts; five delay gates, not eight
+       (``notes/clock-path-kit-cells.md``).
+     - ``clock_delay``, ``fc_cal_mismatch_ff_hot``

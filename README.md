@@ -60,11 +60,14 @@ vote. During the search the DAC's half-LSB cell is off and GmIn's signal gain
 is halved, which keeps the loop out of compression without moving any DC
 current; after done the half cell turns on, so the code rounds to the nearest
 step, and the comparator's clock stops. The comparator samples BP about
-1.7 ns before its clock's edge (its preamplifier's lag), so eight kit delay
-gates bring its clock about 3.3 ns after the tone's crossing at tt; that
-offsets the comparator's early sample, the input path's lag, the loop's
-compression and the half cell (the cal bench prints each share of the lock
-offset).
+1.7 ns before its clock's edge (its preamplifier's lag), so five kit delay
+gates bring its clock about 3.4 ns after the tone's crossing at tt (2.4 to
+3.4 ns over the corners, row clock_delay); that offsets the comparator's
+early sample, the input path's lag, the loop's compression and the half cell
+(the cal bench prints each share of the lock offset). The benches simulate
+the top level's kit cells as laid out: `make kitcells` (layout/kit_cells.py)
+extracts the kit's own layouts of the six cells used with Magic, with their
+junctions and capacitance, and the gate count is set on that extraction.
 
 At power-up the DAC runs GmIn at four times its current while rst_n is low,
 so that every bias node of the core settles within about 1.7 us; rst_n may be
@@ -195,7 +198,10 @@ Build everything from source, run the unit tests and the whole sign-off:
 
 `make layout` writes the drawn core to build/gds/lawtune_core.gds (never
 committed) and `make layout-png` renders layout/lawtune_core.png from it;
-`make test` draws it before the sign-off, which extracts it.
+`make test` draws it before the sign-off, which extracts it. `make kitcells`
+(part of `make all`) writes build/kitcells/sky130_fd_sc_hd_laid_out.spice,
+the kit cells that the top level and the benches use, extracted by Magic
+from the kit's own layouts; the cal, start-up and model benches include it.
 
 `make gmid` writes the gm/ID tables (nfet_01v8 and pfet_01v8, L from 0.15 to
 4 um, five corners) into build/gmid/. CI runs `.ci/run`, which installs what
@@ -226,6 +232,12 @@ alone:
 
     python3 model/lawtune_model.py build/signoff/lawtune.sim.model/spec/model/ff_cold/record.json
 
+The comparator clock's delay for several delay-gate counts, with the kit's
+cell netlists and with the cells as laid out (notes/clock-path-kit-cells.md):
+
+    python3 benches/clock_gates.py --config build/clock_gates
+    signoff sim build/clock_gates/lawtune.toml clock_gates --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0
+
 doc/plots.py draws the datasheet's curves from the run folders of a whole
 sign-off run, and the tuning curves from a sweep run at the five corners (it
 needs matplotlib, which CI does not install):
@@ -239,7 +251,7 @@ needs matplotlib, which CI does not install):
 | path | contents |
 |---|---|
 | ip/ | the SPICE subcircuits |
-| layout/ | the drawn core: its gdstk script and its picture (the GDS is built, never committed) |
+| layout/ | the drawn core: its gdstk script and its picture (the GDS is built, never committed); the kit cells' extraction |
 | rtl/ | the SAR, its d_cosim wrapper and the library build |
 | flow/ | the SAR's configuration and constraints for the stock OpenROAD flow, and the flow bench |
 | benches/ | ngspice decks, the calibration, model and logic benches (benches/logic/); lawtune_measure.py holds the measurements |

@@ -110,8 +110,9 @@ The drift bench finds each setting by the calibration's rule on small-signal
 then on), without the transient search's lock-offset shares, and holds it.
 
 The calibration compares BP with the tone's phase: the comparator's clock
-reaches it about 3.3 ns after the clk pin's rising edge at tt (eight delay
-gates), and the comparator samples BP about 1.7 ns before that edge (its
+reaches it about 3.4 ns after the clk pin's rising edge at tt (five delay
+gates, with the kit cells as laid out; 2.4 to 3.4 ns over the corners, row
+clock_delay), and the comparator samples BP about 1.7 ns before that edge (its
 preamplifier's lag of about 2.4 ns less its latch's own 0.55 ns), so the clock must rise at the tone's rising zero
 crossing. A clock that rises late locks low, by about 0.64 % a nanosecond at
 tt (the clock share's slope in the cal bench of the sign-off run below:
@@ -259,13 +260,17 @@ every corner:
   the die temperature has moved. The drift was simulated on .ac at settings
   that the calibration's rule finds on .ac, not with the whole IP's
   transient at each temperature.
-- Only the core is drawn and extracted. The DAC, comparator, bias, clock path
-  and the SAR are simulated as schematics and RTL, with the kit cells'
-  netlists, which carry no junction areas.
+- Only the core is drawn and extracted. The DAC, comparator and bias are
+  simulated as schematics, the SAR as RTL. The top level's kit cells (clock
+  buffer, delay gates, clock gate, drivers) are the kit's own cell layouts
+  extracted by Magic with their junctions and capacitance; the wiring
+  between them is not drawn, and the top level carries 15 fF on the
+  comparator's clock and 5 fF on dec as estimates.
 - Noise is from .noise with the setting held and the comparator's clock
   stopped, as the IP runs after done; no periodic noise analysis was run.
-- Mismatch was simulated at the typical corner with 8 fixed seeds on the
-  transistors, and once, outside the sign-off, at ss_cold and ff_cold
+- Mismatch was simulated on the transistors with 8 fixed seeds at the
+  typical corner and 5 at ff_hot (the lowest locks), and once, outside the
+  sign-off, at ss_cold and ff_cold
   (notes/review.md); the model covers 1000 seeds at every corner with sigmas from
   the kit's matching constants (notes/model.md).
 - The start-up was simulated with the supplies ramping in 100 ns and ibias on

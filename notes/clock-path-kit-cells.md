@@ -54,3 +54,25 @@ alone, where margin was left.
   over 3.6 us.
 
 ## Runs
+
+Design runs of the cal bench on the extracted core, 2026-12-26:
+
+- Eight gates as laid out (the tree of c409511 with the KLU pivot threshold,
+  `signoff sim signoff/lawtune.toml cal --corner ff_hot --samples 5 -j 4`,
+  stopped after three samples): the nominal part at (L, 13), 19.571 MHz;
+  samples 1 to 3 at (L, 13) 19.385, (L, 12) 19.395 and (L, 14) 19.544 MHz.
+  fc_cal_mismatch_ff_hot fails on samples 1 and 2.
+- Five gates (the tree of 77787c8, `signoff sim signoff/lawtune.toml cal
+  --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5`, and `--corner
+  ff_hot --samples 5 -j 3 --out build/signoff/ffhot_mm`): tt (H, 20)
+  19.863 MHz, ss_hot (H, 44) 19.896, ff_hot (L, 14) 19.849, the settings and
+  figures that the kit netlists and eight gates gave; ss_cold found (H, 40)
+  and ff_cold (L, 16), the same settings, but both runs were cut by the
+  bench's 20-minute time-out in their last analyses, with eleven runs on the
+  8 cores. The five samples at ff_hot end at 19.658, 19.696, 19.821, 19.792
+  and 19.819 MHz (codes 13 to 15 in range L).
+- Run time of the calibration transient (12.1 us) at ff_cold, three runs
+  side by side: 818 s and 163594 Newton iterations with the cells as laid out
+  and the pivot threshold at 1e-2, 848 s and 165958 with the kit netlists at
+  the default threshold. The cal bench's time-out is 30 minutes, as the cold
+  corners' whole bench took over 20 with the cores shared.
