@@ -78,67 +78,68 @@ against the vote's setting held and settled.
 ## Results
 
 All figures below come from the sign-off run of `.ci/run` on a clean clone of
-d72b7df with a HOME that held only what an earlier run's tools had written
-(.klayout, .local, .rustup), made on 2026-12-25 (37 min 43 s on this
-machine's 8 cores, shared during the run with design runs of this change;
-the run before it, on 594ac70, took 25 min 10 s): the sign-off of
+afee926 with an empty HOME and ../shared beside it, made on 2026-12-26
+(82 min 51 s on this machine's 8 cores, no other simulation running): the sign-off of
 signoff/lawtune.toml (SIGNOFF OPEN on its own rows drift, im3_found and
 im3_ranges, which stand in signoff/pending; its five planted faults caught)
 and of signoff/lawtune_core.toml (SIGNOFF PASS, its planted LVS fault
-caught). The transistor rows ran on the
-**extracted** core (drawn by layout/lawtune_core.py, extracted by Magic)
-with the DAC, comparator and bias as schematics; signoff labels these rows
-"met on the schematic" because those three blocks are not drawn. core_q is
-the core alone, extracted, from its own bench. The table was printed by
-`python3 doc/plots.py BUILD_SIGNOFF --table` from the run's values.csv files;
-corners are those of signoff/lawtune.limits.toml. The run of `.ci/run` on a
-clean clone of 5b1b1a3 (the same circuits and benches, the CM posts' E8 rule
-and documents since) with an empty HOME printed the same table, green (rc 0),
-in 35 min 44 s alone on the 8 cores: over the 30 minutes that CI is to take
-(signoff/pending, ci-time).
+caught). The transistor rows ran on the **extracted** core (drawn by
+layout/lawtune_core.py, extracted by Magic) with the DAC, comparator and bias
+as schematics and the top level's kit cells as laid out (layout/kit_cells.py);
+signoff labels these rows "met on the schematic" because those three blocks
+are not drawn. core_q is the core alone, extracted, from its own bench. The
+table was printed by `python3 doc/plots.py BUILD_SIGNOFF --table` from the
+run's values.csv files; corners are those of signoff/lawtune.limits.toml.
+The run is over the 30 minutes that CI is to take (signoff/pending, ci-time).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8629 |  |  |  |  |
-| fc_cal | at least 19.4, at most 20.6 MHz | 19.8629 | 19.8964 | 20.0526 | 20.146 | 19.8486 |
-| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7593 to 20.0313 (8 mismatch samples) |  |  |  |  |
-| cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
+| fc_cal | at least 19.4, at most 20.6 MHz | 19.8629 | 19.8964 | 20.0526 | 20.1392 | 19.8486 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7215 to 20.0313 (8 mismatch samples) |  |  |  |  |
+| cal_time | at most 10 us | 9.3764 | 9.3764 | 9.3766 | 9.3763 | 9.3763 |
 | fc_uncal | reported MHz | 22.6995 | 18.2074 | 18.5021 | 28.5827 | 27.2355 |
-| q | at least 8, at most 12  | 10.847 | 9.385 | 10.988 | 11.104 | 9.616 |
-| gain | at least -3, at most 3 dB | 1.041 | 1.325 | 0.695 | -0.638 | -0.225 |
-| noise | at most 160 nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
-| noise_stretch | at most 120 (stretch) nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
-| im3 | at most -40 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| q | at least 8, at most 12  | 10.847 | 9.385 | 10.988 | 11.108 | 9.616 |
+| gain | at least -3, at most 3 dB | 1.041 | 1.325 | 0.695 | -0.637 | -0.225 |
+| noise | at most 160 nV/rtHz | 116.5 | 105.19 | 101.54 | 132.28 | 143.61 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 116.5 | 105.19 | 101.54 | 132.28 | 143.61 |
+| im3 | at most -40 dBc | -48.67 | -56.78 | -44.02 | -45.15 | -59.16 |
 | power | at most 2.7 mW | 1.8272 |  |  |  |  |
 | cmfb_pm | at least 45 deg | 72.4 to 80.43 (4 values) | 74.04 to 89.04 (4 values) | 75.71 to 82.92 (4 values) | 70.81 to 73.78 (4 values) | 71.44 to 87.74 (4 values) |
 | loop_ring | at most 30  | 9.36 to 11.37 (5 values) | 8.066 to 10.79 (5 values) | 10.24 to 11.44 (5 values) | 10.51 to 12.18 (5 values) | 2.808 to 11.13 (5 values) |
 | model_agree | at most 1.5 % | 0.001 |  |  |  |  |
-| model_cal | at most 3 % | 0.917 | 0.87 | 1.803 | 1.468 | 1.214 |
+| model_cal | at most 3 % | 0.917 | 0.844 | 1.668 | 1.508 | 1.214 |
 | logic_bench | at most 0  | 0 |  |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |  |
 | flow_setup | at least 0 ns | 6.3536 |  |  |  |  |
 | flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
-| startup_cm | at most 20 mV | 0.234 | 0.3867 | 1.1824 | 0.1663 | 0.0682 |
-| startup_amp | at most 5 % | 0.1253 | 0.0659 | 0.108 | 0.0322 | 0.0041 |
+| startup_cm | at most 20 mV | 0.2341 | 0.3864 | 1.1823 | 0.1664 | 0.0683 |
+| startup_amp | at most 5 % | 0.1229 | 0.0676 | 0.1032 | 0.036 | 0.0019 |
 | startup_reference | at most 1 % | 0.002 | 0.0014 | 0.0029 | 0.002 | 0 |
+| clock_delay | at least 2, at most 4 ns | 3.361 | 2.962 | 2.693 | 2.419 | 3.202 |
+| fc_cal_mismatch_ff_hot | at least 19.4, at most 20.6 MHz |  |  |  |  | 19.6579 to 19.8213 (5 mismatch samples) |
 | drift | at most 2 % | 2.272 | 4.688 | 4.688 | 4.41 | 4.392 |
 | supply_step | at most 1 % | 0.642 | 0.604 | 0.702 | 0.726 | 0.687 |
-| im3_found | at most -46 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| im3_found | at most -46 dBc | -48.67 | -56.78 | -44.02 | -45.15 | -59.16 |
 | im3_ranges | at most -46 dBc | -47.2 | -56.49 | -44.06 | -39.74 | -58.58 |
 | core_q | at least 8, at most 12  | 10.818 | 9.344 | 10.974 | 11.083 | 9.561 |
 
 The calibration found (coarse bit, code): tt 1, 20; ss_hot 1, 44; ss_cold 1,
 40; ff_cold 0, 16; ff_hot 0, 14 (the model the same range and at most one
-code apart). tt now takes range H: the loop pairs' slices are a quarter of
-their pairs (notes/im3-ranking.md), so range H reaches lower, and tt's lock
-sits at the coarse vote's held code; seven of the eight mismatch samples at
-tt take range H (codes 20 to 22) and one range L (code 31). Power at tt is
-1.83 mW (range H, code 20); ss_hot draws 2.97 mW at (H, 44).
+code apart). tt's lock sits at the coarse vote's held code, so a part at tt
+takes either range: six of the eight mismatch samples at tt take range H
+(codes 20 to 22) and two range L (code 31). Power at tt is 1.83 mW in range H
+(code 20; 1.83 to 1.86 mW for the six samples there) and 2.29 and 2.34 mW in
+range L (the two samples at code 31); ss_hot draws 2.97 mW at (H, 44). At
+ff_hot the five mismatch samples end at 19.66 to 19.82 MHz (codes 13 to 15,
+range L). The comparator's clock comes 3.36 ns after the clk pin at tt and
+2.42 to 3.36 ns over the corners (row clock_delay, the model bench's clock
+deck with the kit cells as laid out).
 
 IM3 at the found setting meets the specification's -40 dBc at every corner
 and misses the project's -46 dBc at ss_cold (-44.02 dBc, range H) and
-ff_cold (-45.13, range L); at ff_cold's range-H lock, which a part of that
+ff_cold (-45.15, range L); at ff_cold's range-H lock, which a part of that
 process does not take, it reads -39.74 dBc (im3_ranges). The ranking of the
 shares, the candidates, their costs and the three recorded attempts are in
 notes/im3-ranking.md; the crossings' figures in notes/crossings.md.
@@ -151,7 +152,7 @@ there. The drift row is missed at every corner (2.27 % at tt, 4.69 % at the
 slow corners, up to 4.41 % at the fast ones, against 2 %): the bias's
 per-range trim was set for the old range-H density, and the reference is the
 temperature-bias work's. The lock offset's systematic shares miss their
-+-0.5 % target at ss_cold (+0.80 %) and ff_cold (+1.29 %). Range H's locks
++-0.5 % target at ss_cold (+0.79 %) and ff_cold (+1.26 %). Range H's locks
 sit near the top of the codes a calibration ends on at the hot slow end
 ((H, 44) at ss_hot, (H, 51) at ff with high R and C at 85 C). Each of these
 stands in signoff/pending with its figures. The core's area is 350.0 x 217.0

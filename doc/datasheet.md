@@ -114,9 +114,9 @@ reaches it about 3.4 ns after the clk pin's rising edge at tt (five delay
 gates, with the kit cells as laid out; 2.4 to 3.4 ns over the corners, row
 clock_delay), and the comparator samples BP about 1.7 ns before that edge (its
 preamplifier's lag of about 2.4 ns less its latch's own 0.55 ns), so the clock must rise at the tone's rising zero
-crossing. A clock that rises late locks low, by about 0.64 % a nanosecond at
+crossing. A clock that rises late locks low, by about 0.58 % a nanosecond at
 tt (the clock share's slope in the cal bench of the sign-off run below:
--2.14 % for 3.32 ns at Q 9.8). After done the setting no longer
+-1.90 % for 3.29 ns at Q 10.8). After done the setting no longer
 depends on the tone or the clock, because the comparator's clock is gated off
 and the SAR holds; the benches keep both running, so that case was not
 simulated without them.
@@ -124,13 +124,15 @@ simulated without them.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-of d72b7df, made on 2026-12-25 (37 min 43 s on this machine's 8 cores, shared
-with design runs),
+of afee926, made on 2026-12-26 with an empty HOME (82 min 51 s on this machine's
+8 cores),
 which ran `signoff run` on signoff/lawtune.toml (SIGNOFF OPEN on the
 project's own rows drift, im3_found and im3_ranges, which stand in
 signoff/pending) and on signoff/lawtune_core.toml. The transistor rows ran on
 the **extracted** core, drawn by layout/lawtune_core.py and extracted by
-Magic, with the DAC, comparator and bias as schematics; signoff's own table
+Magic, with the DAC, comparator and bias as schematics and the top level's
+kit cells as laid out (the kit's own cell layouts extracted by Magic,
+layout/kit_cells.py); signoff's own table
 marks them "schematic" because those three blocks are not drawn. core_q is
 the drawn core alone, from its own bench. model_agree and model_cal come from
 the model on block runs of the same kind; the logic and flow rows from the
@@ -142,31 +144,33 @@ project's own rows (signoff/lawtune.toml). The table was printed by
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | fc_cal_tt | at least 19.4, at most 20.6 MHz | 19.8629 |  |  |  |  |
-| fc_cal | at least 19.4, at most 20.6 MHz | 19.8629 | 19.8964 | 20.0526 | 20.146 | 19.8486 |
-| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7593 to 20.0313 (8 mismatch samples) |  |  |  |  |
-| cal_time | at most 10 us | 9.3763 | 9.3764 | 9.3764 | 9.3762 | 9.3763 |
+| fc_cal | at least 19.4, at most 20.6 MHz | 19.8629 | 19.8964 | 20.0526 | 20.1392 | 19.8486 |
+| fc_cal_mismatch | at least 19.4, at most 20.6 MHz | 19.7215 to 20.0313 (8 mismatch samples) |  |  |  |  |
+| cal_time | at most 10 us | 9.3764 | 9.3764 | 9.3766 | 9.3763 | 9.3763 |
 | fc_uncal | reported MHz | 22.6995 | 18.2074 | 18.5021 | 28.5827 | 27.2355 |
-| q | at least 8, at most 12  | 10.847 | 9.385 | 10.988 | 11.104 | 9.616 |
-| gain | at least -3, at most 3 dB | 1.041 | 1.325 | 0.695 | -0.638 | -0.225 |
-| noise | at most 160 nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
-| noise_stretch | at most 120 (stretch) nV/rtHz | 116.5 | 105.19 | 101.54 | 132.26 | 143.61 |
-| im3 | at most -40 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| q | at least 8, at most 12  | 10.847 | 9.385 | 10.988 | 11.108 | 9.616 |
+| gain | at least -3, at most 3 dB | 1.041 | 1.325 | 0.695 | -0.637 | -0.225 |
+| noise | at most 160 nV/rtHz | 116.5 | 105.19 | 101.54 | 132.28 | 143.61 |
+| noise_stretch | at most 120 (stretch) nV/rtHz | 116.5 | 105.19 | 101.54 | 132.28 | 143.61 |
+| im3 | at most -40 dBc | -48.67 | -56.78 | -44.02 | -45.15 | -59.16 |
 | power | at most 2.7 mW | 1.8272 |  |  |  |  |
 | cmfb_pm | at least 45 deg | 72.4 to 80.43 (4 values) | 74.04 to 89.04 (4 values) | 75.71 to 82.92 (4 values) | 70.81 to 73.78 (4 values) | 71.44 to 87.74 (4 values) |
 | loop_ring | at most 30  | 9.36 to 11.37 (5 values) | 8.066 to 10.79 (5 values) | 10.24 to 11.44 (5 values) | 10.51 to 12.18 (5 values) | 2.808 to 11.13 (5 values) |
 | model_agree | at most 1.5 % | 0.001 |  |  |  |  |
-| model_cal | at most 3 % | 0.917 | 0.87 | 1.803 | 1.468 | 1.214 |
+| model_cal | at most 3 % | 0.917 | 0.844 | 1.668 | 1.508 | 1.214 |
 | logic_bench | at most 0  | 0 |  |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |  |
 | flow_setup | at least 0 ns | 6.3536 |  |  |  |  |
 | flow_hold | at least 0 ns | 0.3206 |  |  |  |  |
-| startup_cm | at most 20 mV | 0.234 | 0.3867 | 1.1824 | 0.1663 | 0.0682 |
-| startup_amp | at most 5 % | 0.1253 | 0.0659 | 0.108 | 0.0322 | 0.0041 |
+| startup_cm | at most 20 mV | 0.2341 | 0.3864 | 1.1823 | 0.1664 | 0.0683 |
+| startup_amp | at most 5 % | 0.1229 | 0.0676 | 0.1032 | 0.036 | 0.0019 |
 | startup_reference | at most 1 % | 0.002 | 0.0014 | 0.0029 | 0.002 | 0 |
+| clock_delay | at least 2, at most 4 ns | 3.361 | 2.962 | 2.693 | 2.419 | 3.202 |
+| fc_cal_mismatch_ff_hot | at least 19.4, at most 20.6 MHz |  |  |  |  | 19.6579 to 19.8213 (5 mismatch samples) |
 | drift | at most 2 % | 2.272 | 4.688 | 4.688 | 4.41 | 4.392 |
 | supply_step | at most 1 % | 0.642 | 0.604 | 0.702 | 0.726 | 0.687 |
-| im3_found | at most -46 dBc | -48.66 | -56.81 | -44.02 | -45.13 | -59.15 |
+| im3_found | at most -46 dBc | -48.67 | -56.78 | -44.02 | -45.15 | -59.16 |
 | im3_ranges | at most -46 dBc | -47.2 | -56.49 | -44.06 | -39.74 | -58.58 |
 | core_q | at least 8, at most 12  | 10.818 | 9.344 | 10.974 | 11.083 | 9.561 |
 
@@ -190,15 +194,19 @@ reference at the first edge); drift is the worst change of fc over -40 to 85
 C at the setting found at -40, 27 or 85 C and held, supply_step the change
 for a 0.1 V supply step within 1.7 to 1.9 V (both on .ac, the drift bench);
 core_q is the drawn core's Q at the setting the calibration's rule finds from
-its .ac. At ff_hot loop_ring's 2.8 is read at (L, 63), where the core does
+its .ac; clock_delay is the comparator's clock after the clk pin's rising
+edge through the top level's clock path as laid out (the model bench's clock
+deck, 0.05 ns step), and fc_cal_mismatch_ff_hot the centre frequency after
+calibration of five fixed mismatch samples at ff_hot. At ff_hot loop_ring's 2.8 is read at (L, 63), where the core does
 not hold its common mode; no search reaches that code there
 (notes/top-codes-ff-hot.md).
 
 The calibration found these settings (coarse bit, code): tt 1, 20; ss_hot 1,
 44; ss_cold 1, 40; ff_cold 0, 16; ff_hot 0, 14. The model found the same
 range, and the code within one, at every corner. Of the eight mismatch
-samples at tt, seven take range H (codes 20 to 22) and one range L (code
-31): tt's lock lies at the coarse vote's held code.
+samples at tt, six take range H (codes 20 to 22) and two range L (code 31):
+tt's lock lies at the coarse vote's held code. The five samples at ff_hot
+end at codes 13 to 15 of range L, 19.66 to 19.82 MHz.
 
 ## Area and power
 
@@ -206,6 +214,7 @@ samples at tt, seven take range H (codes 20 to 22) and one range L (code
 |---|---|---|
 | core area, drawn | 0.0757 mm2 (75662 um2; 350.0 x 217.0 um) | signoff's figure lawtune_core.area_um2 in the run above, and the layout script's bounding box |
 | supply power at tt, 1.8 V, 27 C, on vdd, range H at code 20 (the setting found) | 1.83 mW | cal bench, averaged over whole tone cycles after done, the run above |
+| supply power at tt for each range that its mismatch samples take | range H (codes 20 to 22, six samples): 1.83 to 1.86 mW; range L (code 31, two samples): 2.29 and 2.34 mW | cal bench's lock runs of fc_cal_mismatch, the same run |
 | supply power at the other corners after calibration | 2.97 (ss_hot, (H, 44)), 1.55 (ss_cold), 1.38 (ff_cold), 2.31 mW (ff_hot) | cal bench, the same run |
 | the bias block's own current on vdd at tt, 27 C (multiplier, its output of which 15.7 uA is the DAC's reference, supply copy, vcm string, start-up pull-up) | 45 uA, besides the bench's 10 uA | an operating point of the block alone into the DAC's diode, design run |
 | comparator while calibrating, en high | 31.6 uW at tt, 22.7 uW at ss_cold, 42 uW at ff_cold | benches/comp.sp and the comparator share runs (notes/comp-preamp.md), schematic |
@@ -219,10 +228,11 @@ after done (en low, 2.4 nW at tt).
 ## Curves
 
 The curves are drawn by doc/plots.py from the run folders of the table's
-sign-off run (.ci/run on a clean clone of d72b7df; extracted core, DAC,
-comparator and bias as schematics), the tuning curves from
-`signoff sim signoff/lawtune.toml sweep --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
---samples 0` on the same circuits, 2026-12-25.
+sign-off run (.ci/run on a clean clone of afee926; extracted core, DAC,
+comparator and bias as schematics, kit cells as laid out), the tuning curves
+from `signoff sim signoff/lawtune.toml sweep --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--samples 0` on the circuits of d72b7df, 2026-12-25 (the sweep holds the
+core, DAC and bias alone, which are unchanged since, and was not run again).
 
 Response at the found setting of every corner:
 

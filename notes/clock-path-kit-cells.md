@@ -76,3 +76,15 @@ Design runs of the cal bench on the extracted core, 2026-12-26:
   and the pivot threshold at 1e-2, 848 s and 165958 with the kit netlists at
   the default threshold. The cal bench's time-out is 30 minutes, as the cold
   corners' whole bench took over 20 with the cores shared.
+
+Sign-off run of `.ci/run` on a clean clone of afee926 (empty HOME, ../shared
+beside it), 2026-12-26, green: the settings found are those of the kit
+netlists with eight gates at every corner (tt (H, 20) 19.863 MHz, ss_hot
+(H, 44) 19.896, ss_cold (H, 40) 20.053, ff_cold (L, 16) 20.139, ff_hot
+(L, 14) 19.849); fc_cal_mismatch 19.72 to 20.03 MHz at tt (two of eight
+samples in range L, 2.29 and 2.34 mW; range H 1.83 to 1.86 mW);
+fc_cal_mismatch_ff_hot 19.66 to 19.82 MHz; clock_delay 2.42 to 3.36 ns. The
+lock offset's systematic shares: +0.52 (tt), -0.04 (ss_hot), +0.79
+(ss_cold), +1.26 (ff_cold) and +0.09 % (ff_hot), against +0.50, +0.10,
++0.80, +1.29 and -0.05 % before. The run took 82 min 51 s (signoff/pending,
+ci-time).
