@@ -154,7 +154,7 @@ per-range trim was set for the old range-H density, and the reference is the
 temperature-bias work's. The lock offset's systematic shares miss their
 +-0.5 % target at ss_cold (+0.79 %) and ff_cold (+1.26 %). Range H's locks
 sit near the top of the codes a calibration ends on at the hot slow end
-((H, 44) at ss_hot, (H, 51) at ff with high R and C at 85 C). Each of these
+((H, 44) at ss_hot, (H, 52) at ff with high R and C at 85 C, notes/crossings.md). Each of these
 stands in signoff/pending with its figures. The core's area is 350.0 x 217.0
 um, 0.0757 mm2 (75662 um2, signoff's figure; DRC clean in the kit's KLayout deck and in Magic, LVS matched
 by netgen). The runs behind these figures are in notes/review.md.

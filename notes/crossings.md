@@ -154,3 +154,24 @@ misses the project's -46 (im3_found's row reads the five corners only; the
 specification's -40 is met). The drift row misses at the crossings as at the
 corners (signoff/pending, drift). The start-up rows and ring Q meet their
 limits at every crossing.
+
+## Kit cells as laid out and five delay gates (cal and startup, 2026-12-26)
+
+`python3 benches/crossings.py build/crossings` then `signoff sim
+build/crossings/lawtune.toml cal startup --corner
+ss_lowrc_hot,ss_lowrc_cold,ff_highrc_cold,ff_highrc_hot --samples 0 -j 8` on
+the extracted core of 5b29e3c (notes/clock-path-kit-cells.md). cmfb, ring and
+drift hold no kit cells and were not run again.
+
+| crossing | found (range, code) | fc (MHz) | Q | IM3 (dBc) | power (mW) | lock offset, systematic (%) | clock delay, cal bench (ns) | startup cm (mV) / amp (%) / reference (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_lowrc_hot | L, 10 | 19.75 | 9.67 | -60.55 | 2.45 | +0.00 | 3.375 | 0.064 / 0.029 / 0.0007 |
+| ss_lowrc_cold | L, 12 | 20.10 | 11.19 | -46.22 | 1.30 | +0.92 | 3.025 | 0.145 / 0.024 / 0.0018 |
+| ff_highrc_cold | H, 48 | 20.20 | 10.81 | **-42.33** | 1.66 | +1.15 | 2.342 | 5.87 / 0.458 / 0.0033 |
+| ff_highrc_hot | H, 52 | 19.97 | 9.29 | -55.30 | 2.79 | +0.12 | 3.168 | 0.615 / 0.098 / 0.0000 |
+
+The settings are those of the kit netlists with eight gates but at
+ff_highrc_hot, one code higher ((H, 51), 19.86 MHz before): its lock lies
+within one step of where it was. fc lies within 19.75 to 20.20 MHz, and the
+start-up rows are met at the four crossings. ff_highrc_cold's IM3 (-42.33 dBc
+against -42.29) stays in signoff/pending (crossings-top-codes).
