@@ -17,6 +17,16 @@ def environment(bench, name):
     return value
 
 
+def without_faults(config):
+    """A copy of a sign-off configuration's TEXT without its [[fault]] entries (each with its comment
+    line above it, all after the benches and rows): the faults belong to the sign-off, and a scratch
+    run only simulates."""
+    parts = re.split(r"(?m)^# [^\n]*\n\[\[fault\]\]", config)
+    if len(parts) < 2:
+        raise ValueError("configuration: no commented [[fault]] entry")
+    return parts[0]
+
+
 def kit_cells(bench):
     """The path of the kit's standard cells as laid out; a bench cannot run without them."""
     if not os.path.exists(KIT_CELLS):

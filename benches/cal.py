@@ -25,6 +25,13 @@ T_TWO_TONE = 3.02e-6  # 1 us (six decay times) to settle, then 2 us: whole cycle
 T_TWO_TONE_START = 1.0e-6
 LOGIC_THRESHOLD = 0.85
 
+# KLU: the same waveforms within 0.1 mV, about 15 % faster on the extracted core; ngspice's noise
+# analysis needs the sparse solver. With the kit cells as laid out KLU's default pivot threshold
+# (pivrel 1e-3) doubles the Newton iterations; at 1e-2 BP is the sparse solver's within 2 uV over the
+# first 3.6 us at tt, in 0.7 of its time (notes/clock-path-kit-cells.md)
+SOLVER = """option klu
+option pivrel=1e-2"""
+
 # .ac of BP at the code held, written to NAME.dat
 AC_HELD = """reset
 ac dec 200 10e6 45e6
@@ -134,12 +141,7 @@ wrdata tran_vote.dat vbp v(xip.gclk) iref
 CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
-* KLU: the same waveforms within 0.1 mV, about 15 % faster on the extracted core; ngspice's
-* noise analysis needs the sparse solver. With the kit cells as laid out KLU's default pivot
-* threshold (pivrel 1e-3) doubles the Newton iterations; at 1e-2 BP is the sparse solver's within
-* 2 uV over the first 3.6 us at tt, in 0.7 of its time
-option klu
-option pivrel=1e-2
+{solver}
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when A devices (the SAR's d_cosim and
 * its bridges) are present; the analog parts keep SPICE's default time-step control here
 set xtrtol=7
@@ -358,7 +360,7 @@ def deck_text(text, title, **fields):
         raise SystemExit(f"cal: {COSIM} is missing (make cosim)")
     return text.format(title=title, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                        root=ROOT, cosim=COSIM, cells=bench_run.kit_cells("cal"), t_release=T_RELEASE, f_tone=F_TONE,
-                       clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n", **fields)
+                       clock_delay=f"{49.9 + CLOCK_LATE_NS:.4f}n", solver=SOLVER, **fields)
 
 
 def settled_vote(folder, vddd, sampling):

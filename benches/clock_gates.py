@@ -40,8 +40,11 @@ def with_gates(path, gates):
 def config(out_dir):
     with open(os.path.join(ROOT, "signoff", "lawtune.toml")) as handle:
         text = handle.read()
-    # the faults belong to the sign-off; the clock path needs the core's schematic only
-    text = re.split(r"(?m)^# [^\n]*\n\[\[fault\]\]", text)[0]
+    try:
+        text = bench_run.without_faults(text)
+    except ValueError as error:
+        raise SystemExit(f"clock_gates: signoff/lawtune.toml: {error}")
+    # the clock path needs the core's schematic only
     text, count = re.subn(r'(?m)^\[\[cell\]\]\nname = "lawtune_core"\nlayout = "[^"]*"\n', "", text)
     if count != 1:
         raise SystemExit("clock_gates: signoff/lawtune.toml has no [[cell]] entry of the drawn core")
@@ -64,10 +67,8 @@ def main():
             deck = model.CLOCK_DECK.format(header=header, netlist=netlist, cells=library,
                                            clock_path=with_gates(path, gates))
             bench_run.ngspice("clock_gates", folder, name, deck)
-            os.replace(os.path.join(folder, "clock.dat"), os.path.join(folder, f"{name}.dat"))
-            os.symlink(f"{name}.dat", os.path.join(folder, "clock.dat"))
             delay = model.sampling_record(folder, vddd)["delay_s"]
-            os.remove(os.path.join(folder, "clock.dat"))
+            os.replace(os.path.join(folder, "clock.dat"), os.path.join(folder, f"{name}.dat"))
             print(f"delay_{cells}_{gates}_ns = {1e9 * delay:.3f}")
 
 

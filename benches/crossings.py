@@ -12,6 +12,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_run  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # the resistor and MIM corners against the transistors' own, each at the supply that is worse for it
@@ -51,8 +54,11 @@ def main(out_dir):
                             f'include = "{out_rel}/lawtune.limits.toml"', config)
     if count != 1:
         raise SystemExit("crossings: signoff/lawtune.toml has no include of signoff/lawtune.limits.toml")
-    # the faults belong to the sign-off; a scratch run only simulates, in run folders of its own name
-    config = re.split(r"(?m)^# [^\n]*\n\[\[fault\]\]", config)[0]
+    # a scratch run only simulates, in run folders of its own name
+    try:
+        config = bench_run.without_faults(config)
+    except ValueError as error:
+        raise SystemExit(f"crossings: signoff/lawtune.toml: {error}")
     config = 'name = "crossings"\n' + config
     os.makedirs(out_dir, exist_ok=True)
     with open(os.path.join(out_dir, "lawtune.limits.toml"), "w") as handle:

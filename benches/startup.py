@@ -26,9 +26,7 @@ HELD = cal.VOTE_HELD.replace(HELD_TRAN, "save v(xip.lpp) v(xip.lpn) v(xip.vcm)\n
 CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
-* KLU with the cal bench's pivot threshold (benches/cal.py)
-option klu
-option pivrel=1e-2
+{solver}
 set xtrtol=7
 
 * power-up, the reset released at t_release, up to half a period after the coarse vote's last sample

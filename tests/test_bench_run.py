@@ -37,3 +37,16 @@ def test_ngspice_failure_names_bench_and_log(tmp_path):
     deck = "* missing include\n.include nokit_models_that_do_not_exist.spice\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"
     with pytest.raises(SystemExit, match=r"cal: ngspice failed \(1\), see .*broken\.log"):
         bench_run.ngspice("cal", str(tmp_path), "broken", deck)
+
+
+def test_without_faults_keeps_benches_and_rows():
+    config = ('[[bench]]\nname = "cal"\n\n[[spec]]\nname = "q"\n\n'
+              '# a fault\n[[fault]]\npatch = "a.patch"\n\n# another\n[[fault]]\npatch = "b.patch"\n')
+    kept = bench_run.without_faults(config)
+    assert "[[fault]]" not in kept and "a.patch" not in kept
+    assert '[[bench]]\nname = "cal"' in kept and '[[spec]]\nname = "q"' in kept
+
+
+def test_without_faults_refuses_a_configuration_without_faults():
+    with pytest.raises(ValueError):
+        bench_run.without_faults('[[bench]]\nname = "cal"\n')
