@@ -34,15 +34,13 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render_png.py $(BUILD)/gds/lawtune_core.gds layout/lawtune_core.png
 
-# unit tests, then the sign-offs of the drawn core and of the whole circuit side by side (the core's
-# is printed after the whole circuit's); either failing fails the target
+# unit tests, then the sign-off of the drawn core and that of the whole circuit, one after the other,
+# so that the whole circuit's verdict ends the output; either failing fails the target
 test: all gmid layout
 	$(PYTHON) -m pytest -q tests
-	mkdir -p $(BUILD)
-	signoff run signoff/lawtune_core.toml > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/lawtune_core.toml; core=$$?; \
 	signoff run signoff/lawtune.toml; whole=$$?; \
-	wait $$core; status=$$?; cat $(BUILD)/signoff_core.log; \
-	[ $$whole -eq 0 ] && [ $$status -eq 0 ]
+	[ $$core -eq 0 ] && [ $$whole -eq 0 ]
 
 clean:
 	rm -rf $(BUILD)

@@ -206,7 +206,8 @@ from the kit's own layouts; the cal, start-up and model benches include it.
 
 `make gmid` writes the gm/ID tables (nfet_01v8 and pfet_01v8, L from 0.15 to
 4 um, five corners) into build/gmid/. CI runs `.ci/run`, which installs what
-the checks use, runs `make test` and prints signoff/pending. Other benches
+the checks use, prints signoff/pending and runs `make test` (the drawn core's
+sign-off, then the whole circuit's, whose verdict ends the output). Other benches
 run one at a time at any corner, for example
 
     signoff sim signoff/lawtune.toml sweep --corner ss_hot
