@@ -59,3 +59,47 @@ so how the transient's tolerance reaches them has not been traced; the shift
 is 0.08 % of fc, a twentieth of a code step there.
 
 Not tried: a looser reltol, or fewer, wider fingers in the drawn input pairs.
+
+## Time-out in CI (2026-12-26)
+
+Failure: CI's run of e4f1940 ended red, exit 2 after 6139 s. The part of
+its output that was kept held the drawn core's sign-off (SIGNOFF PASS),
+make's error from the test target and the open list; the whole circuit's
+sign-off had printed earlier, so which of its items failed was not seen.
+
+Likely cause (not proven, as the failing item was not seen): a run's
+time-out. In the sign-off run of afee926 here (82 min 51 s, all green), the
+file times of each run folder give the cal bench's ff_cold run 1725 s
+against its 30-minute time-out: 1004 s of calibration transient with eight
+runs sharing the 8 cores, then 720 s of .ac, .noise and the large-tone, the
+clocked, the vote and the two-tone transients (94, 126, 145 and 218 s). The
+start-up bench's ff_cold run took 492 s of its 10 minutes and the model
+bench's tt run 799 s of its 25. CI's run took 6139 s against 4971 s here,
+about a quarter slower, which is enough to carry the ff_cold run past 30
+minutes. The commits after afee926 changed the generated decks in comment
+lines only.
+
+Fix: the time-outs are about twice the longest run seen here (cal 60, start-up
+20, model 30 minutes). The drawn core's sign-off now runs before the whole
+circuit's and .ci/run prints the open list first, so that the whole
+circuit's check lines and verdict end CI's output. Nothing was made faster:
+CI's time stays in the open list (ci-time).
+
+Where the time goes: the calibration deck of tt cut to 3 us (stopped after the
+transient, `rusage all`), alone on the machine: 186 s, 5947 time points (589
+rejected), 29055 Newton iterations, 4361 equations; device loading 146 s,
+factoring 15 s, solving 4 s. About 5 ms a load, for the roughly 680 MOSFETs
+of the extracted core and those of the DAC, bias, comparator and kit cells.
+The same 3 us with one setting changed, six runs side by side (the base run
+took 203 s there):
+
+| setting | time | points | iterations | taken |
+|---|---|---|---|---|
+| option bypass=1 | 136 s | 5956 | 29162 | no: the comparator's clock edges moved by up to 114 ps and BP by up to 1.0 mV of 87 mV |
+| option gmin=1e-12 | 198 s | 5947 | 29055 | no: the same points and waveform |
+| option method=gear | 274 s | 8887 | 40463 | no: slower |
+| option sparse | 273 s | 5947 | 29050 | no: slower |
+
+Not tried: fewer time points through a longer maximum step (an earlier
+2.5 ns step moved the found code by one), a looser reltol, or a cheaper
+transistor count in the drawn core or the DAC.
