@@ -96,7 +96,7 @@ took 203 s there):
 | setting | time | points | iterations | taken |
 |---|---|---|---|---|
 | option bypass=1 | 136 s | 5956 | 29162 | no: the comparator's clock edges moved by up to 114 ps and BP by up to 1.0 mV of 87 mV |
-| option gmin=1e-12 | 198 s | 5947 | 29055 | no: the same points and waveform |
+| option gmin=1e-12 (the default, as a control) | 198 s | 5947 | 29055 | the same points and waveform as the base run |
 | option method=gear | 274 s | 8887 | 40463 | no: slower |
 | option sparse | 273 s | 5947 | 29050 | no: slower |
 
