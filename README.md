@@ -78,8 +78,10 @@ against the vote's setting held and settled.
 ## Results
 
 All figures below come from the sign-off run of `.ci/run` on a clean clone of
-afee926 with an empty HOME and ../shared beside it, made on 2026-12-26
-(82 min 51 s on this machine's 8 cores, no other simulation running): the sign-off of
+62b131e with an empty HOME and ../shared beside it, made on 2026-12-26
+(40 min 20 s on this machine's 8 cores, no other simulation running; that of
+afee926, whose decks differ only in comment lines, printed the same figures in
+82 min 51 s the same day): the sign-off of
 signoff/lawtune.toml (SIGNOFF OPEN on its own rows drift, im3_found and
 im3_ranges, which stand in signoff/pending; its five planted faults caught)
 and of signoff/lawtune_core.toml (SIGNOFF PASS, its planted LVS fault

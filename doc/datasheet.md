@@ -124,8 +124,9 @@ simulated without them.
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-of afee926, made on 2026-12-26 with an empty HOME (82 min 51 s on this machine's
-8 cores),
+of 62b131e, made on 2026-12-26 with an empty HOME (40 min 20 s on this machine's
+8 cores; that of afee926, whose decks differ only in comment lines, printed the
+same figures),
 which ran `signoff run` on signoff/lawtune.toml (SIGNOFF OPEN on the
 project's own rows drift, im3_found and im3_ranges, which stand in
 signoff/pending) and on signoff/lawtune_core.toml. The transistor rows ran on

@@ -103,3 +103,16 @@ took 203 s there):
 Not tried: fewer time points through a longer maximum step (an earlier
 2.5 ns step moved the found code by one), a looser reltol, or a cheaper
 transistor count in the drawn core or the DAC.
+
+Run after the fix: `.ci/run` on a clean clone of 62b131e (the time-outs above,
+decks as afee926's but for comment lines), alone on this machine's 8 cores on
+2026-12-26 after a restart, with an empty HOME: green, 40 min 20 s in all;
+signoff/lawtune.toml's spec stage 1332 s, fault stage 1009 s (5 of 5 caught),
+the cal bench's ff_cold run 755 s, its tt run 552 s, the model bench's tt run
+353 s. Its results table, drawn again by `doc/plots.py --table` from its
+values.csv, is the one README quotes from afee926's run, and so are the
+settings found, the lock-offset shares, the cal bench's clock delays and the
+tt samples' power read from its cal run folders. The
+same decks took about twice as long earlier that day, so the time a run takes
+here moves with the machine's state by about a factor of two; why was not
+found.
